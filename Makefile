@@ -1,0 +1,48 @@
+# clear-frame: build, tests and sign-off.
+#
+#   make rtl       the sequencer, compiled for ngspice's d_cosim (Icarus): build/rtl/sequencer.vvp
+#   make unit      short tests of the project's own measurements (benches/measure.py, post.py, noise.py)
+#   make frames    the main bench: the whole channel at typical (signoff sim ... frames --corner tt)
+#   make signoff   signoff run on every configuration in signoff/ (the sign-off; minutes)
+#   make test      all of it, as CI runs it: unit tests, then sign-off, the pending list and the
+#                  frames each bench simulated
+#
+# signoff is the machine's sign-off command (signoff help); only a last line of SIGNOFF PASS is
+# signed off.
+
+PYTHON ?= python3
+IVERILOG ?= iverilog
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+
+.PHONY: all rtl unit frames signoff test clean
+
+all: rtl
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: $(RTL)
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $(RTL)
+
+unit:
+	$(PYTHON) tests/run.py
+
+frames: rtl
+	signoff sim signoff/clear_frame.toml frames --corner tt
+
+# Every configuration is run whole; a failing one fails the target after all have run.
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== frames simulated"; $(PYTHON) tools/frames_simulated.py build/signoff || status=1; \
+	exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

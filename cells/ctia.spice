@@ -1,0 +1,88 @@
+* ctia: capacitive transimpedance amplifier of the clear-frame channel.
+* Two-stage Miller OTA (PMOS lvt input pair, NMOS lvt mirror load, NMOS common-source second
+* stage with a PMOS current-source load, MIM Miller cap with a poly nulling resistor) and the
+* integration capacitor Cint (one kit MIM, 0.15 pF) from IN to VC.
+* Photocurrent leaves IN, so VC ramps up from VREF (0.26 to 0.35 V) by up to 0.72 V in 90 us.
+*
+* Currents (the bias block sinks 5 uA from BIASC; PMOS mirror unit W/L = 10/4 per 5 uA):
+*   BIASC diode 5 uA + input-pair tail 30 uA + second stage 30 uA = 65 uA of the 70 uA budget.
+* What sets the sizes:
+*   - noise: the CDS-weighted white noise at VC goes as kT/(beta*Cc) (beta = Cint/C_IN, about
+*     0.26), so Cc is large (10 pF); the input-pair gate capacitance lowers beta, so the pair's
+*     area is held to 75 um^2 each (its 1/f is then below the mirror's).
+*   - bandwidth: GBW = gm1/(2 pi Cc), gm1 about 230 uS (tail 30 uA, weak inversion), so
+*     beta*GBW is about 0.86 MHz at tt and 0.74 MHz at ss_hot (>= 0.6).
+*   - stability with 8 pF (wake-up, unity feedback): gm6 about 0.45 mS puts the output pole near
+*     gm6/(2 pi (CL + C1)) = 8 MHz, and the nulling zero (Rz about 3.4 kOhm) sits near it.
+*   - headroom at ss_cold, 1.71 V, VREF 0.26 V: lvt pair with its n-well on VDD (the body effect
+*     lifts the tail, giving the pair about 0.35 V of Vsd over the mirror's 0.70 V gate).
+*   - systematic offset: the second-stage NMOS is a regular-Vt device in weak inversion whose Vgs
+*     at 30 uA tracks the lvt mirror's Vgs at 15 uA in strong inversion (0.66 V at tt) over the
+*     corners, so X2 sits at X1 and the pair and mirror are balanced (VC - VREF within 1.5 mV).
+* Power-down (PD high): BIASC is pulled to VDD (every PMOS mirror off, the BIASC diode too), the
+* NMOS mirror gate and the second-stage gate go to VSS, VC is pulled to VSS.
+
+* ---------------------------------------------------------------------------------------------
+* ctia_ota: the OTA alone, so that a loop-gain bench can break the feedback at INN.
+* INN inverting (the detector node IN), INP non-inverting (VREF), OUT (VC).
+.subckt ctia_ota INN INP OUT BIASC PD VDD VSS
+
+* PD buffer: two regular-Vt inverters on VDD (PD arrives at vdig through 1 kOhm). The first
+* inverter's PMOS has L = 1: with PD high at vdig 0.18 V below VDD it sits at Vsg = 0.18 V, where a
+* 0.15 um PMOS leaks about 0.3 uA at ff_hot (DIBL); at L = 1 it leaks pA.
+XIP1 PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN1 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP2 PDD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN2 PDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PMOS mirror from the 5 uA the bias block sinks. Unit W/L = 10/4: strong inversion (Vov about
+* 0.25 V) for matching and low mirrored noise; lvt so that BIASC stays near 0.8 V or more for the
+* bias block's NMOS at ss_cold.
+XMPD BIASC BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tail, 6 units: 30 uA
+XMP5 TAIL BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* second-stage load, 6 units: 30 uA; Vsd(sat) about 0.25 V leaves VC up to about VDD - 0.3 V
+XMP7 OUT BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* input pair, lvt for headroom at VREF 0.26 V, ss_cold; 60/1.25 in weak inversion at 15 uA
+* (gm/Id about 15); n-well on VDD (see headroom above); area 75 um^2 each: 1/f against beta
+XMP1 X1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMP2 X2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* NMOS mirror load, lvt W/L = 16/8: strong inversion, gm3/gm1 about 0.5 (its thermal noise),
+* area 128 um^2 each (its 1/f, the largest 1/f term), Vgs 0.70 V at ss_cold (pair headroom),
+* long L for the first stage's gain
+XMN3 X1 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN4 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* second stage: regular-Vt W/L = 80/5 at 30 uA, weak inversion, gm6 about 0.45 mS; its Vgs tracks
+* the mirror's (systematic offset, above); L = 5 for gain at VC = VREF (Vds 0.3 V)
+XMN6 OUT X2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+
+* Miller compensation: Cc = 10 pF as two 5 pF MIMs stacked in one footprint (m3 and m4 MIM,
+* 50 x 50 um), bottom plates (c1, the larger parasitic) on OUT, which the second stage drives;
+* nulling resistor about 3.4 kOhm (zero near the output pole with 8 pF), res_high_po 1.41 x 14 um
+XCC CCM OUT sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCC2 CCM OUT sky130_fd_pr__cap_mim_m3_2 w=49.85 l=49.85
+XRZ X2 CCM VSS sky130_fd_pr__res_high_po w=1.41 l=14
+
+* power-down switches
+XMPU BIASC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMX1 X1 PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMX2 X2 PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VC pull-down: L = 0.5 keeps its off-leakage from VC negligible
+XMOD OUT PDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads (to VSS)
+CWIN INN VSS 3f
+CWOUT OUT VSS 10f
+CWX2 X2 VSS 3f
+.ends ctia_ota
+
+* ---------------------------------------------------------------------------------------------
+.subckt ctia IN VREF VC BIASC PD VDD VSS
+XOTA IN VREF VC BIASC PD VDD VSS ctia_ota
+* Cint: one MIM, (8.51 + 0.15)^2 um^2 * 2 fF/um^2 = 0.150 pF; top plate (c0) on IN, the
+* sensitive node, bottom plate (the larger parasitic) on VC, which the OTA drives.
+XCINT IN VC sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+.ends ctia

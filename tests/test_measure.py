@@ -1,0 +1,275 @@
+"""Short tests of the benches' measurements (benches/measure.py, benches/post.py).
+
+Known answers tight enough to catch a factor of 2 or a swapped edge or sign; a worst picked from
+unequal values in both orders; missing or garbled input, which must fail.
+"""
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDIG = 1.8
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    return path
+
+
+def pulse_train(t, windows):
+    """vdig inside any (start, stop) window, else 0, with 1 ns edges."""
+    out = []
+    for x in t:
+        level = 0.0
+        for start, stop in windows:
+            if start - 1e-9 < x < stop + 1e-9:
+                level = VDIG * min(1.0, (x - start + 1e-9) / 1e-9, (stop + 1e-9 - x) / 1e-9)
+        out.append(max(0.0, level))
+    return out
+
+
+def channel(reads_at, pairs, cds, outr=None, step=5e-9, stop=None):
+    """A channel's waveforms: ST of the given pair high for 1 us ending at each read time, with
+    OUTS - OUTR equal to that read's CDS value from 100 ns after ST rises."""
+    stop = stop or reads_at[-1] + 0.5e-6
+    t = [i * step for i in range(int(stop / step) + 1)]
+    outr = outr or [0.3] * len(reads_at)
+    st = {1: [], 2: []}
+    for p in (1, 2):
+        st[p] = pulse_train(t, [(e - 1e-6, e) for e, q in zip(reads_at, pairs) if q == p])
+    vr, vs = [], []
+    for x in t:
+        r, s = 0.3, 0.3
+        for e, c, o in zip(reads_at, cds, outr):
+            if e - 0.9e-6 <= x <= e + 0.1e-6:
+                r, s = o, o + c
+        vr.append(r)
+        vs.append(s)
+    return {"time": t, "v(outr)": vr, "v(outs)": vs, "v(st1)": st[1], "v(st2)": st[2]}
+
+
+class Basics(unittest.TestCase):
+    def test_crossings_rise_and_fall_are_not_swapped(self):
+        t = [0, 1, 2, 3, 4]
+        v = [0, 2, 2, 0, 0]
+        self.assertEqual(measure.crossings(t, v, 1, "rise"), [0.5])
+        self.assertEqual(measure.crossings(t, v, 1, "fall"), [2.5])
+        with self.assertRaises(MeasureError):
+            measure.crossings(t, v, 1, "both")
+
+    def test_value_at_interpolates_and_refuses_outside(self):
+        self.assertAlmostEqual(measure.value_at([0, 2], [0, 4], 0.5), 1.0)
+        with self.assertRaises(MeasureError):
+            measure.value_at([0, 2], [0, 4], 3)
+
+    def test_mean_between(self):
+        t = [0, 1, 2, 3, 4]
+        v = [0, 0, 2, 2, 2]
+        self.assertAlmostEqual(measure.mean_between(t, v, 2, 4), 2.0)
+        self.assertAlmostEqual(measure.mean_between(t, v, 0, 2), 0.5)
+        with self.assertRaises(MeasureError):
+            measure.mean_between(t, v, 3, 3)
+
+    def test_line_deviation_known_answer_both_orders(self):
+        x = [0, 1, 2, 3, 4]
+        line = [1 + 2 * a for a in x]
+        self.assertAlmostEqual(measure.max_line_deviation(x, line), 0.0, places=12)
+        bent = line[:]
+        bent[2] += 0.010
+        # One point 10 mV off: the fit takes 1/5 of it at that x (the mean) and the point stays 8 mV off.
+        self.assertAlmostEqual(measure.max_line_deviation(x, bent), 0.008, places=9)
+        self.assertAlmostEqual(measure.max_line_deviation(x[::-1], bent[::-1]), 0.008, places=9)
+        with self.assertRaises(MeasureError):
+            measure.max_line_deviation([1, 1, 1], [1, 2, 3])
+
+    def test_settle_time_known_answer(self):
+        t = [i * 1e-9 for i in range(1001)]
+        tau = 20e-9
+        v = [0.0 if x < 100e-9 else 0.7 * (1 - math.exp(-(x - 100e-9) / tau)) for x in t]
+        got = measure.settle_time(t, v, 100e-9, 0.7, 1e-3)
+        self.assertAlmostEqual(got, tau * math.log(700), delta=1.5e-9)
+        # A later excursion outside the band is what counts, not the first entry into it.
+        v2 = v[:]
+        v2[600] = 0.69
+        self.assertAlmostEqual(measure.settle_time(t, v2, 100e-9, 0.7, 1e-3), 500e-9, delta=1.5e-9)
+
+    def test_settle_time_never_settled_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.settle_time([0, 1, 2], [0, 0, 0], 0, 1, 1e-3)
+
+
+class Files(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.load("/nonexistent/frames.dat")
+
+    def test_garbled_line_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "x.dat")
+            with open(path, "w") as handle:
+                handle.write("time v(outr)\n0 1\n1e-9 abc\n2e-9 1\n")
+            with self.assertRaises(MeasureError):
+                measure.load(path)
+            with open(path, "w") as handle:
+                handle.write("time v(outr)\n0 1\n1e-9\n2e-9 1\n")
+            with self.assertRaises(MeasureError):
+                measure.load(path)
+            with open(path, "w") as handle:
+                handle.write("time v(outr)\n0 1\n1e-9 nan\n2e-9 1\n")
+            with self.assertRaises(MeasureError):
+                measure.load(path)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(MeasureError):
+            post.frames({"time": [0, 1], "v(outr)": [0, 0]}, VDIG)
+
+
+class Benches(unittest.TestCase):
+    def test_frames_fullscale_and_first_frame(self):
+        data = channel([60e-6, 160e-6, 260e-6], [1, 2, 1], [0.010, 0.730, 0.012])
+        got = post.frames(data, VDIG)
+        self.assertAlmostEqual(got["fullscale_v"], 0.719, places=6)
+        self.assertAlmostEqual(got["first_frame_mv"], 2.0, places=4)
+        # Swapping the dark frames keeps the figure positive: it is a distance.
+        data = channel([60e-6, 160e-6, 260e-6], [1, 2, 1], [0.012, 0.730, 0.010])
+        self.assertAlmostEqual(post.frames(data, VDIG)["first_frame_mv"], 2.0, places=4)
+
+    def test_frames_too_few_reads_fails(self):
+        with self.assertRaises(MeasureError):
+            post.frames(channel([60e-6, 160e-6], [1, 2], [0.0, 0.7]), VDIG)
+
+    def test_kstep_shifts_are_magnitudes_in_order(self):
+        times = [60e-6 + 100e-6 * k for k in range(6)]
+        cds = [0.360, 0.360, 0.3604, 0.3597, 0.360, 0.360]
+        outr = [0.30, 0.30, 0.32, 0.32, 0.30, 0.30]
+        got = post.kstep(channel(times, [1, 2, 1, 2, 1, 2], cds, outr), VDIG)
+        for value, want in zip(got["shift_mv"], [0.4, 0.3, 0.4, 0.3]):
+            self.assertAlmostEqual(value, want, places=4)
+        self.assertAlmostEqual(got["step_mv"], 20.0, places=4)
+
+    def test_kstep_wrong_pairs_fail(self):
+        times = [60e-6 + 100e-6 * k for k in range(6)]
+        with self.assertRaises(MeasureError):
+            post.kstep(channel(times, [1, 1, 2, 2, 1, 2], [0.36] * 6), VDIG)
+
+    def test_darkpair_sign(self):
+        got = post.darkpair(channel([60e-6, 160e-6], [1, 2], [0.004, 0.001]), VDIG)
+        self.assertAlmostEqual(got["diff_mv"], 3.0, places=4)
+        got = post.darkpair(channel([60e-6, 160e-6], [1, 2], [0.001, 0.004]), VDIG)
+        self.assertAlmostEqual(got["diff_mv"], -3.0, places=4)
+
+    def test_linearity_known_bend(self):
+        cds = [0.6 * i for i in post.LINEARITY_NA]
+        cds[3] += 0.004
+        times = [60e-6 + 100e-6 * k for k in range(8)]
+        got = post.linearity(channel(times, [1, 2] * 4, cds), VDIG)
+        self.assertAlmostEqual(got["inl_mv"], measure.max_line_deviation(post.LINEARITY_NA, cds) * 1e3, places=4)
+        self.assertGreater(got["inl_mv"], 3.0)
+        self.assertLess(got["inl_mv"], 4.0)
+
+    def test_read_settling(self):
+        t = [i * 1e-9 for i in range(3001)]
+        st = pulse_train(t, [(1000e-9, 2000e-9)])
+        tau = 25e-9
+        outs = [0.3 if x < 1000e-9 else 0.3 + 0.72 * (1 - math.exp(-(x - 1000e-9) / tau)) for x in t]
+        data = {"time": t, "v(outr)": [0.3] * len(t), "v(outs)": outs, "v(st1)": st, "v(st2)": [0.0] * len(t)}
+        got = post.read(data, VDIG)
+        # ST crosses vdig/2 0.5 ns before 1000 ns; the output starts at 1000 ns.
+        self.assertAlmostEqual(got["settle_ns"], 25 * math.log(720) + 0.5, delta=1.5)
+
+    def test_power_sign_and_window(self):
+        t = [i * 1e-7 for i in range(3001)]
+        rst = pulse_train(t, [(1e-6, 3e-6), (100e-6, 102e-6), (200e-6, 202e-6)])
+        idd = [-300e-6 if x < 100e-6 else -400e-6 for x in t]
+        got = post.power({"time": t, "v(rst)": rst, "i(vdd)": idd}, VDIG, 1.8)
+        self.assertAlmostEqual(got["active_mw"], 0.72, places=3)
+
+    def test_pdown_window(self):
+        t = [i * 1e-7 for i in range(400)]
+        pd = [VDIG if x > 5e-6 else 0.0 for x in t]
+        idd = [-1e-6 if x > 24.5e-6 else -100e-6 for x in t]
+        got = post.pdown({"time": t, "v(pd)": pd, "i(vdd)": idd}, VDIG)
+        self.assertAlmostEqual(got["idd_ua"], 1.0, places=3)
+
+    def test_wake_takes_the_slowest_output(self):
+        t = [i * 1e-8 for i in range(4001)]
+        pd = [VDIG if x < 5e-6 else 0.0 for x in t]
+        rst = pulse_train(t, [(5e-6, 12e-6)])
+        vc = [0.3] * len(t)
+        for late, early in (("r", "s"), ("s", "r")):
+            wave = {"r": [0.3] * len(t), "s": [0.3] * len(t)}
+            wave[late] = [0.3 + (0.01 if x < 9e-6 else 0.0) for x in t]
+            wave[early] = [0.3 + (0.01 if x < 7e-6 else 0.0) for x in t]
+            data = {"time": t, "v(outr)": wave["r"], "v(outs)": wave["s"], "v(pd)": pd, "v(rst)": rst, "v(xdut.vc)": vc}
+            self.assertAlmostEqual(post.wake(data, VDIG)["wake_us"], 4.0, delta=0.02)
+
+    def test_readgain_takes_the_smallest_gain_both_orders(self):
+        for gains in ([0.99, 0.98, 0.975, 0.985], [0.985, 0.975, 0.98, 0.99]):
+            t = [i * 1e-8 for i in range(2001)]
+            sh = pulse_train(t, [(0.2e-6 + k * 4e-6, 2e-6 + k * 4e-6) for k in range(5)])
+            st = pulse_train(t, [(2.55e-6 + k * 4e-6, 3.45e-6 + k * 4e-6) for k in range(5)])
+            levels = [0, 0.18, 0.36, 0.54, 0.72]
+            vc, bins = [], []
+            for x in t:
+                k = min(int(x / 4e-6), 4)
+                vc.append(0.3 + levels[k])
+                g = 1.0 if k == 0 else gains[k - 1]
+                bins.append(0.3 + g * levels[k] if 2.55e-6 <= x - k * 4e-6 <= 3.46e-6 else 0.3)
+            data = {"time": t, "v(vc)": vc, "v(vref)": [0.3] * len(t), "v(bins)": bins, "v(st1)": st, "v(sh1s)": sh}
+            got = post.readgain(data, VDIG)
+            self.assertAlmostEqual(got["g_min"], 0.975, places=4)
+            self.assertAlmostEqual(got["cin_ff"], 2000 * (1 / 0.975 - 1), places=2)
+            self.assertAlmostEqual(got["g_span_pct"], 100 * 0.015 / 0.99, places=3)
+
+    def test_bufdc_both_followers(self):
+        vin = [0.3 + 0.01 * k for k in range(73)]
+        outr = [v - 0.002 for v in vin]
+        outs = [v + (0.003 if k == 36 else 0.0) for k, v in enumerate(vin)]
+        got = post.bufdc({"v(inr)": vin, "v(outr)": outr, "v(ins)": vin, "v(outs)": outs}, VDIG)
+        self.assertAlmostEqual(got["track_mv"][0], 0.0, places=6)
+        self.assertAlmostEqual(got["track_mv"][1], 3.0 * (1 - 1 / 73), delta=0.05)
+        # The one bent point moves a 20 mV step that starts or ends on it by its full 3 mV.
+        self.assertAlmostEqual(got["kstep_pred_mv"], 3.0, places=6)
+
+    def test_step_error_finds_the_kink_in_either_follower(self):
+        vin = [0.3 + 0.001 * k for k in range(721)]
+        # S's offset changes by 1.2 mV over 40 mV of input from 0.60 V above VREF: a 3% slope there.
+        def kinked(v):
+            return v + 0.0012 * min(max((v - 0.9) / 0.04, 0.0), 1.0)
+        got, level = measure.step_error(vin, list(vin), vin, [kinked(v) for v in vin], 0.020)
+        self.assertAlmostEqual(got, 0.0006, places=9)
+        self.assertGreaterEqual(level, 0.58 - 1e-9)
+        self.assertLessEqual(level, 0.62 + 1e-9)
+        # The same slope error in R at the reset level, with S straight, has the other sign and
+        # the same size: a worst taken by magnitude, in both orders.
+        def kinked_r(v):
+            return v + 0.0012 * min(max((v - 0.3) / 0.04, 0.0), 1.0)
+        got, _ = measure.step_error(vin, [kinked_r(v) for v in vin], vin, list(vin), 0.020)
+        self.assertAlmostEqual(got, 0.0006, places=9)
+        with self.assertRaises(MeasureError):
+            measure.step_error(vin[:5], vin[:5], vin[:5], vin[:5], 0.020)
+
+    def test_post_main_fails_without_its_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ.update(SIGNOFF_DIR=folder, SIGNOFF_VDIG="1.8", SIGNOFF_VDD="1.8")
+            self.assertEqual(post.main(["post.py", "frames"]), 1)
+            self.assertEqual(post.main(["post.py", "nobench"]), 2)
+
+
+if __name__ == "__main__":
+    result = unittest.main(exit=False, verbosity=1).result
+    failed = len(result.failures) + len(result.errors)
+    print(f"{result.testsRun - failed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)

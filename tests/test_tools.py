@@ -1,0 +1,55 @@
+"""Short tests of tools/frames_simulated.py: a known count, and missing or garbled input failing."""
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import frames_simulated  # noqa: E402
+
+
+def run_folder(root, config, bench, point, text):
+    folder = os.path.join(root, config, "spec", bench, point)
+    os.makedirs(folder)
+    if text is not None:
+        with open(os.path.join(folder, f"{bench}.dat"), "w") as handle:
+            handle.write(text)
+
+
+class FramesSimulated(unittest.TestCase):
+    def test_known_count(self):
+        with tempfile.TemporaryDirectory() as root:
+            run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n0 0\n3.5e-4 0\n")
+            run_folder(root, "clear_frame", "frames", "ss_cold", "time v(outr)\n0 0\n2.5e-4 0\n")
+            run_folder(root, "clear_frame", "bufdc", "tt", "v-sweep v(inr)\n0 0\n1 1\n")
+            run_folder(root, "clear_frame.sim.frames", "frames", "tt", "time v(outr)\n0 0\n9e-3 0\n")
+            found = frames_simulated.count(root)
+            self.assertEqual(found[("clear_frame", "frames")][0], 2)
+            self.assertAlmostEqual(found[("clear_frame", "frames")][1], 6.0)
+            self.assertEqual(found[("clear_frame", "bufdc")], (1, 0.0))
+            self.assertNotIn(("clear_frame.sim.frames", "frames"), found)
+
+    def test_empty_data_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n")
+            with self.assertRaises(ValueError):
+                frames_simulated.count(root)
+
+    def test_garbled_time_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n0 0\nabc 0\n")
+            with self.assertRaises(ValueError):
+                frames_simulated.count(root)
+
+    def test_no_runs_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            self.assertEqual(frames_simulated.main(["x", root]), 1)
+            self.assertEqual(frames_simulated.main(["x", os.path.join(root, "missing")]), 2)
+
+
+if __name__ == "__main__":
+    result = unittest.main(exit=False, verbosity=1).result
+    failed = len(result.failures) + len(result.errors)
+    print(f"{result.testsRun - failed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)

@@ -1,0 +1,73 @@
+# Design failures met, with cause and fix
+
+Short notes, one a failure, in the order met. Figures are from schematic runs at the corner named.
+
+## Channel and benches
+
+- **Co-simulation stopped with "time reversal in Icarus Shim VPI".** The frames bench at tt (4 such
+  errors a read). Cause: Icarus cannot step back; ngspice rejected an analog step just after the
+  sequencer's clock edge that follows ST rising or falling, where the followers slew. A 7 ns maximum
+  step cured it at 2.5 times the run time; a Verilog-internal clock did not. Fix: a bench-only
+  oscillator on a dummy net, driven by the PRE pin, puts a breakpoint every 2 ns while PRE is low
+  (reads only): no reversal, same run time (benches/channel.inc).
+- **The sequencer's outputs came out in reverse order.** d_cosim maps a vector port's first listed
+  node to its most significant bit. Fix: the decks list `[en rst_n clk]` and
+  `[pre st2 st1 sh2s sh2r sh1s sh1r rst pd]`, most significant first.
+- **Sample-switch on-resistance at ss_cold, 1.71 V:** 18.7 kOhm at 0.9 V with NMOS 0.42 / PMOS 0.84
+  um, too near the 20 kOhm target. Fix: 0.84 / 1.68 um (13 kOhm peak).
+- **Read noise 391 uV at tt against 250.** The CTIA's share, seen at the hold cap with the real bias
+  block, was 272 uV: the CTIA's wideband output noise reached the hold cap through a 6 MHz tracking
+  pole. Fix (partial): a 48 kOhm poly resistor between VC and the sample switches (1.6 MHz with the
+  2 pF that tracks while integrating): 234 uV. The rest is pending, with three recorded attempts
+  on each of the CTIA/bias and follower terms (signoff/pending).
+- **The noise estimate counted the hold caps' kT/C twice.** The tracking path's thermal noise
+  already integrates to kT/C on the hold cap in the CTIA's .noise; the estimate had added
+  sqrt(2 kT / 2 pF) once more. Fix: the total is the CTIA and follower terms; kT/C is printed for
+  reference (benches/noise.py).
+- **The noise bench's first operating point sat 273 mV from VREF:** a deck tied a switch's control to
+  `{vdd}`, a parameter, in a port list (a node named "{vdd}", floating). Fix: tied to the vdd node.
+
+## CTIA and reset switch
+
+- Loop bench: the three copies shared one VREF node, so each copy's injection reached the others
+  through the detectors' 1 GOhm (loop gain read 88 dB instead of 80). Fix: one VREF RC and one PD
+  resistor per copy.
+- Input pair near triode (Vsd 0.19 V at tt): the strong-inversion lvt mirror's Vgs (0.65 V) nearly
+  reached the pair's source. Fix: the pair's n-well on VDD (body effect lifts the tail about 0.15 V).
+- Systematic offset of -6 mV at ff_hot (vc_op_mv -49.8 against 50 with the 10 GOhm DC path): an lvt
+  second-stage NMOS in weak inversion (Vgs 0.53 V) against the mirror's 0.72 V. Fix: a regular-Vt
+  second-stage NMOS whose Vgs tracks the lvt mirror's; |offset| <= 1.3 mV.
+- Noise 216 uV (Cc 6 pF, tail 20 uA) with an ideal bias: white noise goes as kT/(beta Cc) and the
+  mirror's 1/f dominated. Fix (partial): Cc 10 pF, tail 30 uA, longer mirror: 135 uV.
+- Power-down current 0.35 uA at ff_hot: the PD input inverter's 0.15 um PMOS at Vsg 0.18 V (vdig
+  1.71 V against VDD 1.89 V) leaked by DIBL. Fix: L = 1 um for the first inverter's PMOS: 51 nA.
+- The noise run first read VC instead of the hold cap and counted the OTA's output noise to 1 GHz
+  (192 uV). Fix: read at the hold cap behind the tracking path.
+- The reset switch's IN-side junction leakage is 1.6 pA at ff_hot (design target 1 pA); a T-switch
+  would not help here (its middle node has no quiet level in this cell without VREF). Left as is: a
+  constant, photocurrent-like dark offset of about 1 mV over 90 us; listed in signoff/pending.
+
+## Bias
+
+- Trapezoidal ringing when PD fell swung the IBIAS current by 80 uA in a bench and looked like a 4%
+  bias error at 0.5 us. Fix: gear integration in that scratch bench.
+- VREF reached 0.3503 V at ss_hot with 0.30 V nominal (res_high_po +13.8% at the high corner, and a
+  positive temperature coefficient), and ff with res high was worse. Fix: 0.285 V nominal.
+- Mirror mismatch gave 1.4% sigma on VREF with 4 um units. Fix: 8 um long units: 0.9%.
+- A regular PMOS diode needs about 1.4 V Vsg at long L, leaving the feed no headroom at ss_cold.
+  Fix: an lvt PMOS mirror.
+- A pseudo-resistor noise filter on the PMOS mirror gates set VREF by leakage: the starting
+  operating point put VREF at 0.114 V at tt. Dropped.
+
+## Buffer pair
+
+- Offset -300 mV at VREF: the NMOS cascode bias (a plain high-overdrive diode) left the bottom
+  mirror at 0.1 V, in triode. Fix: VCN = Vgs of a cascode replica + 2 uA x 160 kOhm.
+- Gain 44 to 50 dB: the PMOS cascodes and top sources in triode. Fix: output devices at L = 1 um,
+  VCP from a replica plus 130 kOhm, wider cascodes.
+- Output quiescent current 110 uA: narrow class-AB replicas at another current density than the AB
+  devices. Fix: replicas at least 1.2 um wide at the AB devices' density.
+- Phase margin 43 to 52 deg at VREF: the output stage's quiescent current fell in PMOS mode, gm2
+  about 300 uS. Fix: AB references rescaled, nulling resistors 2 to 6 kOhm.
+- The native NMOS pair's gm was twice the PMOS pair's (GBW doubled in NMOS mode). Fix: W/L 4/0.6 to
+  1/0.9.
