@@ -19,9 +19,9 @@ xmbo biasb nbd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * the buffer_pair top, rebuilt from its private subcircuits with the two loops broken; the file is
 * included for buffer_pair_bias and buffer_pair_amp (signoff drops its buffer_pair definition)
 .include cells/buffer_pair.spice
-xbias biasb pd vcp vcn vabp vabn vsw pdb pdi vdd 0 buffer_pair_bias
-xr inr fbr outr biasb vcp vcn vabp vabn vsw pdb pdi vdd 0 buffer_pair_amp
-xs ins fbs outs biasb vcp vcn vabp vabn vsw pdb pdi vdd 0 buffer_pair_amp
+xbias biasb pd vcp vcn vabp vabn vsw vbt pdb pdi vdd 0 buffer_pair_bias
+xr inr fbr outr biasb vcp vcn vabp vabn vsw vbt pdb pdi vdd 0 buffer_pair_amp
+xs ins fbs outs biasb vcp vcn vabp vabn vsw vbt pdb pdi vdd 0 buffer_pair_amp
 vzr fbr outr dc 0 ac 0
 izr 0 fbr dc 0 ac 0
 vzs fbs outs dc 0 ac 0

@@ -4,24 +4,35 @@
 *        through a series switch (XSI) that opens in power-down, releasing the pin.
 * BIASC  sinks 5 uA  (2 NMOS units of 2.5 uA) from the CTIA's diode-connected PMOS.
 * BIASB  sinks 10 uA (4 NMOS units) from the buffer pair's diode-connected PMOS.
-* VREF   0.285 V at tt: 22.5 uA (9 lvt PMOS units of 2.5 uA, fed by a 5 uA diode of 2 units)
-*        through 12.7 kOhm of res_high_po, bypassed by 20 pF of MIM (11 units of 30 x 30 um).
+* VREF   0.283 V at tt: 22.3 uA (9 lvt PMOS units of 2.5 uA, fed by a 5 uA diode of 2 units,
+*        whose gates PGF are low-pass filtered from the diode's PG, see below) through
+*        12.7 kOhm of res_high_po, bypassed by 20 pF of MIM (11 units of 30 x 30 um).
 *        tau = 0.25 us at tt. Nominal set 15 mV under 0.30 V: res high (+13.8%) at 85 C
 *        (+2.8%, TC1 +514 ppm/K) with ff poly CD gives 0.340 V, and mirror mismatch adds
 *        3 x 2.8 mV, so the worst corner stays under 0.35 V.
 * PD     high = off, from vdig through 1 kOhm: buffered by two inverters on VDD (PDB, PDD).
 *        In PD: NMOS mirror gate to VSS, PMOS mirror gate to VDD, VREF to VSS, IBIAS open.
 *
-* Noise (first cut, open): the reference chain (bench mirror, NMOS diode and 5 uA feed, PMOS
-*        diode) reaches VREF with a current gain of 4.5 and dominates: 104 uV rms above 1 kHz
-*        at tt against the 14 uV of the resistor alone. A gate filter on the 9 output units
-*        needs R x C^2 large (about 50 MOhm, 10 pF) with a fast-settle path for wake-up.
+* Noise: the reference chain (bench mirror, NMOS diode and 5 uA feed, PMOS diode) reaches
+*        VREF with a current gain of 4.5; unfiltered it gave 104 uV rms at VREF above 1 kHz and
+*        190 uV of the CTIA's CDS-weighted term at tt. The output gates PGF are therefore fed
+*        through a 0.6 GOhm MOS resistor whose conductance is set by a defined 50 nA (not by
+*        leakage) with 1.5 pF to VDD: corner near 100 Hz, far under the CDS band (1/90 us).
+*        What is left at the hold cap: the filter's own kT/C tail 23 uV, the VREF resistor 24,
+*        the output units 24, and the BIASC path into the CTIA (NMOS units, bench) about 40 uV.
+*        VREF over the corners (op, scratch bench): 0.231 (ss, res low, -40 C) to 0.337 V (ff,
+*        res high, 85 C, 1.89 V), 0.9 % under the unfiltered first cut.
+* Wake:  a transmission gate shorts the filter in PD and for 3.3 us after PD falls (a one-shot
+*        from the NMOS gate line discharging 0.58 pF: no static current), so PGF follows PG
+*        at once; VREF is within 0.4 mV 3 us after PD falls at tt, ss_hot, ss_cold and ff_hot
+*        (scratch bench).
 *
 * No start-up circuit: every current derives from the external IBIAS; there is no
 * self-biased loop with a zero-current state.
 *
-* VDD current when on: 22.5 (VREF leg) + 5 (PMOS diode feed) = 27.5 uA from this block's VDD
-* pin, plus the 15 uA its outputs sink from the consumers' VDD: 42.5 uA of the 45 uA budget.
+* VDD current when on: 22.3 (VREF leg) + 5 (PMOS diode feed, the filter's 50 nA inside it) =
+* 27.3 uA from this block's VDD pin, plus the 15 uA its outputs sink from the consumers' VDD:
+* 42.3 uA of the 45 uA budget.
 
 .subckt bias IBIAS PD VREF BIASC BIASB VDD VSS
 
@@ -74,23 +85,70 @@ XF2 PG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * output resistance up for the 0.5 V Vds difference between diode and outputs.
 XP0A PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP0B PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP1 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP5 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP6 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP7 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP8 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP9 VREF PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP5 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP6 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP7 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP8 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP9 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PD: PMOS gate line to VDD
 XPUP PG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * estimated wire load of the PMOS gate line across 11 units
 CWPG PG VSS 8f
 
+*--- Noise filter on the output gates PGF ---------------------------------------------------
+* PGF is fed from PG through XRF, a long lvt NMOS at Vds = 0 (triode, weak inversion), with CF
+* to VDD. Its conductance is set by a defined current, not by leakage: XRR, a diode from VGF
+* down into PG carrying I_r (XIR), gives XRF the same Vgs and Vsb, so
+* g(XRF) = (I_r / Ut) x (W/L of XRF)/(W/L of XRR) = (50 nA / 26 mV) / 1500, about 1.3 nS:
+* R_f about 0.6 GOhm in the op at tt, tau with the 2.8 pF of PGF about 1.7 ms. Noise goes with R_f x CF^2 (the
+* filter's own kT/C tail above the CDS corner 1/T); R_f is held under 1 GOhm so that junction
+* leakage into PGF (about 1 pA a junction) moves PGF by about 1 mV.
+* NMOS, referred upward from PG: PG sits only 0.51 V above VSS at ss_cold, too low for a PMOS
+* replica referred downward (its Vt with the body at VDD is above 0.8 V there: it starved,
+* R_f went to TOhm and VREF fell to 0.18 V in an operating point). VGF = PG + 0.6 V or so.
+XRF PGF VGF PG VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XRR: W/L 32/1, deep weak inversion at I_r (so is XRF at the same Vgs)
+XRR VGF VGF PG VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* I_r source: a PMOS on the diode's gate PG, four 0.42/20 in series (W/L = 0.42/80, a 1/48
+* copy of the 2/8 unit): about 50 nA, entering PG through XRR, so the diode carries 1 % less
+* (the VREF resistor keeps its 26.3 um). Off in PD with PG at VDD.
+XIRA VGF PG IRA VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRB IRA PG IRB VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRC IRB PG IRC VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIRD IRC PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CF: 1.5 pF MIM (27.4 x 27.4 um) from PGF to VDD, beside the outputs' 1.3 pF of gate; to VDD so
+* that supply steps are common to the outputs' sources and gates
+XCF PGF VDD sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+* Fast-settle bypass PG-PGF, a transmission gate: on in PD and for about 3.3 us after PD falls
+* (FS high, FSG low), so PGF follows PG within the wake budget; off afterwards. The NMOS half
+* does the work (PG sits near 0.7 V, Vgs 1.1 V: a few kOhm); minimum sizes, so the charge kick
+* on the 2.8 pF of PGF is about 0.1 mV.
+XFSN PGF FS PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFSP PGF FSG PG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+CWPGF PGF VSS 6f
+
+*--- Fast-settle one-shot -------------------------------------------------------------------
+* TD is held at VDD in PD (XTDP, gate PDB). After PD falls, XTDN (a narrow device on the NMOS
+* gate line, about 0.15 uA) discharges CT; FSG = not TD rises as TD crosses about 0.9 V:
+* 0.58 pF x 0.9 V / 0.15 uA = 3.3 us. Once TD is low XTDN sits at Vds = 0: no static current.
+XTDP TD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTDN TD NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CT: one MIM of 17 x 17 um, 0.58 pF (linear, unlike a MOS cap over this swing)
+XCT TD VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* FSG = not TD: L = 1 limits the crowbar current while TD ramps through the threshold
+XI3P FSG TD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3N FSG TD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* FS = not FSG, for the NMOS half of the bypass
+XI4P FS FSG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI4N FS FSG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 *--- VREF load: res_high_po and MIM bypass ----------------------------------------------
 * 12.7 kOhm in two series segments (w = 1.41 standard width; 2 x 26.3 um, 6.33 kOhm each
-* at tt): 0.285 V at 22.5 uA. Thermal noise only; filtered by the 20 pF to sqrt(kT/C) = 14 uV.
+* at tt): 0.283 V at 22.3 uA. Thermal noise only; filtered by the 20 pF to sqrt(kT/C) = 14 uV.
 XR1 VREF VR VSS sky130_fd_pr__res_high_po w=1.41 l=26.3
 XR2 VR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=26.3
 * 20 pF: 11 separate MIM units of 30 x 30 um (the generator's maximum), 1.82 pF each;

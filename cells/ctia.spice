@@ -5,19 +5,24 @@
 * Photocurrent leaves IN, so VC ramps up from VREF (0.26 to 0.35 V) by up to 0.72 V in 90 us.
 *
 * Currents (the bias block sinks 5 uA from BIASC; PMOS mirror unit W/L = 10/4 per 5 uA):
-*   BIASC diode 5 uA + input-pair tail 30 uA + second stage 30 uA = 65 uA of the 70 uA budget.
+*   BIASC diode 5 uA + input-pair tail 55 uA + second stage 30 uA = 90 uA (93 uA in ctia_loop
+*   at tt). The 70 uA budget is exceeded on purpose: the power row has room (0.63 of 0.8 mW)
+*   and the current buys read noise; the ceiling agreed for the CTIA is 95 uA.
 * What sets the sizes:
-*   - noise: the CDS-weighted white noise at VC goes as kT/(beta*Cc) (beta = Cint/C_IN, about
-*     0.26), so Cc is large (10 pF); the input-pair gate capacitance lowers beta, so the pair's
-*     area is held to 75 um^2 each (its 1/f is then below the mirror's).
-*   - bandwidth: GBW = gm1/(2 pi Cc), gm1 about 230 uS (tail 30 uA, weak inversion), so
-*     beta*GBW is about 0.86 MHz at tt and 0.74 MHz at ss_hot (>= 0.6).
+*   - noise: the CDS-weighted white noise at VC goes as kT/(beta*Cc) at a given beta*GBW
+*     (beta = Cint/C_IN, about 0.22), so Cc is large (16 pF) and gm1 follows it; the pair's and
+*     the mirror's white noise are about equal (gm3/gm1 = 0.6, set by the mirror's headroom).
+*     The input-pair gate capacitance lowers beta, so the pair's area is held to 75 um^2 each.
+*     CTIA alone, at the hold cap with the filtered bias block: about 82 uV (was 94 uV with
+*     Cc 10 pF and a 30 uA tail).
+*   - bandwidth: GBW = gm1/(2 pi Cc), gm1 about 350 uS (tail 55 uA, weak to moderate
+*     inversion), so beta*GBW is about 0.80 MHz at tt and 0.70 MHz at ss_hot (>= 0.6).
 *   - stability with 8 pF (wake-up, unity feedback): gm6 about 0.45 mS puts the output pole near
 *     gm6/(2 pi (CL + C1)) = 8 MHz, and the nulling zero (Rz about 3.4 kOhm) sits near it.
 *   - headroom at ss_cold, 1.71 V, VREF 0.26 V: lvt pair with its n-well on VDD (the body effect
 *     lifts the tail, giving the pair about 0.35 V of Vsd over the mirror's 0.70 V gate).
 *   - systematic offset: the second-stage NMOS is a regular-Vt device in weak inversion whose Vgs
-*     at 30 uA tracks the lvt mirror's Vgs at 15 uA in strong inversion (0.66 V at tt) over the
+*     at 30 uA tracks the lvt mirror's Vgs at 27.5 uA in strong inversion (0.67 V at tt) over the
 *     corners, so X2 sits at X1 and the pair and mirror are balanced (VC - VREF within 1.5 mV).
 * Power-down (PD high): BIASC is pulled to VDD (every PMOS mirror off, the BIASC diode too), the
 * NMOS mirror gate and the second-stage gate go to VSS, VC is pulled to VSS.
@@ -39,31 +44,32 @@ XIN2 PDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * 0.25 V) for matching and low mirrored noise; lvt so that BIASC stays near 0.8 V or more for the
 * bias block's NMOS at ss_cold.
 XMPD BIASC BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* tail, 6 units: 30 uA
-XMP5 TAIL BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* tail, 11 units: 55 uA
+XMP5 TAIL BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=110 l=4 ad=31.9 as=31.9 pd=220.58 ps=220.58
 * second-stage load, 6 units: 30 uA; Vsd(sat) about 0.25 V leaves VC up to about VDD - 0.3 V
 XMP7 OUT BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* input pair, lvt for headroom at VREF 0.26 V, ss_cold; 60/1.25 in weak inversion at 15 uA
-* (gm/Id about 15); n-well on VDD (see headroom above); area 75 um^2 each: 1/f against beta
+* input pair, lvt for headroom at VREF 0.26 V, ss_cold; 60/1.25 near weak inversion at 27.5 uA
+* (gm/Id about 12.5); n-well on VDD (see headroom above); area 75 um^2 each: 1/f against beta
 XMP1 X1 INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMP2 X2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* NMOS mirror load, lvt W/L = 16/8: strong inversion, gm3/gm1 about 0.5 (its thermal noise),
-* area 128 um^2 each (its 1/f, the largest 1/f term), Vgs 0.70 V at ss_cold (pair headroom),
-* long L for the first stage's gain
-XMN3 X1 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN4 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS mirror load, lvt W/L = 29/8 at 27.5 uA: the current density (and so Vgs, 0.67 V at tt)
+* of the former 16/8 at 15 uA, so the second stage's Vgs still tracks it (offset); strong
+* inversion, gm3/gm1 about 0.6 (its thermal noise), area 232 um^2 each (its 1/f), long L for
+* the first stage's gain
+XMN3 X1 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58
+XMN4 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58 ps=58.58
 
 * second stage: regular-Vt W/L = 80/5 at 30 uA, weak inversion, gm6 about 0.45 mS; its Vgs tracks
 * the mirror's (systematic offset, above); L = 5 for gain at VC = VREF (Vds 0.3 V)
 XMN6 OUT X2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* Miller compensation: Cc = 10 pF as two 5 pF MIMs stacked in one footprint (m3 and m4 MIM,
-* 50 x 50 um), bottom plates (c1, the larger parasitic) on OUT, which the second stage drives;
+* Miller compensation: Cc = 16.3 pF as two 8.2 pF MIMs stacked in one footprint (m3 and m4 MIM,
+* 64 x 64 um), bottom plates (c1, the larger parasitic) on OUT, which the second stage drives;
 * nulling resistor about 3.4 kOhm (zero near the output pole with 8 pF), res_high_po 1.41 x 14 um
-XCC CCM OUT sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCC2 CCM OUT sky130_fd_pr__cap_mim_m3_2 w=49.85 l=49.85
+XCC CCM OUT sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCC2 CCM OUT sky130_fd_pr__cap_mim_m3_2 w=64 l=64
 XRZ X2 CCM VSS sky130_fd_pr__res_high_po w=1.41 l=14
 
 * power-down switches
