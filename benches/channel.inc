@@ -38,6 +38,10 @@ aseq [en_d rstn_d clk] [d_pre d_st2 d_st1 d_sh2s d_sh2r d_sh1s d_sh1r d_rst d_pd
 aout [d_pre d_st2 d_st1 d_sh2s d_sh2r d_sh1s d_sh1r d_rst d_pd] [b_pre b_st2 b_st1 b_sh2s b_sh2r b_sh1s b_sh1r b_rst b_pd] toana
 .model toana dac_bridge(out_low=0 out_high={vdig} t_rise=0.2n t_fall=0.2n)
 rpd b_pd pd 1k
+* The operating point at time zero is the power-down state (the bridges give 0 V there, which would
+* be PD low: a biased start that could hide a slow start-up, second review case 1); the sequencer then
+* holds PD high in its reset state until the deck enables it at ten.
+.ic v(pd)={vdig}
 rrst b_rst rst 1k
 rsh1r b_sh1r sh1r 1k
 rsh1s b_sh1s sh1s 1k

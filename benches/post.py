@@ -93,13 +93,16 @@ def pdown(data, vdig):
 
 
 def wake(data, vdig):
-    """From PD falling: until OUTR, OUTS and OUTS - OUTR each stay within 1 mV of their values 30 us
-    after release; and VC at 5 us against VC at the end of frame 1's reset (RST's first fall)."""
+    """From PD falling (its last fall, the release): until OUTR, OUTS and OUTS - OUTR each stay within
+    1 mV of their values 30 us after release; and VC at 5 us against VC at the end of frame 1's reset
+    (RST's first fall after the release)."""
     t = column(data, "time")
     falls = crossings(t, column(data, "v(pd)"), vdig / 2, "fall")
     if not falls:
         raise MeasureError("wake: PD never falls")
-    t0 = falls[0]
+    # The release is PD's last fall: at time zero PD may blip low for a clock period until the
+    # sequencer's reset takes hold, and that blip is not the wake-up being measured.
+    t0 = falls[-1]
     outr, outs = column(data, "v(outr)"), column(data, "v(outs)")
     cds = [s - r for r, s in zip(outr, outs)]
     end = t0 + 30e-6

@@ -14,10 +14,13 @@ the followers buffering VREF: a CTIA that took 20 us to start would have passed 
 reset sample (taken 10 us after release) and so the first reading after wake-up were wrong. No
 other bench started from power-down.
 
-Now: every channel bench starts with the sequencer in power-down (PD high from time zero, so no
-block starts from a biased operating point; the wake bench holds it 5 us). Two project rows:
+Now: every channel bench starts in power-down: its operating point at time zero is solved with PD
+high (benches/channel.inc; before this the bridges gave PD low there, a fully biased start), and the
+sequencer holds PD high until the deck enables it (5 us in the wake bench). Two project rows:
 ``wake_vc`` (wake.vc_wake_mv <= 1 mV: VC 5 us after PD falls against the end of frame 1's reset)
 and ``first_frame`` (frames.first_frame_mv <= 1 mV: frame 1's dark reading against frame 3's).
+Shown at tt on the schematic: from a power-down start, wake_us 2.14, vc_wake_mv 0.0005, first_frame_mv
+0.096 (signoff sim, one run each); the CI run judges them at every corner.
 
 2. Reset-step rejection was tested at one signal level only
 -----------------------------------------------------------

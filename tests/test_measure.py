@@ -205,7 +205,8 @@ class Benches(unittest.TestCase):
 
     def test_wake_takes_the_slowest_output(self):
         t = [i * 1e-8 for i in range(4001)]
-        pd = [VDIG if x < 5e-6 else 0.0 for x in t]
+        # PD blips low for 50 ns at time zero (before the sequencer's reset), then is released at 5 us.
+        pd = [VDIG if (x < 5e-6 and not 1e-8 < x < 6e-8) else 0.0 for x in t]
         rst = pulse_train(t, [(5e-6, 12e-6)])
         vc = [0.3] * len(t)
         for late, early in (("r", "s"), ("s", "r")):

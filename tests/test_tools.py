@@ -23,11 +23,19 @@ class FramesSimulated(unittest.TestCase):
             run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n0 0\n3.5e-4 0\n")
             run_folder(root, "clear_frame", "frames", "ss_cold", "time v(outr)\n0 0\n2.5e-4 0\n")
             run_folder(root, "clear_frame", "bufdc", "tt", "v-sweep v(inr)\n0 0\n1 1\n")
+            # kstep_full writes kstep.dat: any .dat file of the run counts.
+            folder = os.path.join(root, "clear_frame", "spec", "kstep_full", "tt")
+            os.makedirs(folder)
+            with open(os.path.join(folder, "kstep.dat"), "w") as handle:
+                handle.write("time v(outr)\n0 0\n6.5e-4 0\n")
             run_folder(root, "clear_frame.sim.frames", "frames", "tt", "time v(outr)\n0 0\n9e-3 0\n")
+            with open(os.path.join(root, "clear_frame", "spec", "table.md"), "w") as handle:
+                handle.write("| Row | Limit |\n")
             found = frames_simulated.count(root)
             self.assertEqual(found[("clear_frame", "frames")][0], 2)
             self.assertAlmostEqual(found[("clear_frame", "frames")][1], 6.0)
             self.assertEqual(found[("clear_frame", "bufdc")], (1, 0.0))
+            self.assertAlmostEqual(found[("clear_frame", "kstep_full")][1], 6.5)
             self.assertNotIn(("clear_frame.sim.frames", "frames"), found)
 
     def test_empty_data_fails(self):

@@ -1,9 +1,9 @@
 """How many 100 us frames each bench simulated in a sign-off run, for the CI log (design review R11).
 
-Reads build/signoff/CONFIG/spec/BENCH/POINT/BENCH.dat (the time column a channel deck wrote) for
-every run, and prints per bench: runs, frames (simulated time / 100 us, summed) and the total. A
-bench that writes no time series (a loop gain, a DC sweep, the noise command) counts its runs with
-no frames. Usage: python3 tools/frames_simulated.py build/signoff
+Reads the .dat files in build/signoff/CONFIG/spec/BENCH/POINT/ (the time column that a deck wrote
+with wrdata) for every run, and prints per bench: runs, frames (simulated time / 100 us, summed; for
+a block bench's transient that is its length in frames too) and the total. A bench that writes no
+time series (a loop gain, the noise command) counts its runs with no frames. Usage: python3 tools/frames_simulated.py build/signoff
 """
 
 import os
@@ -34,14 +34,16 @@ def count(root):
         if ".sim." in config or not os.path.isdir(spec):  # signoff sim's folders: not the sign-off run
             continue
         for bench in sorted(os.listdir(spec)):
+            if not os.path.isdir(os.path.join(spec, bench)):  # signoff's table.md and values.csv
+                continue
             for point in sorted(os.listdir(os.path.join(spec, bench))):
                 folder = os.path.join(spec, bench, point)
                 if not os.path.isdir(folder):
                     continue
                 runs, frames = found.get((config, bench), (0, 0.0))
-                data = os.path.join(folder, f"{bench}.dat")
-                seconds = last_time(data) if os.path.exists(data) else None
-                found[(config, bench)] = (runs + 1, frames + (seconds or 0.0) / FRAME_S)
+                times = [last_time(os.path.join(folder, name)) for name in sorted(os.listdir(folder)) if name.endswith(".dat")]
+                seconds = max([x for x in times if x is not None], default=0.0)
+                found[(config, bench)] = (runs + 1, frames + seconds / FRAME_S)
     return found
 
 

@@ -39,7 +39,23 @@ RESULTS_TABLE
 
 ## Headroom at ss_cold, 1.71 V (design review R1)
 
-HEADROOM_TABLE
+For each input pair and switch, the input range where it conducts at ss_cold (ss, 1.71 V, -40 C,
+res/cap high), from the operating points of benches/headroom.sp (schematic; `signoff sim
+signoff/clear_frame.toml headroom --corner ss_cold --schematic`, one run, DC sweeps in 50 mV
+steps). The signal range there is VREF (0.31 V at ss_cold) to VREF + 0.72 V = 1.03 V, with margin
+to VREF + 0.85 V = 1.16 V.
+
+| pair or switch | conducts from | to | measure |
+|---|---|---|---|
+| follower PMOS (lvt) input pair | 0 V | 0.83 V | carries at least 10% of its 34 uA tail |
+| follower native NMOS (nfet_03v3_nvt) input pair | 0.50 V | beyond 1.40 V (end of sweep) | carries at least 10% of the tail |
+| follower S, both pairs together | 0.05 V | beyond 1.40 V | output within 1.1 mV of its input |
+| CTIA PMOS (lvt) input pair, at its input common mode (the VREF pin) | 0.05 V | 0.89 V | VC - VREF within 1 mV in reset |
+| sample, read and precharge transmission gates (one lvt size, NMOS 0.84/0.15, PMOS 1.68/0.35) | 0 V | beyond 1.50 V | on-resistance at most 12.5 kOhm (peak at 0.9 V) against 20 kOhm |
+
+The followers' pairs overlap from 0.50 to 0.83 V and carry equal currents near 0.63 V, about VREF +
+0.32 V: at this corner the handover lies close to mid-scale, which design review R9 asks to avoid;
+it is listed in signoff/pending with the mismatch linearity run that would show its cost.
 
 ## Use
 
