@@ -20,12 +20,13 @@
 *        leakage) with 1.5 pF to VDD: corner near 100 Hz, far under the CDS band (1/90 us).
 *        What is left at the hold cap: the filter's own kT/C tail 23 uV, the VREF resistor 24,
 *        the output units 24, and the BIASC path into the CTIA (NMOS units, bench) about 40 uV.
-*        VREF over the corners (op, scratch bench): 0.231 (ss, res low, -40 C) to 0.337 V (ff,
-*        res high, 85 C, 1.89 V), 0.9 % under the unfiltered first cut.
+*        VREF over the corners (schematic, operating points of a design-time deck that is not
+*        part of the project, one run each): 0.231 (ss, res low, -40 C) to 0.337 V (ff, res high,
+*        85 C, 1.89 V), 0.9 % under the unfiltered first cut.
 * Wake:  a transmission gate shorts the filter in PD and for 3.3 us after PD falls (a one-shot
 *        from the NMOS gate line discharging 0.58 pF: no static current), so PGF follows PG
 *        at once; VREF is within 0.4 mV 3 us after PD falls at tt, ss_hot, ss_cold and ff_hot
-*        (scratch bench).
+*        (schematic, the same design-time deck; the wake row judges the whole channel in CI).
 *
 * No start-up circuit: every current derives from the external IBIAS; there is no
 * self-biased loop with a zero-current state.

@@ -79,7 +79,8 @@ Xpreip pre_on pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 
 * Tracking filter: a kit poly resistor between VC and the sample switches. With the 2 pF hold cap
 * that tracks while integrating it makes a 1.6 MHz pole, which cuts the CTIA's wideband output
-* noise at the hold cap (at tt the CTIA's share of the read noise fell from 272 to 234 uV). The
+* noise at the hold cap (the CTIA's share of the read noise fell from 272 to 234 uV: noise bench, tt,
+* schematic, one signoff sim run each way). The
 * constant ramp lags by slope x RC, 8 mV/us x 0.1 us = 0.8 mV at full scale: a gain term, not a
 * nonlinearity. The reset sample, 3 us after RST falls with 4 pF tracking (tau 0.19 us), is
 * settled to e^-15. res_high_po, 1 um wide for matching, l = 150 um: about 48 kOhm.

@@ -25,7 +25,7 @@ IBIAS->[bias: mirror, VREF, PD] --> bias lines                  PD -> every bloc
 | reset_switch | cells/reset_switch.spice | lvt NMOS across Cint with a half-width series dummy on IN |
 | sample_bank | cells/sample_bank.spice | four 2 pF MIM hold caps (four 0.5 pF units each), lvt transmission gates, a 48 kOhm tracking filter |
 | buffer_pair | cells/buffer_pair.spice | two identical followers: lvt PMOS and native NMOS input pairs with a current-switch handover, folded-cascode summing, class-AB output |
-| bias | cells/bias.spice | the 10 uA reference mirrored to the blocks, VREF (22.5 uA into a poly resistor, 20 pF bypass), power-down |
+| bias | cells/bias.spice | the 10 uA reference mirrored to the blocks; VREF from 22.5 uA into a poly resistor with a 20 pF bypass, its output mirror's gates filtered (bypassed for 3.3 us after PD falls); power-down |
 | clear_frame | cells/clear_frame.spice | the top: the macro's pins, wiring the five blocks |
 | sequencer | rtl/sequencer.sv | synthesisable SystemVerilog: frame timing, wake-up state, power-down; co-simulated in every channel bench by ngspice's d_cosim (Icarus) |
 
@@ -35,7 +35,42 @@ benches/noise.py are the project's measurements, with their tests in tests/.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the CI run of commit 247f259 (`make test` in a fresh clone: `signoff run
+signoff/clear_frame.toml`, SIGNOFF OPEN), all from the **schematic** (no block is drawn yet; wire
+loads estimated), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-40 C, res/cap high), ss_hot (ss, 1.71 V, 85 C, res/cap high), ff_hot (ff, 1.89 V, 85 C, res/cap
+low). Where a bench prints several values at a corner, the worst is given. Read noise is an
+estimate (.noise plus the sampled kT/C terms; benches/noise.py), as the specification says.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| fullscale_tt (frames) | 0.684 to 0.756 | 0.713 | | | | V |
+| fullscale (frames) | 0.612 to 0.828 | 0.713 | 0.626 | 0.627 | 0.814 | V |
+| reset_step (kstep, mid-scale) | <= 0.5 | 0.099 | 0.026 | 0.057 | 0.097 | mV |
+| settling (read) | <= 180 | 112 | 128 | 126 | 99 | ns |
+| settling_stretch (read, stretch) | <= 120 | 112 | 128 (missed) | 126 (missed) | 99 | ns |
+| linearity | <= 3.6 | 0.112 | 0.204 | 0.054 | 0.217 | mV |
+| frame_mismatch (darkpair, sigma of 30 fixed-seed samples) | <= 3 | 0.040 | | | | mV |
+| active_power | <= 0.8 | 0.666 | | | | mW |
+| pd_current (pdown) | <= 2 | | | | 1.456 | uA |
+| read_noise (estimate) | <= 250 | 204.5 | | | | uV rms |
+| wake | <= 5 | 2.14 | 2.67 | 2.59 | 1.75 | us |
+| ctia_stability (lowest of three states) | >= 50 | 74.4 | 88.3 | 79.2 | 62.2 | deg |
+| buffer_stability (lowest of six) | >= 50 | 66.4 | 69.5 | 71.2 | 65.4 | deg |
+| buffer_follow (bufdc at 1.71 V) | <= 1.8 | 0.342 | 0.187 | 0.521 | 0.655 | mV |
+| read_gain (project row) | >= 0.97 | 0.987 | 0.989 | 0.988 | 0.985 | |
+| ctia_int_bw (project row) | >= 0.6 | 0.800 | 0.978 | 0.696 | 0.674 | MHz |
+| first_frame (project row) | <= 1 | 0.096 | 0.0005 | 0.065 | 0.011 | mV |
+| wake_vc (project row) | <= 1 | 0.0005 | 0.025 | 0.004 | 0.0005 | mV |
+| reset_step_full (project row, kstep at 1.2 nA) | <= 0.5 | 0.070 | 0.034 | 0.061 | 0.030 | mV |
+| kstep_pred (project row, bufdc at 1.71 V) | <= 0.5 | 0.144 | 0.099 | 0.205 | 0.190 | mV |
+| model_agreement, dynamic_range (stretch), logic_bench, logic_reset, flow_routed, flow_slack_slow, flow_slack_fast | | not built | | | | |
+
+The planted fault (tests/faults/read_switch_other_pair.patch: pair 2's reset-cap read switch wired
+to pair 1's cap) fails reset_step in the same run (signoff's faults check passed); at tt alone it
+read 39.6 mV (`signoff sim ... kstep --corner tt` on a patched copy, one run). The run simulated
+73 bench runs and about 196 frames of 100 us (tools/frames_simulated.py; the fault's four kstep
+runs are not counted there). What is not built or not met is in signoff/pending.
 
 ## Headroom at ss_cold, 1.71 V (design review R1)
 
