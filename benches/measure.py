@@ -179,11 +179,12 @@ def step_error(vin_r, out_r, vin_s, out_s, step):
     if step <= 0:
         raise MeasureError("the step must be positive")
     base = interpolate(vin_r, out_r, vin_r[0] + step) - out_r[0]
+    interpolate(vin_s, out_s, vin_s[0])  # checks once that S's input rises
     worst = None
-    for v in vin_s:
+    for v, out in zip(vin_s, out_s):
         if v + step > vin_s[-1]:
             break
-        error = interpolate(vin_s, out_s, v + step) - interpolate(vin_s, out_s, v) - base
+        error = value_at(vin_s, out_s, v + step) - out - base
         if worst is None or abs(error) > abs(worst[0]):
             worst = (error, v - vin_s[0])
     if worst is None:
