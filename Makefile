@@ -3,6 +3,8 @@
 #   make rtl       the sequencer, compiled for ngspice's d_cosim (Icarus): build/rtl/sequencer.vvp
 #   make unit      short tests of the project's own measurements (benches/measure.py, post.py, noise.py)
 #   make frames    the main bench: the whole channel at typical (signoff sim ... frames --corner tt)
+#   make headroom  the README's headroom table: benches/headroom.sp at ss_cold on the schematic (it reads
+#                  device currents by instance name, which extraction renumbers)
 #   make signoff   signoff run on every configuration in signoff/ (the sign-off; minutes)
 #   make test      all of it, as CI runs it: unit tests, then sign-off, the pending list and the
 #                  frames each bench simulated
@@ -16,7 +18,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all rtl unit frames signoff test clean
+.PHONY: all rtl unit frames headroom signoff test clean
 
 all: rtl
 
@@ -31,6 +33,9 @@ unit:
 
 frames: rtl
 	signoff sim signoff/clear_frame.toml frames --corner tt
+
+headroom:
+	signoff sim signoff/clear_frame.toml headroom --corner ss_cold --schematic
 
 # Every configuration is run whole; a failing one fails the target after all have run.
 signoff: rtl

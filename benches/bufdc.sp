@@ -24,7 +24,7 @@ rpd pdsrc pd 1k
 vsw vin vref pwl(0 0 20u 0 164u 0.72)
 rsr vin inr 5k
 rss vin ins 5k
-xdut inr ins outr outs biasb pd vdd 0 buffer_pair
+xdut inr ins outr outs outr outs biasb pd vdd 0 buffer_pair
 clr outr 0 3p
 cls outs 0 3p
 .control

@@ -2,16 +2,16 @@ ctia_loop: CTIA OTA loop gain by Tian's method in the three feedback states the 
 * State 1: reset, 4 pF on VC (frame start: the pair's two hold caps track VC).
 * State 2: reset, 8 pF on VC (wake-up: all four hold caps track VC).
 * State 3: integrating, 2 pF on VC (the signal hold cap tracking), RST low.
-* Each state is its own copy of the circuit: ctia_ota with its feedback broken at its inverting
-* input (the gate side, x = ING*, is the loop's input; the detector node IN* is the return side),
-* the real reset_switch, Cint of the same kit device and size as in cells/ctia.spice, the
-* detector's 0.3 pF and 1 GOhm from IN to VREF, the hold caps through the sample bank's switch
+* Each state is its own copy of the circuit: the ctia cell as signoff supplies it (schematic or
+* extracted), its loop broken between its ports IN (Cint's top plate, the detector node: the return
+* side, y = IN*) and INN (the OTA's inverting input: the loop's input, x = ING*), which the top level
+* wires together (design review R16); the real reset_switch, the detector's 0.3 pF and 1 GOhm from IN to VREF, the hold caps through the sample bank's switch
 * resistance (1 kOhm, below its few kOhm, so the load is the more capacitive), and its own BIASC
 * from a kit NMOS mirror sinking 5 uA. Two AC runs: a 1 V series source in the break (Tv), then a
 * 1 A shunt current into x (Ti); T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian; Middlebrook's combination),
 * exact for any loading on either side of the break.
-* A fourth copy is the whole ctia block (ctia_ota and Cint as the block is used) closed in reset
-* with 4 pF: its operating point gives the static reset level vos_mv = VC - VREF.
+* A fourth copy is the ctia block wired as in the top level (IN to INN), closed in reset with 4 pF:
+* its operating point gives the static reset level vos_mv = VC - VREF.
 * Figures: pm_deg (states 1, 2, 3, in that order), int_bw_mhz (state 3's unity-loop-gain
 * frequency), plus vc_op_mv (state 3's operating point, VC - VREF, must be within 50 mV or both
 * state-3 figures are voided), t0_db, gbw_mhz (state 1) and idd_ua (state 3, one CTIA from VDD).
@@ -58,10 +58,9 @@ VRSTL rstl 0 0
 RRST3 rstl rst3 1k
 
 * ---- state 1: reset, 4 pF -----------------------------------------------------------------
-XOTA1 ing1 vref1 vc1 bc1 pd1 vdd1 0 ctia_ota
+XCTIA1 in1 ing1 vref1 vc1 bc1 pd1 vdd1 0 ctia
 VI1 ing1 in1 DC 0 AC 1
 II1 0 ing1 DC 0 AC 0
-XCI1 in1 vc1 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XRS1 in1 vc1 rst1 vdd1 0 reset_switch
 CDET1 in1 vref1 0.3p
 RDET1 in1 vref1 1G
@@ -71,10 +70,9 @@ RH1B vc1 h1b 1k
 CH1B h1b 0 2p
 
 * ---- state 2: reset, 8 pF (wake-up) -----------------------------------------------------------
-XOTA2 ing2 vref2 vc2 bc2 pd2 vdd2 0 ctia_ota
+XCTIA2 in2 ing2 vref2 vc2 bc2 pd2 vdd2 0 ctia
 VI2 ing2 in2 DC 0 AC 1
 II2 0 ing2 DC 0 AC 0
-XCI2 in2 vc2 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XRS2 in2 vc2 rst2 vdd2 0 reset_switch
 CDET2 in2 vref2 0.3p
 RDET2 in2 vref2 1G
@@ -88,10 +86,9 @@ RH2D vc2 h2d 1k
 CH2D h2d 0 2p
 
 * ---- state 3: integrating, 2 pF ---------------------------------------------------------------
-XOTA3 ing3 vref3 vc3 bc3 pd3 vdd3 0 ctia_ota
+XCTIA3 in3 ing3 vref3 vc3 bc3 pd3 vdd3 0 ctia
 VI3 ing3 in3 DC 0 AC 1
 II3 0 ing3 DC 0 AC 0
-XCI3 in3 vc3 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XRS3 in3 vc3 rst3 vdd3 0 reset_switch
 * bench-only DC path across Cint so that the operating point exists
 RDC3 in3 vc3 10G
@@ -101,7 +98,7 @@ RH3A vc3 h3a 1k
 CH3A h3a 0 2p
 
 * ---- whole block, closed in reset with 4 pF: static reset level -----------------------------
-XCTIA4 in4 vref4 vc4 bc4 pd4 vdd4 0 ctia
+XCTIA4 in4 in4 vref4 vc4 bc4 pd4 vdd4 0 ctia
 XRS4 in4 vc4 rst4 vdd4 0 reset_switch
 CDET4 in4 vref4 0.3p
 RDET4 in4 vref4 1G

@@ -19,12 +19,12 @@ vpd pd 0 0
 * follower S (R held at 0.3 V)
 vr inr 0 0.3
 vfs ins 0 0.3
-xbuf inr ins outr outs biasb pd vdd 0 buffer_pair
+xbuf inr ins outr outs outr outs biasb pd vdd 0 buffer_pair
 cr outr 0 3p
 cs outs 0 3p
 * CTIA in reset
 vcm cm 0 0.3
-xctia in cm vc biasc pd vdd 0 ctia
+xctia in in cm vc biasc pd vdd 0 ctia
 xrst in vc rsthi vdd 0 reset_switch
 vrsthi rsthi 0 {vdd}
 * the precharge switch of a bank, PRE high, 1 uA out of BINS

@@ -55,11 +55,11 @@ CTIA_DECK = """* noise: the CTIA while integrating, at the tracking hold cap
 .include {netlist}
 .option sparse
 {common}
-xctia in vref vc biasc 0 vdd 0 ctia
+xctia in in vref vc biasc 0 vdd 0 ctia
 xrst in vc 0 vdd 0 reset_switch
 xbank vc vref 0 vdd 0 0 0 0 0 binr bins 0 vdd 0 sample_bank
 * tracking: SH1S high; every other control low; followers as the next stage
-xbuf binr bins outr outs biasb 0 vdd 0 buffer_pair
+xbuf binr bins outr outs outr outs biasb 0 vdd 0 buffer_pair
 cline_r outr 0 3p
 cline_s outs 0 3p
 * bench only: the DC path across Cint, and the detector's capacitance and shunt, all noiseless
@@ -87,7 +87,7 @@ FOLLOWER_DECK = """* noise: the two followers, inputs held at VREF through the p
 .option sparse
 {common}
 xbank vref vref 0 0 0 0 0 0 vdd binr bins 0 vdd 0 sample_bank
-xbuf binr bins outr outs biasb 0 vdd 0 buffer_pair
+xbuf binr bins outr outs outr outs biasb 0 vdd 0 buffer_pair
 cline_r outr 0 3p
 cline_s outs 0 3p
 .control

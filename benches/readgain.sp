@@ -7,7 +7,7 @@ readgain: the read path's gain, sample bank and followers, at five held levels (
 .param cyc=4u
 xbias ibias pd vref biasc biasb vdd 0 bias
 xbank vc vref sh1r sh1s sh2r sh2s st1 st2 pre binr bins pd vdd 0 sample_bank
-xbuf binr bins outr outs biasb pd vdd 0 buffer_pair
+xbuf binr bins outr outs outr outs biasb pd vdd 0 buffer_pair
 vdd vdd 0 {vdd}
 vbench vbench 0 1.8
 iref nref 0 10u

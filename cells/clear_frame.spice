@@ -1,5 +1,7 @@
 * clear_frame: the readout channel's top level (the hard macro's pins). It only wires the five
 * blocks; each block is its own file in cells/, listed as a leaf cell in signoff/clear_frame.toml.
+* The feedback wires of the CTIA (IN to its OTA's inverting input) and of each follower (OUTR to FBR,
+* OUTS to FBS) run here, at the top, so that loop benches break them at the blocks' ports.
 * Benches .include this file; the blocks' netlists come from signoff (schematic or extracted).
 *
 *   IN    detector node, CTIA virtual ground at VREF; photocurrent flows out of IN
@@ -9,10 +11,10 @@
 *   OUTR, OUTS  reset and signal column lines (3 pF each, outside); CDS output = OUTS - OUTR
 .subckt clear_frame VDD VSS IN VREF IBIAS PD RST SH1R SH1S SH2R SH2S ST1 ST2 PRE OUTR OUTS
 xbias IBIAS PD VREF BIASC BIASB VDD VSS bias
-xctia IN VREF VC BIASC PD VDD VSS ctia
+xctia IN IN VREF VC BIASC PD VDD VSS ctia
 xrst IN VC RST VDD VSS reset_switch
 xbank VC VREF SH1R SH1S SH2R SH2S ST1 ST2 PRE BINR BINS PD VDD VSS sample_bank
-xbuf BINR BINS OUTR OUTS BIASB PD VDD VSS buffer_pair
+xbuf BINR BINS OUTR OUTS OUTR OUTS BIASB PD VDD VSS buffer_pair
 * Estimated wire loads between the blocks (schematic only): VC runs from the CTIA to the bank
 * (about 30 fF with the reset switch's branch); IN, the virtual ground, about 10 fF; VREF about
 * 40 fF across the macro (the bias block's 20 pF bypass dominates); each bias line about 20 fF.

@@ -28,7 +28,7 @@
 * NMOS mirror gate and the second-stage gate go to VSS, VC is pulled to VSS.
 
 * ---------------------------------------------------------------------------------------------
-* ctia_ota: the OTA alone, so that a loop-gain bench can break the feedback at INN.
+* ctia_ota: the OTA alone (private to this cell).
 * INN inverting (the detector node IN), INP non-inverting (VREF), OUT (VC).
 .subckt ctia_ota INN INP OUT BIASC PD VDD VSS
 
@@ -86,8 +86,11 @@ CWX2 X2 VSS 3f
 .ends ctia_ota
 
 * ---------------------------------------------------------------------------------------------
-.subckt ctia IN VREF VC BIASC PD VDD VSS
-XOTA IN VREF VC BIASC PD VDD VSS ctia_ota
+* ctia: IN is Cint's top plate (the detector node), INN the OTA's inverting input. The two are wired
+* together in the top level, cells/clear_frame.spice, so that a loop-gain bench can break the
+* integrating loop at a port of the cell, on the extracted netlist too (design review R16).
+.subckt ctia IN INN VREF VC BIASC PD VDD VSS
+XOTA INN VREF VC BIASC PD VDD VSS ctia_ota
 * Cint: one MIM, (8.51 + 0.15)^2 um^2 * 2 fF/um^2 = 0.150 pF; top plate (c0) on IN, the
 * sensitive node, bottom plate (the larger parasitic) on VC, which the OTA drives.
 XCINT IN VC sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51

@@ -83,8 +83,11 @@ Xpreip pre_on pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * schematic, one signoff sim run each way). The
 * constant ramp lags by slope x RC, 8 mV/us x 0.1 us = 0.8 mV at full scale: a gain term, not a
 * nonlinearity. The reset sample, 3 us after RST falls with 4 pF tracking (tau 0.19 us), is
-* settled to e^-15. res_high_po, 1 um wide for matching, l = 150 um: about 48 kOhm.
-XRtrk VC vcf VSS sky130_fd_pr__res_high_po w=1 l=150
+* settled to e^-15. res_high_po at 0.69 um, a width the kit's generator draws (it draws 0.35, 0.69,
+* 1.41, 2.85 and 5.73 um only), l = 103 um: 49.1 kOhm at tt like the former 1 x 150 um (ngspice op,
+* tt, one run each), so its noise (4kTR) and the filter's pole are unchanged; one resistor, so no
+* matching rides on its width, and the narrower body has half the area and substrate capacitance.
+XRtrk VC vcf VSS sky130_fd_pr__res_high_po w=0.69 l=103
 * Sample switches: the filtered VC onto each hold cap.
 Xscr1n vcf sh1r_on cr1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xscr1p vcf sh1r_b cr1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

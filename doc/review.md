@@ -17,5 +17,5 @@ Second-review cases are in doc/design_review.rst.
 | R7 noise operating point | benches/noise.py prints the operating point it used (vc_op_mv) and fails beyond 50 mV; CTIA term CDS-weighted, followers' term unweighted from 1 kHz | met at tt in the CI run, schematic estimate: 204.5 uV (vc_op_mv about 5 mV); doc/noise.md has the three attempts on each term |
 | R8 a bright spot reads dark | the bench detector has its forward diode; the anti-eclipse measure and the overload bench are not built | not built: listed in signoff/pending (overload) |
 | R9 crossover offset under mismatch | the followers hand over near VREF + 0.2 V, away from the reset level and mid-scale; the printed linearity run with mismatch is not built | not built: listed in signoff/pending (linearity_mismatch) |
-| R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run (commit 247f259), schematic: buffer_follow 0.19 to 0.66 mV at 1.71 V; the headroom table is in the README (ss_cold); at ss_cold the followers hand over near mid-scale (listed in signoff/pending)0 |
-| R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) | met in the CI run (commit 247f259), schematic: buffer_follow 0.19 to 0.66 mV at 1.71 V; the headroom table is in the README (ss_cold); at ss_cold the followers hand over near mid-scale (listed in signoff/pending)1 |
+| R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run (commit 247f259), schematic: buffer_stability at least 65.4 deg (ff_hot; 66.4 at tt, 69.5 at ss_cold, 71.2 at ss_hot, lowest of six loops each); ctia_stability at least 62.2 deg (ff_hot; 74.4 at tt, 88.3 at ss_cold, 79.2 at ss_hot, lowest of three states each) |
+| R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) | met in the CI run (commit 247f259): 73 bench runs, about 196 frames of 100 us, plus the planted fault's four kstep runs; the landing's CI run (commit 6e67b0c) took 941 s on 8 cores, inside the 30-minute aim |
