@@ -8,7 +8,9 @@
 #   make layout    the drawn blocks: each layout/CELL.tcl run in Magic (the kit's device generators) into
 #                  build/layout/CELL.gds; no GDS is committed
 #   make layout-png  a PNG of each drawn block in doc/ (KLayout, tools/layout_png.py), committed
-#   make signoff   signoff run on every configuration in signoff/ (the sign-off; minutes)
+#   make signoff   signoff run on every configuration in signoff/, side by side (the sign-off; minutes)
+#   make crossings the crossings outside CI: each block's shortest bench at four crossings (sweeps/)
+#   make mismatch  linearity and kstep with 30 fixed-seed mismatch samples at tt, outside CI (sweeps/)
 #   make test      all of it, as CI runs it: unit tests, then sign-off, the pending list and the
 #                  frames each bench simulated
 #
@@ -26,7 +28,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUTS))
 PNGS := $(patsubst layout/%.tcl,doc/%.png,$(LAYOUTS))
 
-.PHONY: all rtl unit frames headroom layout layout-png signoff test clean
+.PHONY: all rtl unit frames headroom layout layout-png crossings mismatch signoff test clean
 
 all: rtl layout
 
@@ -50,6 +52,31 @@ layout-png: $(PNGS)
 doc/%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
+# Sweeps too long for CI. Each runs signoff sim on its configuration in sweeps/ and writes its record
+# in doc/ (tools/sweep_record.py), a miss as plainly as a pass; a missed row fails the target after
+# the record is written.
+CROSSING_BENCHES := ctia_loop eclipse_trip readgain buffer_loop bufdc frames linearity overload
+CROSSINGS := x_ss_cold_low,x_ff_hot_1v71,x_tt_low,x_tt_high
+SWEEP_JOBS ?= 4
+
+crossings: rtl layout
+	mkdir -p build/sweeps
+	status=0; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(SWEEP_JOBS) \
+	  --out build/sweeps/crossings > build/sweeps/crossings.log 2>&1 || status=$$?; \
+	cat build/sweeps/crossings.log; \
+	$(PYTHON) tools/sweep_record.py "Crossings: each block's shortest bench at four crossings" \
+	  build/sweeps/crossings build/sweeps/crossings.log > doc/crossings.md.new && mv doc/crossings.md.new doc/crossings.md || status=1; \
+	exit $$status
+
+mismatch: rtl layout
+	mkdir -p build/sweeps
+	status=0; signoff sim sweeps/mismatch.toml linearity kstep --corner tt --samples 30 -j $(SWEEP_JOBS) \
+	  --out build/sweeps/mismatch > build/sweeps/mismatch.log 2>&1 || status=$$?; \
+	cat build/sweeps/mismatch.log; \
+	$(PYTHON) tools/sweep_record.py "Mismatch: linearity and kstep with 30 fixed-seed samples at tt" \
+	  build/sweeps/mismatch build/sweeps/mismatch.log > doc/mismatch.md.new && mv doc/mismatch.md.new doc/mismatch.md || status=1; \
+	exit $$status
+
 unit:
 	$(PYTHON) tests/run.py
 
@@ -59,14 +86,22 @@ frames: rtl
 headroom:
 	signoff sim signoff/clear_frame.toml headroom --corner ss_cold --schematic
 
-# Every configuration is run whole; a failing one fails the target after all have run.
+# Every configuration is run whole, side by side (design review R14); each one's log is printed
+# after all have run, and a failing one fails the target.
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; rm -f build/logs/*.rc; start=$$(date +%s); status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "== signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== frames simulated"; $(PYTHON) tools/frames_simulated.py build/signoff || status=1; \
+	echo "== the sign-off runs took $$(( ($$(date +%s) - start + 59) / 60 )) minutes side by side"; \
 	exit $$status
 
 test: unit signoff

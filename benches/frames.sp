@@ -2,7 +2,8 @@ frames: dark frame, 1.2 nA frame, dark frame, each read in the next frame
 * The main function at typical: fullscale_v = reading of the 1.2 nA frame less the mean of the two
 * dark readings. Also first_frame_mv: the first frame after wake-up against frame 3 (both dark).
 * Frame n starts about ten + 5 us + (n - 1) x 100 us; the photocurrent steps 0.5 us into a frame,
-* while RST is high.
+* while RST is high. The log ends with ngspice's rusage: iteration and time-point counts, by which
+* runs are compared (extracted against schematic) instead of by seconds on a shared machine.
 .param ten=1.01u
 .param toff=1
 .param f1={ten+5.04u}
@@ -16,5 +17,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata frames.dat v(outr) v(outs) v(st1) v(st2)
+rusage all
 .endc
 .end

@@ -15,6 +15,8 @@ from measure import (MeasureError, column, crossings, load, max_line_deviation, 
 # Photocurrents of the linearity bench, frame by frame (0.15 to 1.2 nA in equal steps): the deck's
 # PWL source steps through the same list.
 LINEARITY_NA = [0.15 * k for k in range(1, 9)]
+# Photocurrents of the overload bench, frame by frame (nA); the deck's PWL source steps through them.
+OVERLOAD_NA = [0.6, 1.2, 0.6, 1200, 0.6, 2.4, 5, 120, 0.6]
 # The reset-level step of kstep: 3 fC on the 0.15 pF Cint.
 KSTEP_V = 0.020
 
@@ -44,6 +46,22 @@ def kstep(data, vdig):
     return {"shift_mv": shifts, "step_mv": step}
 
 
+def overload(data, vdig):
+    """Frames at OVERLOAD_NA, each read in the next frame: the least overload reading less the full-scale
+    (1.2 nA) reading; each later 0.6 nA reading against the first; IN's lowest voltage."""
+    found = need_reads(reads(data, vdig), len(OVERLOAD_NA), "overload")[: len(OVERLOAD_NA)]
+    pairs = [r[1] for r in found]
+    if pairs != [1 + i % 2 for i in range(len(OVERLOAD_NA))]:
+        raise MeasureError(f"overload: frames were read from pairs {pairs}, not alternately from pair 1")
+    cds = [r[2] for r in found]
+    fullscale = cds[OVERLOAD_NA.index(1.2)]
+    over = [v for v, na in zip(cds, OVERLOAD_NA) if na > 1.2]
+    normal = [v for v, na in zip(cds, OVERLOAD_NA) if na == 0.6]
+    return {"over_margin_mv": 1e3 * (min(over) - fullscale),
+            "recover_mv": [1e3 * abs(v - normal[0]) for v in normal[1:]],
+            "in_min_v": min(column(data, "v(in)")), "over_v": over}
+
+
 def read(data, vdig):
     """One 1.2 nA frame, read: settling of OUTS - OUTR to 1 mV from ST rising (50% at the pin)."""
     t = column(data, "time")
@@ -66,11 +84,12 @@ def linearity(data, vdig):
 
 
 def darkpair(data, vdig):
-    """A dark frame on pair 1, then one on pair 2: the signed difference of their readings."""
+    """A dark frame on pair 1, then one on pair 2: the signed difference of their readings, and their
+    mean, the column's dark CDS level (the offset that fixed-pattern correction removes)."""
     first, second = need_reads(reads(data, vdig), 2, "darkpair")[:2]
     if (first[1], second[1]) != (1, 2):
         raise MeasureError(f"darkpair: read pairs {first[1]}, {second[1]}, not 1, 2")
-    return {"diff_mv": 1e3 * (first[2] - second[2])}
+    return {"diff_mv": 1e3 * (first[2] - second[2]), "offset_mv": 1e3 * (first[2] + second[2]) / 2}
 
 
 def power(data, vdig, vdd):
@@ -153,7 +172,7 @@ def readgain(data, vdig, hold_pf=2.0):
             "cin_ff": 1e3 * hold_pf * (1 / worst - 1)}
 
 
-BENCHES = {"frames": frames, "kstep": kstep, "kstep_full": kstep, "read": read, "linearity": linearity, "darkpair": darkpair,
+BENCHES = {"frames": frames, "overload": overload, "kstep": kstep, "kstep_full": kstep, "read": read, "linearity": linearity, "darkpair": darkpair,
            "power": power, "pdown": pdown, "wake": wake, "bufdc": bufdc, "readgain": readgain}
 
 

@@ -1,12 +1,13 @@
 * ctia: capacitive transimpedance amplifier of the clear-frame channel.
 * Two-stage Miller OTA (PMOS lvt input pair, NMOS lvt mirror load, NMOS common-source second
 * stage with a PMOS current-source load, MIM Miller cap with a poly nulling resistor) and the
-* integration capacitor Cint (one kit MIM, 0.15 pF) from IN to VC.
+* integration capacitor Cint (one kit MIM, 0.15 pF) from IN to VC, and a limit on VC's swing
+* (about VDD - 0.25 V) for overload.
 * Photocurrent leaves IN, so VC ramps up from VREF (0.26 to 0.35 V) by up to 0.72 V in 90 us.
 *
 * Currents (the bias block sinks 5 uA from BIASC; PMOS mirror unit W/L = 10/4 per 5 uA):
-*   BIASC diode 5 uA + input-pair tail 55 uA + second stage 30 uA = 90 uA (93 uA in ctia_loop
-*   at tt). The 70 uA budget is exceeded on purpose: the power row has room (0.63 of 0.8 mW)
+*   BIASC diode 5 uA + input-pair tail 55 uA + second stage 30 uA + swing limit 2 x 2 uA = 94 uA
+*   (93 uA in ctia_loop at tt before the swing limit). The 70 uA budget is exceeded on purpose: the power row has room (0.63 of 0.8 mW)
 *   and the current buys read noise; the ceiling agreed for the CTIA is 95 uA.
 * What sets the sizes:
 *   - noise: the CDS-weighted white noise at VC goes as kT/(beta*Cc) at a given beta*GBW
@@ -78,6 +79,22 @@ XMX1 X1 PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMX2 X2 PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VC pull-down: L = 0.5 keeps its off-leakage from VC negligible
 XMOD OUT PDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VC swing limit (design review R12). Past full scale the second stage would pull VC to VDD; the
+* bank's lvt sample and read switches then sit at Vsg = 0 (gate at VDD) and leak into the pair held
+* for its read. MCL sinks the second stage's 30 uA once VC nears SCL = VDD - 2 uA x 125 kOhm
+* (about VDD - 0.25 V): MRL is its 1/20 replica at 2 uA with its source on SCL, so MCL carries
+* 20 x 2 uA = 40 uA (> 30 uA) with its source at SCL, and VC stops there. Below the knee MCL only
+* loads the OTA's output, whose loop keeps VC right: at the highest normal VC (about 1.12 V, ff at
+* 1.71 V) it is 0.3 V below the knee, about 3e-4 of its 40 uA. The switches then see Vsg <= -0.25 V
+* at the rail, 2.5 decades less leakage. Regular-Vt devices: least leakage into VC while off.
+* PD: BIASC at VDD stops the 2 uA legs and GCL rises to SCL, so MCL is off and nothing draws.
+XMCLR GCLN BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCLD GCLN GCLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCLS GCL GCLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRCL VDD SCL VSS sky130_fd_pr__res_high_po w=0.35 l=124.5
+XMRL GCL GCL SCL VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCL VSS GCL OUT VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * estimated wire loads (to VSS)
 CWIN INN VSS 3f

@@ -164,11 +164,51 @@ class Benches(unittest.TestCase):
         with self.assertRaises(MeasureError):
             post.kstep(channel(times, [1, 1, 2, 2, 1, 2], [0.36] * 6), VDIG)
 
+    def overload_data(self, cds, pairs=None, in_low=-0.32):
+        times = [60e-6 + 100e-6 * k for k in range(len(cds))]
+        data = channel(times, pairs or [1 + k % 2 for k in range(len(cds))], cds, step=20e-9)
+        data["v(in)"] = [0.3 if i % 1000 else in_low for i in range(len(data["time"]))]
+        return data
+
+    def test_overload_known_answer(self):
+        cds = [0.360, 0.720, 0.361, 1.000, 0.3605, 0.950, 0.900, 0.800, 0.3598]
+        got = post.overload(self.overload_data(cds), VDIG)
+        self.assertAlmostEqual(got["over_margin_mv"], 80.0, places=3)
+        for value, want in zip(got["recover_mv"], [1.0, 0.5, 0.2]):
+            self.assertAlmostEqual(value, want, places=3)
+        self.assertEqual(len(got["recover_mv"]), 3)
+        self.assertAlmostEqual(got["in_min_v"], -0.32, places=6)
+        self.assertEqual(len(got["over_v"]), 4)
+
+    def test_overload_least_overload_in_both_orders_and_an_eclipse_is_negative(self):
+        first = [0.360, 0.720, 0.360, 0.750, 0.360, 0.950, 0.900, 1.100, 0.360]
+        last = [0.360, 0.720, 0.360, 1.100, 0.360, 0.950, 0.900, 0.750, 0.360]
+        for cds in (first, last):
+            self.assertAlmostEqual(post.overload(self.overload_data(cds), VDIG)["over_margin_mv"], 30.0, places=3)
+        eclipse = [0.360, 0.720, 0.360, 0.010, 0.360, 0.950, 0.900, 1.100, 0.360]
+        self.assertAlmostEqual(post.overload(self.overload_data(eclipse), VDIG)["over_margin_mv"], -710.0, places=3)
+
+    def test_overload_fails_without_in_or_reads_or_alternation(self):
+        cds = [0.36, 0.72, 0.36, 1.0, 0.36, 0.95, 0.9, 0.8, 0.36]
+        data = self.overload_data(cds)
+        del data["v(in)"]
+        with self.assertRaises(MeasureError):
+            post.overload(data, VDIG)
+        with self.assertRaises(MeasureError):
+            post.overload(self.overload_data(cds[:8]), VDIG)
+        with self.assertRaises(MeasureError):
+            post.overload(self.overload_data(cds, pairs=[1, 2, 1, 1, 2, 1, 2, 1, 2]), VDIG)
+
     def test_darkpair_sign(self):
         got = post.darkpair(channel([60e-6, 160e-6], [1, 2], [0.004, 0.001]), VDIG)
         self.assertAlmostEqual(got["diff_mv"], 3.0, places=4)
+        self.assertAlmostEqual(got["offset_mv"], 2.5, places=4)
         got = post.darkpair(channel([60e-6, 160e-6], [1, 2], [0.001, 0.004]), VDIG)
         self.assertAlmostEqual(got["diff_mv"], -3.0, places=4)
+        self.assertAlmostEqual(got["offset_mv"], 2.5, places=4)
+        # A negative dark level keeps its sign.
+        got = post.darkpair(channel([60e-6, 160e-6], [1, 2], [-0.004, -0.002]), VDIG)
+        self.assertAlmostEqual(got["offset_mv"], -3.0, places=4)
 
     def test_linearity_known_bend(self):
         cds = [0.6 * i for i in post.LINEARITY_NA]

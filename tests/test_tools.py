@@ -1,4 +1,5 @@
-"""Short tests of tools/frames_simulated.py: a known count, and missing or garbled input failing."""
+"""Short tests of tools/frames_simulated.py and tools/sweep_record.py: a known answer, and missing or
+garbled input failing."""
 
 import os
 import sys
@@ -7,6 +8,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import frames_simulated  # noqa: E402
+import sweep_record  # noqa: E402
 
 
 def run_folder(root, config, bench, point, text):
@@ -54,6 +56,39 @@ class FramesSimulated(unittest.TestCase):
         with tempfile.TemporaryDirectory() as root:
             self.assertEqual(frames_simulated.main(["x", root]), 1)
             self.assertEqual(frames_simulated.main(["x", os.path.join(root, "missing")]), 2)
+
+
+class SweepRecord(unittest.TestCase):
+    def write(self, folder, name, text):
+        path = os.path.join(folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_known_record_keeps_a_miss(self):
+        with tempfile.TemporaryDirectory() as root:
+            values = self.write(root, "values.csv", "row,where,value,unit,netlist\n"
+                                "linearity,x_tt_low,0.21,mV,schematic\nlinearity,x_ff_hot_1v71,4.2,mV,schematic\n"
+                                "fullscale,x_tt_low,0.70,V,schematic\n")
+            log = self.write(root, "log", "frames x_tt_low: fullscale_v=0.70\n"
+                             "row linearity, missed on the schematic: 4.2 mV (at most 3.6) at x_ff_hot_1v71\n"
+                             "row fullscale, met on the schematic: 0.70 V\n")
+            text = sweep_record.record("Crossings", sweep_record.read_values(values), sweep_record.row_lines(log), "abc")
+            self.assertIn("| x_ff_hot_1v71 | 4.2 | schematic |", text)
+            self.assertIn("- row linearity, missed on the schematic", text)
+            self.assertLess(text.index("## linearity"), text.index("## fullscale"))
+            self.assertNotIn("frames x_tt_low", text)
+
+    def test_garbled_or_missing_input_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            for text in ("", "row,where,value\nx,tt,1\n", "row,where,value,unit,netlist\nx,tt,abc,mV,schematic\n",
+                         "row,where,value,unit,netlist\n"):
+                with self.assertRaises(sweep_record.RecordError):
+                    sweep_record.read_values(self.write(root, "v.csv", text))
+            with self.assertRaises(sweep_record.RecordError):
+                sweep_record.read_values(os.path.join(root, "missing.csv"))
+            with self.assertRaises(sweep_record.RecordError):
+                sweep_record.row_lines(self.write(root, "log", "nothing judged\n"))
 
 
 if __name__ == "__main__":

@@ -99,3 +99,29 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
 - A 4 kOhm nulling resistor gave 48.7 deg and more noise from peaking. Fix: 8 kOhm.
 - Slew fell to about 16 V/us (34 uA into 2 pF of Miller cap) against the 20 V/us target; the
   settling rows are met (112 ns at tt). Listed in signoff/pending.
+
+## Overload (design review R8, R12, R13, R17)
+
+- **An overloaded frame corrupted the frame held for its read** (review run, tt, schematic): VC went
+  to VDD and the bank's lvt sample-switch PMOS, gate at VDD, sat at Vsg = 0 and leaked into the held
+  pair (a 0.6 nA frame read 25 mV low; at ff_hot it read 15 mV instead of 0.41 V); the overloaded
+  pair's signal cap at VDD would also leak through its read switch into BINS during the other pair's
+  read. Cause: nothing limited VC below the rail. Fix: the CTIA limits VC's swing to about VDD -
+  0.25 V (a PMOS clamp on VC, a 1/20 replica at 2 uA below a 125 kOhm drop from VDD), so every switch
+  gate at VDD stays 0.25 V above its terminals (about 2.5 decades less leakage). Overload bench at
+  tt: each later 0.6 nA reading within 0.033 mV of the first.
+- **The overloaded frame itself read about 10 mV (the eclipse):** the reset sample, 3 us after RST
+  falls, followed VC to the clip. Fix: the eclipse cell, a comparator on VC against VREF + about
+  0.1 V (93 to 113 mV over the four corners, eclipse_trip) that latches SH1R and SH2R low at the
+  bank from RST falling until RST rises; the overload then reads 1.18 to 1.26 V at tt, 0.47 V
+  above the 1.2 nA frame. The first comparator read 125 mV at tt: its second stage carried half its
+  load at the pair's balance (trip moved up), and the degenerated side's body effect added about
+  20 mV. Fix: second-stage NMOS twice the mirror's width, 80 kOhm instead of 100.
+- **IN goes below VSS in an overload** (in_min_v -0.36 V at tt): once VC stops at its limit the OTA
+  can no longer return the photocurrent through Cint, and the detector's own junction (the bench's
+  photodiode model) takes it, forward-biased from VREF. Why that is harmless here: the only
+  junctions on IN in the macro are the reset switch's and its dummy's n+ diffusions (about 0.5 um^2
+  of minimum-width diffusion); at 0.36 V forward they pass well under a pA, and the next frame's
+  reset returns IN to VREF (every later 0.6 nA reading within 0.033 mV). What would stop it: an
+  anti-blooming clamp on IN (a device from VREF that holds IN within about 0.2 V of VREF once the
+  CTIA clips), not built.
