@@ -77,7 +77,8 @@ proc mos {name type w l nf strips gates body} {
     if {[string match *nvt* $type]} { set hw [expr {$hw + 0.1}] ; set hh [expr {$w/2.0 + 0.965}] ; set goff 0.275
     } elseif {[string match pfet* $type]} { set hh [expr {$w/2.0 + 0.83}] ; set goff 0.32
     } else { set hh [expr {$w/2.0 + 0.785}] ; set goff 0.275 }
-    set x0 $X ; set y0 $ROWY
+    if {[sizing $hh]} return
+    set x0 $X ; set y0 [expr {$ROWY + $ROWH - 2*$hh}]
     place $name $type $x0 $y0 $hw $hh [list w $w l $l nf $nf viagt 100]
     set cx [expr {$x0 + $hw}] ; set cy [expr {$y0 + $hh}]
     set gy [expr {$cy + $w/2.0 + $goff}]
@@ -125,6 +126,11 @@ proc mos {name type w l nf strips gates body} {
         }
         if {$bar && $j > 1} continue
         if {$bar && [lsearch $done $net] >= 0} continue
+        # neighbouring fingers on one gate net (the pairs' inner fingers): pads joined, one stub
+        if {$j > 1 && $net eq [lindex $gates [expr {$j-2}]]} {
+            rect metal1 [expr {$gx - $pitch - $ph}] [expr {$gy-0.115}] [expr {$gx + $ph}] [expr {$gy+0.115}]
+            continue
+        }
         pin $net $gx $gy 1
     }
     # body: via on the guard ring's top side (on the first strip's stub when that is the same net)
@@ -135,7 +141,6 @@ proc mos {name type w l nf strips gates body} {
     }
     # n-wells (0.265 beyond the boundary) 1.27 apart
     set X [expr {$x0 + 2*$hw + ([string match pfet* $type] ? 1.9 : 1.5)}]
-    if {2*$hh > $ROWH} { set ROWH [expr {2*$hh}] }
 }
 # res NAME L NETBOT NETTOP : one straight 0.35 um high-resistance poly resistor (ring = VSS); the
 #   bottom end jogs out to the right in metal1 so that both stubs go up.
@@ -145,7 +150,8 @@ proc mos {name type w l nf strips gates body} {
 proc res {name l netbot nettop} {
     global X ROWY ROWH
     set hw 0.74 ; set hh [expr {$l/2.0 + 2.645}]
-    set x0 $X ; set y0 $ROWY
+    if {[sizing $hh]} return
+    set x0 $X ; set y0 [expr {$ROWY + $ROWH - 2*$hh}]
     place $name res_high_po_0p35 $x0 $y0 $hw $hh [list l $l viagt 100]
     set cx [expr {$x0 + $hw}] ; set cy [expr {$y0 + $hh}]
     set yt [expr {$cy + $l/2.0 + 1.0}] ; set yb [expr {$cy - $l/2.0 - 1.0}]
@@ -155,13 +161,13 @@ proc res {name l netbot nettop} {
     pin $nettop $cx $yt
     pin VSS [expr {$x0 + 0.15}] [expr {$y0 + 2*$hh}] 1
     set X [expr {$x0 + 2*$hw + 1.5}]
-    if {2*$hh > $ROWH} { set ROWH [expr {2*$hh}] }
 }
 proc reschain {name l n neta netb} {
     global X ROWY ROWH
     set ls [expr {round(100*(($l + 4.29)/$n - 0.13))/100.0}]
     set hw [expr {0.74 + ($n-1)*0.415}] ; set hh [expr {$ls/2.0 + 0.565}]
-    set x0 $X ; set y0 $ROWY
+    if {[sizing $hh]} return
+    set x0 $X ; set y0 [expr {$ROWY + $ROWH - 2*$hh}]
     place $name res_high_po_0p35 $x0 $y0 $hw $hh [list l $ls nx $n snake 1 viagt 100]
     set cx [expr {$x0 + $hw}] ; set cy [expr {$y0 + $hh}]
     set xa [expr {$cx - ($n-1)*0.415}] ; set xb [expr {$cx + ($n-1)*0.415}]
@@ -174,10 +180,20 @@ proc reschain {name l n neta netb} {
     }
     pin VSS [expr {$x0 + 0.15}] [expr {$y0 + 2*$hh}] 1
     set X [expr {$x0 + 2*$hw + 1.5}]
-    if {2*$hh > $ROWH} { set ROWH [expr {2*$hh}] }
 }
 
 # ---------------------------------------------------------------- rows, channels, verticals
+# A row is read twice: once for its height (SIZING), then placed with every device's top on the
+# row's top, so that every stub up to the channel is short.
+set SIZING 0
+proc sizing {hh} {
+    global SIZING ROWH
+    if {$SIZING} {
+        if {2*$hh > $ROWH} { set ROWH [expr {2*$hh}] }
+        return 1
+    }
+    return 0
+}
 # row { device commands }: places a row at ROWY, then its channel above it.
 set CH 0
 proc start_cell {name bus} {
@@ -207,13 +223,24 @@ proc devrow {body} {
     global PINS ROWY ROWH X CH TRACKS NETCH XMARGIN XMAX
     set PINS {}
     set ROWH 0
+    set ::SIZING 1
+    uplevel 1 $body
+    set ::SIZING 0
     set X $XMARGIN
     uplevel 1 $body
     if {$X > $XMAX} { set XMAX $X }
     incr CH
-    # one track per net, in order of first use
+    # one track per net, in order of first use; the follower inputs first (short stubs, and next
+    # to each other: INN follows INP in the loop, so their coupling is bootstrapped)
     set y [expr {$ROWY + $ROWH + 1.0}]
     set span [dict create]
+    foreach net {INN INP} {
+        if {[lsearch -index 0 $PINS $net] >= 0} {
+            set TRACKS($CH,$net) $y
+            lappend NETCH($net) $CH
+            set y [expr {$y + 0.7}]
+        }
+    }
     foreach p $PINS {
         lassign $p net x py horiz
         if {![info exists TRACKS($CH,$net)]} {
@@ -256,6 +283,10 @@ proc risers {fixed x0 tops} {
             while {1} {
                 set ok 1
                 foreach u $used { if {abs($u - $x) < 0.99} { set ok 0 } }
+                # keep 2 um clear of the input verticals (input capacitance)
+                foreach n {INN INP} {
+                    if {[dict exists $fixed $n] && abs([dict get $fixed $n] - $x) < 1.99} { set ok 0 }
+                }
                 if {$ok} break
                 set x [expr {$x + 1.0}]
             }
@@ -303,27 +334,30 @@ devrow {
     mos XB nfet_01v8 1 0.15 1 {VSS B} PDI VSS
 }
 devrow {
+    # native NMOS pair XN1/XN2 (W 2 each): 4 fingers ABBA on a shared source, dummies at the ends;
+    # centred under the PMOS pair (x 9.08) so the input wires stay short (input capacitance)
+    mos DN1 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
+    mos NP nfet_03v3_nvt 1 0.9 4 {TL VTN TR VTN TL} {INN INP INP INN} VSS
+    mos DN2 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
     # switch mirror XSD/XTN (W 8 each): one device of 8 fingers, AABBBBAA, dummies at the ends
     mos DS1 nfet_01v8_lvt 2 1 1 {VSS VSS} VSS VSS
     mos SDTN nfet_01v8_lvt 2 1 8 {VSS NSW VSS VTN VSS VTN VSS NSW VSS} NSW VSS
     mos DS2 nfet_01v8_lvt 2 1 1 {VSS VSS} VSS VSS
-    # native NMOS pair XN1/XN2 (W 2 each): 4 fingers ABBA on a shared source, dummies at the ends
-    mos DN1 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
-    mos NP nfet_03v3_nvt 1 0.9 4 {TL VTN TR VTN TL} {INN INP INP INN} VSS
-    mos DN2 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
     # NMOS cascodes XC3/XC4 (W 16) and the class-AB NMOS
     mos C3 nfet_01v8_lvt 8 0.5 2 {BL DL BL} VCN VSS
     mos C4 nfet_01v8_lvt 8 0.5 2 {BR B BR} VCN VSS
     mos ABN nfet_01v8_lvt 4 0.5 1 {B A} VABN VSS
 }
 devrow {
-    # tail XTP (W 60) and its resistor
-    mos TP pfet_01v8_lvt 10 1 6 {STP VT STP VT STP VT STP} BIASB VDD
-    res RTP 1.87 STP VDD
-    # PMOS pair XP1/XP2 (W 10 each): 4 fingers ABBA on a shared source, body at VT; dummies
+    # PMOS pair XP1/XP2 (W 10 each): 4 fingers ABBA on a shared source, body at VT; dummies;
+    # centred at x 9.08 above the native pair
+    set X 3.1
     mos DP1 pfet_01v8_lvt 5 0.5 1 {VDD VDD} VDD VDD
     mos PP pfet_01v8_lvt 5 0.5 4 {BL VT BR VT BL} {INN INP INP INN} VT
     mos DP2 pfet_01v8_lvt 5 0.5 1 {VDD VDD} VDD VDD
+    # tail XTP (W 60) and its resistor
+    mos TP pfet_01v8_lvt 10 1 6 {STP VT STP VT STP VT STP} BIASB VDD
+    res RTP 1.87 STP VDD
     # current switch XS1 + XS2 (W 3 each): one device of two fingers
     mos S pfet_01v8_lvt 3 0.5 2 {VT NSW VT} VSW VT
     # class-AB PMOS XABP (W 8) and the power-down pull of A
@@ -358,7 +392,7 @@ box [gsnap $mx2]um [gsnap $my]um [gsnap $mx2]um [gsnap $my]um
 magic::gencell [kit cap_mim_m3_1] CC2 w 22.361 l 22.361
 set ox1 [expr {$mx + 12.11}] ; set ox2 [expr {$mx2 + 12.11}] ; set oy [expr {$my + 11.38}]
 rect metal3 [expr {$ox1 + 12.0}] [expr {$oy - 8.0}] [expr {$ox2 - 12.0}] [expr {$oy + 8.0}]
-risers [dict create OUT [expr {$ox1 + 11.85}] A1 $ox1 B1 $ox2] 3.0 \
+risers [dict create OUT [expr {$ox1 + 11.85}] A1 $ox1 B1 $ox2 INN 8.58 INP 9.58] 3.0 \
     [dict create OUT [expr {$oy - 5.0}] A1 $oy B1 $oy]
 finish_cell $AMPW
 array set AMPVX [array get VX]
