@@ -99,3 +99,39 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
 - A 4 kOhm nulling resistor gave 48.7 deg and more noise from peaking. Fix: 8 kOhm.
 - Slew fell to about 16 V/us (34 uA into 2 pF of Miller cap) against the 20 V/us target; the
   settling rows are met (112 ns at tt). Listed in signoff/pending.
+
+## Buffer pair layout
+
+Figures from `signoff extract` / `signoff run signoff/buffer_pair.toml` and the channel benches
+at tt with the extracted pair.
+
+- **Magic stopped with "wrong # args: should be snap v" inside the generators.** The script's
+  grid-rounding proc was called `snap`, which replaced Magic's own `snap` command that the kit's
+  generators call. Fix: the proc is `gsnap`.
+- **Writing the GDS failed ("Failure to read entire subtree").** The script saved the follower's
+  .mag and a later `load` read it back from disk, where the generated devices had never been
+  saved. Fix: no .mag is saved; the GDS is written from memory.
+- **N-well spacing (nwell.2a) between neighbouring PMOS generators.** Their wells reach 0.265 um
+  beyond the boundary, so a 1.5 um gap left 0.97 um. Fix: 1.9 um between PMOS devices.
+- **Metal1 notch in the diode bridges of 1 um wide devices** (gate pad joined to its drain strip):
+  the bridge ended 0.04 um above the strip's via pad. Fix: the bridge starts 0.1 um below the
+  strip's top.
+- **Metal1 minimum area (met1.6) on the generators' bottom gate pads** of the 0.15 and 0.35 um
+  devices (0.29 x 0.23 um). Turning the bottom contact off (botc 0) moved the device off the
+  centre of its boundary and broke the pin positions. Fix: a 0.36 x 0.26 um metal1 patch on each
+  such pad.
+- **LVS refused the long bias resistors drawn as straight segments in series** (XRCP 213.93 um in
+  the layout against 221.91): each segment had been shortened by one contact head (~1 um) so that
+  the chain would simulate at the schematic value, and netgen compares the merged length within
+  1%. Fix: the generator's snake, one device a resistor; Magic extracts N (l + 0.13) - 4.29 um for
+  N columns of length l, and l is chosen for the schematic's length (the snake's local-interconnect
+  ends are contacted to metal1 in the script).
+- **LVS: port PD landed on a follower's net B.** Its label took the bias cell's own x without the
+  follower's width in front. Fix: offset by the follower's width.
+- **Extracted input capacitance 39.6 fF against the 30 fF target** (readgain cin_ff at tt;
+  schematic 24.7 fF). The rows were aligned at the bottom, so the input pairs' gate stubs ran 6 to
+  8 um up beside their source and drain stubs to a channel set by the tallest device, and the input
+  tracks ran about 20 um to verticals placed far away. Fix: devices top-aligned in each row, the
+  native pair under the PMOS pair, the input verticals above the pairs with 2 um clear around them,
+  the inner fingers' gate pads joined under one stub, the inputs' tracks first in each channel:
+  29.6 fF (g_min 0.9854, g_span 0.29%).
