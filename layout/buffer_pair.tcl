@@ -19,8 +19,12 @@
 # ---------------------------------------------------------------- drawing primitives
 set G 0.005
 proc gsnap {v} { global G; return [expr {round($v / $G) * $G}] }
+# the cursor box, in um (`box values` prints nothing)
+proc setbox {x0 y0 x1 y1} {
+    box values [gsnap $x0]um [gsnap $y0]um [gsnap $x1]um [gsnap $y1]um
+}
 proc rect {layer x0 y0 x1 y1} {
-    box [gsnap $x0]um [gsnap $y0]um [gsnap $x1]um [gsnap $y1]um
+    setbox $x0 $y0 $x1 $y1
     paint $layer
 }
 # via1 (metal1-metal2), via2 (metal2-metal3), via3 (metal3-metal4), centred on x y
@@ -65,7 +69,7 @@ proc kit {type} {
 }
 proc place {name type x0 y0 hw hh params} {
     puts "DEV $name $type [gsnap $x0] [gsnap $y0] [gsnap [expr {$x0+2*$hw}]] [gsnap [expr {$y0+2*$hh}]]"
-    box [gsnap $x0]um [gsnap $y0]um [gsnap $x0]um [gsnap $y0]um
+    setbox $x0 $y0 $x0 $y0
     eval magic::gencell [kit $type] $name $params
 }
 # mos NAME TYPE W L NF STRIPS GATES BODY : strips = nf+1 nets left to right (even ones source side),
@@ -385,10 +389,10 @@ devrow {
 # joined in metal3. Generator: origin 12.11, 11.38 from its prBoundary's corner.
 set mx 8.0
 set my [expr {$ROWY + 1.0}]
-box [gsnap $mx]um [gsnap $my]um [gsnap $mx]um [gsnap $my]um
+setbox $mx $my $mx $my
 magic::gencell [kit cap_mim_m3_1] CC1 w 22.361 l 22.361
 set mx2 [expr {$mx + 24.22 + 3.0}]
-box [gsnap $mx2]um [gsnap $my]um [gsnap $mx2]um [gsnap $my]um
+setbox $mx2 $my $mx2 $my
 magic::gencell [kit cap_mim_m3_1] CC2 w 22.361 l 22.361
 set ox1 [expr {$mx + 12.11}] ; set ox2 [expr {$mx2 + 12.11}] ; set oy [expr {$my + 11.38}]
 rect metal3 [expr {$ox1 + 12.0}] [expr {$oy - 8.0}] [expr {$ox2 - 12.0}] [expr {$oy + 8.0}]
@@ -463,19 +467,19 @@ array set BIASCH [array get NETCH]
 # ---- buffer_pair: R | bias | S (S mirrored about the pair's axis); the bus joins by abutment
 load buffer_pair -silent
 set by [expr {$AMPTR(0,VSS) - 0.17}]
-box 0um ${by}um 0um ${by}um
+setbox 0 $by 0 $by
 getcell buffer_pair_amp
-box [gsnap $AMPW]um ${by}um [gsnap $AMPW]um ${by}um
+setbox $AMPW $by $AMPW $by
 getcell buffer_pair_bias
 set XS [expr {$AMPW + $BIASW}]
-box [gsnap $XS]um ${by}um [gsnap $XS]um ${by}um
+setbox $XS $by $XS $by
 getcell buffer_pair_amp
 sideways
 # ports, labelled on metal in the top cell
 proc portlabel {name layer x y n} {
     set d [expr {$layer eq "metal4" ? 0.2 : 0.17}]
     rect $layer [expr {$x-$d}] [expr {$y-$d}] [expr {$x+$d}] [expr {$y+$d}]
-    box [gsnap $x]um [gsnap $y]um [gsnap $x]um [gsnap $y]um
+    setbox $x $y $x $y
     label $name c $layer
     port make $n
 }
