@@ -318,7 +318,6 @@ set XMARGIN 2.0
 
 # ---- buffer_pair_amp: one follower. Rows from the bus up: NMOS mirror and output, NMOS pairs and
 # cascodes, PMOS tail and pair, PMOS top sources and cascodes, then the two Miller caps.
-set AMPW 66.0
 set XMAX 0
 start_cell buffer_pair_amp $BUSNETS
 devrow {
@@ -387,7 +386,7 @@ devrow {
 }
 # Miller caps: 2 x 1 pF each side (22.361 um squares); top plates A1, B1; bottom plates OUT,
 # joined in metal3. Generator: origin 12.11, 11.38 from its prBoundary's corner.
-set mx 8.0
+set mx 2.5
 set my [expr {$ROWY + 1.0}]
 setbox $mx $my $mx $my
 magic::gencell [kit cap_mim_m3_1] CC1 w 22.361 l 22.361
@@ -398,6 +397,7 @@ set ox1 [expr {$mx + 12.11}] ; set ox2 [expr {$mx2 + 12.11}] ; set oy [expr {$my
 rect metal3 [expr {$ox1 + 12.0}] [expr {$oy - 8.0}] [expr {$ox2 - 12.0}] [expr {$oy + 8.0}]
 risers [dict create OUT [expr {$ox1 + 11.85}] A1 $ox1 B1 $ox2 INN 8.58 INP 9.58] 3.0 \
     [dict create OUT [expr {$oy - 5.0}] A1 $oy B1 $oy]
+set AMPW [expr {max($XMAX, $mx2 + 24.22 + 1.5) + 0.5}]
 finish_cell $AMPW
 array set AMPVX [array get VX]
 array set AMPTR [array get TRACKS]
