@@ -385,14 +385,16 @@ devrow {
     res RZ2 6.96 B B1
 }
 # Miller caps: 2 x 1 pF each side (22.361 um squares); top plates A1, B1; bottom plates OUT,
-# joined in metal3. Generator: origin 12.11, 11.38 from its prBoundary's corner.
+# joined in metal3. Generator: origin 12.11, 11.38 from its prBoundary's corner. The top plate's
+# contact (and its metal4) covers a central fifth of the plate (ccov 20): Magic counts the whole
+# metal4 over the bottom plate as wiring, 44.5 fF a cap at full coverage, 11.3 fF at a fifth.
 set mx 2.5
 set my [expr {$ROWY + 1.0}]
 setbox $mx $my $mx $my
-magic::gencell [kit cap_mim_m3_1] CC1 w 22.361 l 22.361
+magic::gencell [kit cap_mim_m3_1] CC1 w 22.361 l 22.361 ccov 20
 set mx2 [expr {$mx + 24.22 + 3.0}]
 setbox $mx2 $my $mx2 $my
-magic::gencell [kit cap_mim_m3_1] CC2 w 22.361 l 22.361
+magic::gencell [kit cap_mim_m3_1] CC2 w 22.361 l 22.361 ccov 20
 set ox1 [expr {$mx + 12.11}] ; set ox2 [expr {$mx2 + 12.11}] ; set oy [expr {$my + 11.38}]
 rect metal3 [expr {$ox1 + 12.0}] [expr {$oy - 8.0}] [expr {$ox2 - 12.0}] [expr {$oy + 8.0}]
 risers [dict create OUT [expr {$ox1 + 11.85}] A1 $ox1 B1 $ox2 INN 8.58 INP 9.58] 3.0 \
