@@ -135,3 +135,8 @@ at tt with the extracted pair.
   native pair under the PMOS pair, the input verticals above the pairs with 2 um clear around them,
   the inner fingers' gate pads joined under one stub, the inputs' tracks first in each channel:
   29.6 fF (g_min 0.9854, g_span 0.29%).
+- **Extracted read settled in 117.7 ns against 112.5 on the schematic** (UGF 10.2 instead of
+  11.1 MHz at VREF). Magic counted the Miller caps' whole metal4 top-plate contact over the bottom
+  plate as wiring: 44.5 fF from OUT to A1 and to B1, on top of the MIM device (the MIM's top plate
+  lies between them in silicon). Fix: the generator's contact coverage at a fifth (ccov 20),
+  11.3 fF a cap: 111.8 ns, UGF 10.5 MHz, PM 66.4 to 79.1 deg at tt.
