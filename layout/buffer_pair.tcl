@@ -50,8 +50,7 @@ proc via3 {x y} {
 
 # ---------------------------------------------------------------- pins and channels
 # A pin: net, x, y of its via1 (metal1 below). Each row's pins go to the channel above the row.
-set PITCH 0.7      ;# metal3 track pitch (0.34 wide)
-set VPITCH 1.0     ;# metal4 vertical pitch (0.4 wide)
+# Metal2 stubs 0.2 wide; metal3 tracks 0.34 wide at a 0.7 pitch; metal4 verticals 0.4 wide at 1.0.
 proc pin {net x y {horiz 0}} {
     global PINS
     lappend PINS [list $net [gsnap $x] [gsnap $y] $horiz]
@@ -68,6 +67,7 @@ proc kit {type} {
     return sky130::sky130_fd_pr__$type
 }
 proc place {name type x0 y0 hw hh params} {
+    # placement report in the log: name, kind, boundary
     puts "DEV $name $type [gsnap $x0] [gsnap $y0] [gsnap [expr {$x0+2*$hw}]] [gsnap [expr {$y0+2*$hh}]]"
     setbox $x0 $y0 $x0 $y0
     eval magic::gencell [kit $type] $name $params
@@ -198,7 +198,8 @@ proc sizing {hh} {
     }
     return 0
 }
-# row { device commands }: places a row at ROWY, then its channel above it.
+# start_cell NAME BUS, then devrow { device commands } for each row from the bottom (each places
+# its row at ROWY and its channel above it), then risers, then finish_cell WIDTH.
 set CH 0
 proc start_cell {name bus} {
     global PINS TRACKS CH ROWY BUS NETCH SPAN
@@ -262,7 +263,9 @@ proc devrow {body} {
     set ROWY [expr {$y + 1.3}]
     return
 }
-# verticals: XS is a dict net -> x (fixed ones); the others take free x from x0 upwards
+# risers FIXED X0 TOPS: a metal4 vertical for each net on more than one channel (or in TOPS, a dict
+# net -> top y, for the Miller caps' plates); FIXED is a dict net -> x, the others take free x
+# from X0 upwards.
 proc risers {fixed x0 tops} {
     global TRACKS NETCH SPAN BUS VX
     array unset VX
