@@ -15,6 +15,8 @@
 * 1.71 V (18.7 kOhm at 0.9 V with half the width: too near the 20 kOhm target); tracking tau 2 pF x
 * 13 kOhm = 26 ns; the gate charge is about 3 fF a device, under 1 mV on 2 pF before the TG's
 * opposite charges cancel.
+* Drawn: layout/sample_bank.tcl (kit generators, common-centroid hold array in a dummy ring); the
+* wiring is simulated from the extracted layout, so no wire loads are estimated here.
 * Hold caps: each 2 pF = four 0.5 pF kit MIM units (w = l = 15.66 um: 2 fF/um^2 x (15.66 + 0.15)^2),
 * separate instances so that each unit draws its own mismatch; the layout places the sixteen units
 * in a common-centroid array. Top plate (c0) on the hold node, bottom plate on VSS.
@@ -132,14 +134,4 @@ Xccs2_1 cs2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 Xccs2_2 cs2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 Xccs2_3 cs2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* Estimated wire loads (schematic only; a drawn bank drops these): each hold node about 5 fF of
-* metal 2 and 3 to its switches; the VC bus across the array about 20 fF; each follower-input net
-* about 10 fF across the bank to the buffer pair.
-Cwcr1 cr1 VSS 5f
-Cwcs1 cs1 VSS 5f
-Cwcr2 cr2 VSS 5f
-Cwcs2 cs2 VSS 5f
-Cwvc VC VSS 20f
-Cwbr BINR VSS 10f
-Cwbs BINS VSS 10f
 .ends sample_bank
