@@ -1,0 +1,8 @@
+# A small PNG of a drawn block for the docs: klayout -zz -r tools/layout_png.py -rd gds=GDS -rd png=PNG
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 700)
