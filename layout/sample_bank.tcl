@@ -189,13 +189,26 @@ for {set ci 1} {$ci <= 4} {incr ci} {
     }
 }
 # VSS shields: a metal4 line right of each hold line (the last beside the next column's VSS strip),
-# tied to the bottom-plate sheet by via3 in every row, so no hold line couples to another net
+# tied to the bottom-plate sheet by via3 in every row and run down to the tracks, so no hold line
+# couples to another net
 for {set ci 1} {$ci <= 4} {incr ci} {
     foreach k {0 1 2 3} {
         set xs [expr {[xline $ci $k] + 0.6 + 0.42 + 0.25}]
-        rect metal4 [expr {$xs - 0.25}] $ay [expr {$xs + 0.25}] [expr {[yrow 4] + 0.8}]
+        rect metal4 [expr {$xs - 0.25}] [dict get $trk H sh0] [expr {$xs + 0.25}] [expr {[yrow 4] + 0.8}]
         foreach q {0 1 2 3 4} { sq via3 $xs [expr {[yrow $q] - 4.0}] 0.17 }
     }
+}
+# VSS shields between vertically adjacent plates (different nets in every column), from the column's
+# first shield to its units' VSS strip
+for {set ci 1} {$ci <= 4} {incr ci} {
+    for {set q 1} {$q <= 4} {incr q} {
+        set y [expr {[yrow $q] - 8.3}]
+        rect metal4 [expr {[xline $ci 0] + 0.6 + 0.42}] [expr {$y - 0.225}] [expr {[xcol $ci] + 8.5}] [expr {$y + 0.225}]
+        rect metal4 [expr {[xcol $ci] + 8.26}] [expr {$y - 0.4}] [expr {[xcol $ci] + 8.74}] [expr {$y + 0.4}]
+    }
+    set y [expr {[yrow 4] + 8.3}]
+    rect metal4 [expr {[xline $ci 0] + 0.6 + 0.42}] [expr {$y - 0.225}] [expr {[xcol $ci] + 8.5}] [expr {$y + 0.225}]
+    rect metal4 [expr {[xcol $ci] + 8.26}] [expr {$y - 0.4}] [expr {[xcol $ci] + 8.74}] [expr {$y + 0.4}]
 }
 # equal spans for the four hold tracks and their metal2 shields
 set lo 1e9; set hi -1e9
