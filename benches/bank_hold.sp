@@ -17,8 +17,9 @@ bank_hold: sample_bank alone: both pairs sampled, held 150 us, read through ST
 * the node from each PMOS switch's well and 0.3 pA out through each NMOS, against the kit's own
 * junction and channel leakage of under 0.5 pA at ff_hot (one op run each way, both switch kinds).
 * Left at 1 pS it alone would droop the CDS difference by 0.22 mV in 150 us at every corner, so the
-* deck sets gmin to 1 fS: the figures are the kit models' leakage.
-.option gmin=1e-15
+* deck sets gmin to 1 fS: the figures are the kit models' leakage. reltol 1e-5: at the default 1e-3
+* inj_diff_mv read 0.23 mV at tt, at 1e-4 0.087 and at 1e-5 0.100 (same layout, one run each).
+.option gmin=1e-15 reltol=1e-5
 xbank vc vref sh1r sh1s sh2r sh2s st1 st2 pre binr bins pd vdd 0 sample_bank
 vdd vdd 0 {vdd}
 vvref vref 0 0.30
