@@ -99,3 +99,33 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
 - A 4 kOhm nulling resistor gave 48.7 deg and more noise from peaking. Fix: 8 kOhm.
 - Slew fell to about 16 V/us (34 uA into 2 pF of Miller cap) against the 20 V/us target; the
   settling rows are met (112 ns at tt). Listed in signoff/pending.
+
+## sample_bank layout
+
+- **Hold nets coupled to one another through the array's wiring.** First extraction: cr1-cs1 42 fF,
+  cr2-cs1 38 fF, cr2-cs2 36 fF (2% of a hold cap): the four hold lines ran side by side on metal4 in
+  each channel between array columns. Fix: a VSS metal4 shield beside each line and metal2 VSS
+  shields between the hold tracks: 2.4 to 4.8 fF. The rest came from vertically adjacent plates of
+  different caps (and, with it, kstep's shift_mv at tt was 0.234 mV extracted against 0.094 mV on
+  the schematic); VSS metal4 shields between the plate rows and along the lines down to the tracks:
+  1.7 to 2.0 fF, shift_mv 0.009 mV.
+- **Magic DRC "MiM cap contact width < 0.32 um" under each metal5 via.** A via4 on the top plate
+  overlapped the MIM contact (mimcc), which covers the whole plate, and split it. Fix: the
+  generator's ccov -85 leaves the west 15% of each plate without contacts; the via4 sits there on
+  metal4 joined to the plate.
+- **met4.5b: metal4 beside a plate wider than 3 um needs 0.4 um.** The channel gaps were 0.36 um.
+  Fix: 0.42 um gaps, array column pitch 27.8 um.
+- **Shield vias off the shield; via2 enclosure.** A via3 drawn above a shield's end made a lone
+  metal4 square (met4.4a), and the via2s from the VSS shields to the bottom-plate sheet had 0.01 um
+  of metal2 past them. Fix: the via3s moved inside the shields; 0.5 um metal2 pads under the via2s.
+  New shields beside the generator's VSS strips left 0.1 um gaps (met4.2): bridged on metal4.
+- **The second `make layout` failed: "Failure to read entire subtree of the cell".** The first run
+  had saved sample_bank.mag in build/layout without the generated device cells; the next `load`
+  read it. Fix: the script deletes a stale sample_bank.mag and saves none (the GDS is the output).
+- **bank_hold droop 0.223 mV at ff_hot (schematic 0.253) against 0.2, nearly equal at -40 C.** Not
+  the kit's leakage: ngspice's gmin (1 pS) sits across every junction, so each PMOS switch's well
+  pushed about 1.6 pA into a hold node at 0.30 V and each NMOS pulled 0.3 pA (op runs of one switch
+  at ff_hot), more at the low reset sample than at the high signal one. Fix: the deck sets gmin to
+  1 fS; the kit models' own leakage then droops the CDS difference by 7.5 uV at ff_hot.
+- **inj_diff_mv moved by 0.15 mV with the integrator's tolerance.** 0.23 mV at tt with the default
+  reltol (1e-3), 0.087 at 1e-4, 0.100 at 1e-5. Fix: the deck runs at reltol 1e-5 (same run time).
