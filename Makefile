@@ -8,6 +8,8 @@
 #   make layout    the drawn blocks: each layout/CELL.tcl run in Magic (the kit's device generators) into
 #                  build/layout/CELL.gds; no GDS is committed
 #   make layout-png  a PNG of each drawn block in doc/ (KLayout, tools/layout_png.py), committed
+#   make bank-mismatch  bank_hold with 20 mismatch samples at tt on the extracted bank (outside CI);
+#                  its record, notes/bank_mismatch.txt, is committed with the run that made it
 #   make signoff   signoff run on every configuration in signoff/ (the sign-off; minutes)
 #   make test      all of it, as CI runs it: unit tests, then sign-off, the pending list and the
 #                  frames each bench simulated
@@ -26,7 +28,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUTS))
 PNGS := $(patsubst layout/%.tcl,doc/%.png,$(LAYOUTS))
 
-.PHONY: all rtl unit frames headroom layout layout-png signoff test clean
+.PHONY: all rtl unit frames headroom layout layout-png bank-mismatch signoff test clean
 
 all: rtl layout
 
@@ -58,6 +60,11 @@ frames: rtl
 
 headroom:
 	signoff sim signoff/clear_frame.toml headroom --corner ss_cold --schematic
+
+bank-mismatch: layout
+	@{ echo "# make bank-mismatch at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
+	  signoff sim signoff/sample_bank.toml bank_hold --corner tt --samples 20 2>&1; } > notes/bank_mismatch.txt; \
+	  status=$$?; cat notes/bank_mismatch.txt; exit $$status
 
 # Every configuration is run whole; a failing one fails the target after all have run.
 signoff: rtl layout

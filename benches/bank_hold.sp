@@ -12,7 +12,8 @@ bank_hold: sample_bank alone: both pairs sampled, held 150 us, read through ST
 *   inj_diff_mv  pair 1's injection error less pair 2's, absolute, mV: each error is the read CDS
 *                output v(bins) - v(binr) at the end of its ST pulse less the 0.72 V applied on VC,
 *                so the read gain, common to both pairs, cancels
-*   cds1_mv, cds2_mv  the read CDS outputs; droop1_mv, droop2_mv the signed droops (information)
+*   cds1_mv, cds2_mv  the read CDS outputs; droop1_mv, droop2_mv the signed droops, inj_signed_mv
+*                the signed pair difference (information; mismatch runs take its sigma)
 * ngspice puts gmin (default 1 pS) across every junction: at a held 0.30 V that is about 1.6 pA into
 * the node from each PMOS switch's well and 0.3 pA out through each NMOS, against the kit's own
 * junction and channel leakage of under 0.5 pA at ff_hot (one op run each way, both switch kinds).
@@ -73,7 +74,8 @@ let droop2_mv = 1000 * ((h2b - r2b) - (h2a - r2a))
 let droop_mv = max(abs(droop1_mv), abs(droop2_mv))
 let cds1_mv = 1000 * (os1 - or1)
 let cds2_mv = 1000 * (os2 - or2)
-let inj_diff_mv = abs((cds1_mv - 720) - (cds2_mv - 720))
-print droop1_mv droop2_mv droop_mv cds1_mv cds2_mv inj_diff_mv
+let inj_signed_mv = (cds1_mv - 720) - (cds2_mv - 720)
+let inj_diff_mv = abs(inj_signed_mv)
+print droop1_mv droop2_mv droop_mv cds1_mv cds2_mv inj_signed_mv inj_diff_mv
 .endc
 .end
