@@ -63,6 +63,10 @@ BIN wiring, and the sample switches' injection). The droop is taken with ngspice
 (see the deck): at the default 1 pS gmin alone droops the held difference by 0.22 mV (schematic
 0.25 mV) in 150 us at every corner.
 
+Mismatch, 20 samples at tt (`make bank-mismatch`, record in notes/bank_mismatch.txt): the signed
+pair-to-pair injection difference is 0.007 to 0.210 mV, sigma 0.050 mV (budget 1 mV sigma); the
+droop stays under 0.0011 mV.
+
 ## In the channel (kstep, tt)
 
 The reset-step row (limit 0.5 mV), the whole channel with the bank extracted, against all
