@@ -74,7 +74,9 @@ proc stub {ch net x y1 w} {
     use $ch $net $x
 }
 
-# place a transistor with its origin at (x, y); pins: gate down to channel gch, the rest up to sch
+# place a transistor with its origin at (x, y); pins: gate down to channel gch, the rest up to sch.
+# Each device has its own guard ring (its body: VSS tap or VDD n-well tap), metal on its left side
+# (viagl 100); the gate is contacted below only (topc 0) so the drain and source stubs rise clear.
 proc fet {name kind x y d g s b gch sch} {
     global kinds
     lassign [dict get $kinds $kind] dev par bx by gb sdx sdt bdx bdt gh
