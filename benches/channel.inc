@@ -53,22 +53,22 @@ rpre b_pre pre 1k
 
 * Time-step guard for the co-simulation (bench only, off the circuit): Icarus cannot step back, so an
 * analog step that ngspice rejects after the sequencer has moved on stops the run ("time reversal").
-* That happens where a sequencer edge moves a large node or the circuit switches fast just after
-* one: around the reads, where the followers slew; after RST's edges, where an overloaded frame slews
-* VC and IN (RST falling) and the next frame dumps a railed hold cap onto VC (RST rising); and in the
-* reset-sample window, from RST falling until SHkR has fallen, where the anti-eclipse guard may stop
-* the reset sample (design review R17; a 5 nA frame at ff_hot stopped there). While PRE is low (a
-* read), while RST is low and an SHkR line is high, or for about 1.5 us after an edge of RST or of
-* SH1R and SH2R, this oscillator puts an analog breakpoint every 2 ns on a dummy net, so those steps
-* stay short and are accepted; elsewhere it ticks at 1 kHz and costs nothing. Its control gctl is
-* built from bench-only copies of the pins' drives (B sources that load nothing) and 4 us low-passes.
+* That happens where a sequencer edge moves a large node, or the circuit switches fast just after one:
+* around the reads, where the followers slew; after RST's edges, where an overloaded frame slews VC
+* and IN (RST falling) and the next frame dumps a railed hold cap onto VC (RST rising); and where the
+* anti-eclipse guard fires and stops a reset sample (design review R17; a 5 nA frame at ff_hot
+* stopped there, the guard firing just before SHkR fell). While PRE is low (a read), for about 0.8 us
+* after either edge of RST, or for about 0.6 us after the anti-eclipse comparator's output (eclipse's
+* node Y) starts to move, this oscillator puts an analog breakpoint every 2 ns on a dummy net, so
+* those steps stay short and are accepted; elsewhere it ticks at 1 kHz and costs nothing. Its
+* control gctl is built from bench-only copies (B sources that load nothing) and low-passes.
 bgrst grst 0 v=v(b_rst)
 rglp grst glp 1k
-cglp glp 0 4n
-bgshr gshr 0 v=v(b_sh1r)+v(b_sh2r)
-rgshr gshr gshrlp 1k
-cgshr gshrlp 0 4n
-bgctl gctl 0 v=min(min(v(pre), {vdig}-abs(v(grst)-v(glp))), min({vdig}-abs(v(gshr)-v(gshrlp)), (v(b_rst) < {vdig/2} && v(gshr) > {vdig/2}) ? 0 : {vdig}))
+cglp glp 0 2n
+bgy gy 0 v=v(xdut.xecl.y)
+rgy gy gylp 1k
+cgy gylp 0 0.2n
+bgctl gctl 0 v=min(min(v(pre), {vdig}-abs(v(grst)-v(glp))), abs(v(gy)-v(gylp)) > 0.1 ? 0 : {vdig})
 aguard gctl guard_d guardclock
 .model guardclock d_osc(cntl_array=[0 0.3 0.6 2.5] freq_array=[250e6 250e6 1e3 1e3] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 aguardout [guard_d] [guard_a] guardbridge

@@ -9,6 +9,7 @@ iph in vref 0
 .save v(outr) v(outs) v(st1) v(st2)
 .tran 20n {f1+252u}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

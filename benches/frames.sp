@@ -13,6 +13,7 @@ iph in vref pwl(0 0 {f1+100.5u} 0 {f1+100.7u} 1.2n {f1+200.5u} 1.2n {f1+200.7u} 
 .save v(outr) v(outs) v(st1) v(st2)
 .tran 20n {f1+352u}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

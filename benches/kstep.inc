@@ -16,6 +16,7 @@ ikick in vref pwl(0 0 {k3} 0 {k3+0.1u} 3n {k3+1u} 3n {k3+1.1u} 0 {k4} 0 {k4+0.1u
 .save v(outr) v(outs) v(st1) v(st2)
 .tran 20n {f1+652u}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

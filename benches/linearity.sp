@@ -14,6 +14,7 @@ iph in vref pwl(0 0 {f1-2u} 0 {f1-1.8u} 0.15n
 .save v(outr) v(outs) v(st1) v(st2)
 .tran 20n {f1+852u}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

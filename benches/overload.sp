@@ -27,6 +27,7 @@ iph in vref pwl(0 0 {f1-2u} 0 {f1-1.8u} 0.6n
 .save v(outr) v(outs) v(st1) v(st2) v(in)
 .tran 20n {f1+952u}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

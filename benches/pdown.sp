@@ -8,6 +8,7 @@ iph in vref 0
 .save v(pd) i(vdd)
 .tran 20n {toff+26u}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

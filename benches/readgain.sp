@@ -41,6 +41,7 @@ rst1 st1_s st1 1k
 .save v(vc) v(vref) v(bins) v(st1) v(sh1s)
 .tran 10n {5*cyc}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -10,6 +10,7 @@ iph in vref 0
 .save v(outr) v(outs) v(pd) v(rst) v(xdut.vc)
 .tran 20n {ten+30.5u}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -2,7 +2,7 @@
 * Two-stage Miller OTA (PMOS lvt input pair, NMOS lvt mirror load, NMOS common-source second
 * stage with a PMOS current-source load, MIM Miller cap with a poly nulling resistor) and the
 * integration capacitor Cint (one kit MIM, 0.15 pF) from IN to VC, and a limit on VC's swing
-* (about VDD - 0.25 V) for overload.
+* (about VDD - 0.35 V) for overload.
 * Photocurrent leaves IN, so VC ramps up from VREF (0.26 to 0.35 V) by up to 0.72 V in 90 us.
 *
 * Currents (the bias block sinks 5 uA from BIASC; PMOS mirror unit W/L = 10/4 per 5 uA):
@@ -81,18 +81,20 @@ XMX2 X2 PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMOD OUT PDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VC swing limit (design review R12). Past full scale the second stage would pull VC to VDD; the
-* bank's lvt sample and read switches then sit at Vsg = 0 (gate at VDD) and leak into the pair held
-* for its read. MCL sinks the second stage's 30 uA once VC nears SCL = VDD - 2 uA x 125 kOhm
-* (about VDD - 0.25 V): MRL is its 1/20 replica at 2 uA with its source on SCL, so MCL carries
-* 20 x 2 uA = 40 uA (> 30 uA) with its source at SCL, and VC stops there. Below the knee MCL only
-* loads the OTA's output, whose loop keeps VC right: at the highest normal VC (about 1.12 V, ff at
-* 1.71 V) it is 0.3 V below the knee, about 3e-4 of its 40 uA. The switches then see Vsg <= -0.25 V
-* at the rail, 2.5 decades less leakage. Regular-Vt devices: least leakage into VC while off.
+* bank's lvt switches, gates at VDD, would then sit at Vsg = 0 and leak into the pair held for its
+* read. MCL sinks the second stage's 30 uA once VC nears SCL = VDD - 2 uA x 175 kOhm (about VDD -
+* 0.35 V; 0.30 V at the resistor's low corner): MRL is its 1/20 replica at 2 uA with its source on
+* SCL, so MCL carries 20 x 2 uA = 40 uA (> 30 uA) with its source at SCL, and VC stops there. An lvt
+* PMOS at 85 C, ff, leaks about 1 decade less per 85 mV below Vsg = 0 (0.6 nA at -0.29 V, 40 pA at
+* -0.39 V, 1.68/0.35 um, ngspice op): 0.25 V left 15.6 mV on a held pair at ff_hot (overload
+* bench). Below the knee MCL only loads the OTA's output, whose loop keeps VC right: at the highest
+* normal VC (about 1.12 V, ff at 1.71 V, the tightest crossing) it is 0.29 V below the knee, about
+* 1e-3 of its 40 uA. Regular-Vt devices: least leakage into VC while off.
 * PD: BIASC at VDD stops the 2 uA legs and GCL rises to SCL, so MCL is off and nothing draws.
 XMCLR GCLN BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCLD GCLN GCLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLS GCL GCLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRCL VDD SCL VSS sky130_fd_pr__res_high_po w=0.35 l=124.5
+XRCL VDD SCL VSS sky130_fd_pr__res_high_po w=0.35 l=174.5
 XMRL GCL GCL SCL VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCL VSS GCL OUT VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -90,15 +90,31 @@ Xpreip pre_on pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * tt, one run each), so its noise (4kTR) and the filter's pole are unchanged; one resistor, so no
 * matching rides on its width, and the narrower body has half the area and substrate capacitance.
 XRtrk VC vcf VSS sky130_fd_pr__res_high_po w=0.69 l=103
-* Sample switches: the filtered VC onto each hold cap.
-Xscr1n vcf sh1r_on cr1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xscr1p vcf sh1r_b cr1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xscs1n vcf sh1s_on cs1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xscs1p vcf sh1s_b cs1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xscr2n vcf sh2r_on cr2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xscr2p vcf sh2r_b cr2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xscs2n vcf sh2s_on cs2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xscs2p vcf sh2s_b cs2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* Pair isolation (design review R12): each pair's two sample switches hang on a node of their own,
+* vcf1 or vcf2, which a transmission gate joins to vcf while that pair is written (SHkS high, cycles
+* 0 to 1900, and the wake-up state) and a weak NMOS holds at VREF otherwise. A held pair's switches
+* then see VREF on their far side, whatever VC does: with VC near its limit in an overload (VDD - 0.35
+* V) a switch with vcf on one side leaks about 0.1 nA at ff_hot and more at VC's limit, and a pair
+* is held 50 us into the next frame before its read. The isolation gate is the sample gate's size
+* and shares SHkS's decoded gates; it adds about 12 kOhm to the 49 kOhm tracking filter. The shunt,
+* nfet 0.42/8 (about 70 kOhm on), takes over as the gate opens; at that length the overlap of the
+* two moves a hold cap by microvolts, and it holds vcfk within 0.1 mV of VREF against nA of leakage.
+Xpi1n vcf sh1s_on vcf1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpi1p vcf sh1s_b vcf1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xpi1s vcf1 sh1s_b VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpi2n vcf sh2s_on vcf2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpi2p vcf sh2s_b vcf2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xpi2s vcf2 sh2s_b VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Sample switches: the pair's isolated node onto each hold cap.
+Xscr1n vcf1 sh1r_on cr1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xscr1p vcf1 sh1r_b cr1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xscs1n vcf1 sh1s_on cs1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xscs1p vcf1 sh1s_b cs1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xscr2n vcf2 sh2r_on cr2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xscr2p vcf2 sh2r_b cr2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xscs2n vcf2 sh2s_on cs2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xscs2p vcf2 sh2s_b cs2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * Read switches: pair 1 or pair 2 onto the follower inputs.
 Xrcr1n cr1 st1_on BINR VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
