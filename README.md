@@ -21,13 +21,21 @@ IBIAS->[bias: mirror, VREF, PD] --> bias lines                  PD -> every bloc
 
 | block | file | what |
 |---|---|---|
-| ctia | cells/ctia.spice | PMOS-input (lvt) two-stage Miller OTA and the 0.15 pF MIM Cint |
+| ctia | cells/ctia.spice | PMOS-input (lvt) two-stage Miller OTA, the 0.15 pF MIM Cint, and a limit on VC's swing (about VDD - 0.35 V) for overload |
 | reset_switch | cells/reset_switch.spice | lvt NMOS across Cint with a half-width series dummy on IN |
-| sample_bank | cells/sample_bank.spice | four 2 pF MIM hold caps (four 0.5 pF units each), lvt transmission gates, a 48 kOhm tracking filter |
-| buffer_pair | cells/buffer_pair.spice | two identical followers: lvt PMOS and native NMOS input pairs with a current-switch handover, folded-cascode summing, class-AB output |
+| eclipse | cells/eclipse.spice | the anti-eclipse guard: a comparator on VC against VREF + 0.1 V that stops the reset sample of an overloaded frame (gates SH1R, SH2R) |
+| sample_bank | cells/sample_bank.spice, layout/sample_bank.tcl (drawn) | four 2 pF MIM hold caps (four 0.5 pF units each, common centroid with a dummy ring), lvt transmission gates, a 49 kOhm tracking filter, a pair isolation gate for each pair |
+| buffer_pair | cells/buffer_pair.spice, layout/buffer_pair.tcl (drawn) | two identical followers: lvt PMOS and native NMOS input pairs with a current-switch handover, folded-cascode summing, class-AB output; one follower drawn once and placed mirrored |
 | bias | cells/bias.spice | the 10 uA reference mirrored to the blocks; VREF from 22.5 uA into a poly resistor with a 20 pF bypass, its output mirror's gates filtered (bypassed for 3.3 us after PD falls); power-down |
-| clear_frame | cells/clear_frame.spice | the top: the macro's pins, wiring the five blocks |
+| clear_frame | cells/clear_frame.spice | the top: the macro's pins, wiring the blocks and the feedback wires (IN to the CTIA's inverting input, each follower's output to its inverting input) |
 | sequencer | rtl/sequencer.sv | synthesisable SystemVerilog: frame timing, wake-up state, power-down; co-simulated in every channel bench by ngspice's d_cosim (Icarus) |
+
+The core (sample_bank and buffer_pair) is drawn by short Magic Tcl scripts that place the kit's
+device generators and write each wire (`make layout`, into build/; no GDS is committed). Each has a
+configuration of kind analog (signoff/sample_bank.toml, signoff/buffer_pair.toml: DRC in both
+decks, LVS, and one row on the block alone), and the channel's configuration simulates their
+extracted netlists (capacitance only). PNGs: doc/sample_bank.png, doc/buffer_pair.png (`make
+layout-png`).
 
 Benches are plain ngspice decks in benches/ (channel decks include benches/channel.inc: the bench
 reference, the detector model, the 3 pF lines and the sequencer); benches/post.py and
