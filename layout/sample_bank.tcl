@@ -5,8 +5,10 @@
 #   channel G   metal2 tracks: the control inputs, PD, pdb and each NAND output (inverter gates)
 #   logic row   44 devices, pitch 4 (x = 4 + 4j): PD inverter, then per control NAND2 + inverter
 #   channel M   metal2 tracks: VSS, VDD, pdb, NAND middles, each control's _b and _on
-#   switch row  24 lvt devices, pitch 4 (x = 26 + 4i): sample, read and precharge TGs in one row
-#   channel H   metal2 tracks: VSS, VDD, vcf, VREF, BINR, BINS and the four hold nets (equal spans)
+#   switch row  24 lvt devices, pitch 4 from x = 26: per pair its isolation TG, shunt (3 slots) and
+#               sample TGs, then the read and precharge TGs
+#   channel H   metal2 tracks: VSS, VDD, vcf, vcf1 | vcf2 (one track, two equal spans), VREF, BINR,
+#               BINS and the four hold nets (equal spans)
 #   hold array  6 x 6 MIM units at 27.8 x 16.6 um pitch: 4 x 4 common centroid in a dummy ring
 # with the tracking resistor upright to the left of the array.
 # Each device pin is a vertical metal1 stub to its net's track: sources, drains and bodies up,
@@ -30,6 +32,7 @@ proc sq {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x 
 set kinds {
     n84 {nfet_01v8     {w 0.84 l 0.15} 0.79 1.05  -0.655 0.22 0.575 -0.79 1.025 0.145}
     n42 {nfet_01v8     {w 0.42 l 0.15} 0.79 0.84  -0.445 0.22 0.365 -0.79 0.815 0.145}
+    n8  {nfet_01v8     {w 0.42 l 8}    4.715 0.84 -0.445 4.145 0.365 -4.715 0.815 0.145}
     p84 {pfet_01v8     {w 0.84 l 0.15} 0.79 1.075 -0.675 0.22 0.6   -0.79 1.05  0.145}
     nL  {nfet_01v8_lvt {w 0.84 l 0.15} 0.79 1.05  -0.655 0.22 0.575 -0.79 1.025 0.145}
     pL  {pfet_01v8_lvt {w 1.68 l 0.35} 0.89 1.495 -1.095 0.32 1.02  -0.89 1.47  0.155}
@@ -48,7 +51,9 @@ foreach n {VSS VDD pdb gm} { dict set trk M $n [expr {$yL + 1.7 + 0.8 * $i}]; in
 foreach c $ctls { dict set trk M ${c}_b [expr {$yL + 1.7 + 0.8 * $i}]; incr i }
 foreach c $ctls { dict set trk M ${c}_on [expr {$yL + 1.7 + 0.8 * $i}]; incr i }
 set i 0
-foreach n {VSS VDD vcf VREF BINR BINS sh0 cr1 sh1 cs1 sh2 cr2 sh3 cs2} { dict set trk H $n [expr {$yS + 2.3 + 0.8 * $i}]; incr i }
+foreach n {VSS VDD vcf vcfk VREF BINR BINS sh0 cr1 sh1 cs1 sh2 cr2 sh3 cs2} { dict set trk H $n [expr {$yS + 2.3 + 0.8 * $i}]; incr i }
+# vcf1 and vcf2 share a track: each spans its own pair's devices only
+foreach n {vcf1 vcf2} { dict set trk H $n [dict get $trk H vcfk] }
 foreach c $ctls { dict set trk M ${c}g_m [dict get $trk M gm] }
 
 # span of each track (channel,net) -> {xmin xmax}
@@ -101,17 +106,28 @@ foreach c $ctls p $ports {
     fet X${c}ip p84 $x $yL ${c}_on ${c}_b VDD VDD G M; set x [expr {$x + 4}]
 }
 
-# ---- switch row: TGs (N then P), sample, read, precharge ---------------------------------------
-set sw {
-    Xscr1 vcf cr1 sh1r  Xscs1 vcf cs1 sh1s  Xscr2 vcf cr2 sh2r  Xscs2 vcf cs2 sh2s
-    Xrcr1 cr1 BINR st1  Xrcs1 cs1 BINS st1  Xrcr2 cr2 BINR st2  Xrcs2 cs2 BINS st2
-    Xpr VREF BINR pre   Xps VREF BINS pre
-}
-set x 26.0
-foreach {name a z c} $sw {
+# ---- switch row: TGs (N then P); per pair isolation, shunt, sample; then read, precharge --------
+proc tg {name a z c} {
+    global x yS
     fet ${name}n nL $x $yS $a ${c}_on $z VSS M H; set x [expr {$x + 4}]
     fet ${name}p pL $x $yS $a ${c}_b $z VDD M H; set x [expr {$x + 4}]
 }
+# the two pairs drawn alike at a 36 um step: vcf -> vcfk gate, the vcfk -> VREF shunt (0.42 x 8,
+# centred in three slots), then the pair's two sample gates on vcfk
+set x 26.0
+foreach k {1 2} {
+    tg Xpi$k vcf vcf$k sh${k}s
+    fet Xpi${k}s n8 [expr {$x + 4}] $yS vcf$k sh${k}s_b VREF VSS M H; set x [expr {$x + 12}]
+    tg Xscr$k vcf$k cr$k sh${k}r
+    tg Xscs$k vcf$k cs$k sh${k}s
+}
+set sw {
+    Xrcr1 cr1 BINR st1  Xrcs1 cs1 BINS st1  Xrcr2 cr2 BINR st2  Xrcs2 cs2 BINS st2
+    Xpr VREF BINR pre   Xps VREF BINS pre
+}
+foreach {name a z c} $sw { tg $name $a $z $c }
+# vcf runs over both pairs' vcfk spans alike
+dict set span {H vcf} [list [lindex [dict get $span {H vcf}] 0] [lindex [dict get $span {H vcf2}] 1]]
 
 # ---- jumpers: metal1 columns joining a net's tracks in two channels -----------------------------
 proc jumper {net ch1 ch2 x} {
@@ -122,9 +138,9 @@ proc jumper {net ch1 ch2 x} {
     v1 $x $y1; v1 $x $y2
     use $ch1 $net $x; use $ch2 $net $x
 }
-# switch-row supplies down to the logic's, in free slots at 2 mod 4
-jumper VSS M H 122.0
-jumper VDD M H 126.0
+# switch-row supplies down to the logic's, in free slots at 2 mod 4 right of the switch row
+jumper VSS M H 150.0
+jumper VDD M H 154.0
 # NAND outputs and pdb from channel M (drains) to channel G (gates), right of the logic row
 set x 179.0
 foreach n [concat pdb [lmap c $ctls {string cat $c _b}]] { jumper $n G M $x; set x [expr {$x + 0.8}] }
@@ -144,7 +160,7 @@ label VC c metal1
 set nets {cr1 cs1 cr2 cs2}
 set rows {{0 1 2 3} {2 3 0 1} {1 0 3 2} {3 2 1 0}}
 set ax 4.5
-set ay 46.0
+set ay 46.8
 proc xcol {ci} { global ax; return [expr {$ax + 8.76 + 27.8 * $ci}] }
 proc yrow {q}  { global ay; return [expr {$ay + 8.03 + 16.6 * $q}] }
 # line of net k in the channel left of array column ci (1..4)
