@@ -126,8 +126,9 @@ set sw {
     Xpr VREF BINR pre   Xps VREF BINS pre
 }
 foreach {name a z c} $sw { tg $name $a $z $c }
-# vcf runs over both pairs' vcfk spans alike
+# vcf below and VREF above run over both pairs' vcfk spans alike
 dict set span {H vcf} [list [lindex [dict get $span {H vcf}] 0] [lindex [dict get $span {H vcf2}] 1]]
+dict set span {H VREF} [list [lindex [dict get $span {H vcf1}] 0] [lindex [dict get $span {H VREF}] 1]]
 
 # ---- jumpers: metal1 columns joining a net's tracks in two channels -----------------------------
 proc jumper {net ch1 ch2 x} {
