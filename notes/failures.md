@@ -196,11 +196,6 @@ at tt with the extracted pair.
   1 fS; the kit models' own leakage then droops the CDS difference by 7.5 uV at ff_hot.
 - **inj_diff_mv moved by 0.15 mV with the integrator's tolerance.** 0.23 mV at tt with the default
   reltol (1e-3), 0.087 at 1e-4, 0.100 at 1e-5. Fix: the deck runs at reltol 1e-5 (same run time).
-- **Pair isolation drawn: the schematic's six new devices left LVS unmatched (89 devices against
-  81).** Fix: per pair, the isolation gate, the 0.42 x 8 um shunt and the two sample gates in the
-  switch row, the pairs alike at a 36 um step; vcf1 and vcf2 share one new track in channel H (the
-  array moved up 0.8 um to keep the metal3 spacing under it), and the switch row's supply jumpers
-  moved right of the longer row.
 - **vcf1 and vcf2 unequal: 12.1 against 12.4 fF extracted (VREF 1.67 against 2.19 fF).** VREF's
   track began at pair 1's shunt, so it covered all of vcf2's span but only part of vcf1's. Fix:
   VREF's and vcf's tracks both run over the two spans whole: 12.3 and 12.4 fF, same VSS and VREF
