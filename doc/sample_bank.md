@@ -79,9 +79,11 @@ signoff/sample_bank.toml): signoff otherwise takes a figure this far under its l
 printed in volts. The droop is taken with ngspice's gmin at 1 fS (see the deck): at the default
 1 pS gmin alone droops the held difference by 0.22 mV (schematic 0.25 mV) in 150 us at every corner.
 
-Mismatch, 20 samples at tt (`make bank-mismatch`, record in notes/bank_mismatch.txt): the signed
-pair-to-pair injection difference is 0.007 to 0.210 mV, sigma 0.050 mV (budget 1 mV sigma); the
-droop stays under 0.0011 mV.
+Mismatch, 20 samples at tt (`make bank-mismatch` at 1270432, pair isolation drawn; record in
+notes/bank_mismatch.txt): the signed pair-to-pair injection difference is -0.326 to 0.206 mV, sigma
+0.149 mV (budget 1 mV sigma); the droop stays under 0.0011 mV. Before pair isolation the same
+target gave 0.007 to 0.210 mV, sigma 0.050 mV: each pair's own isolation gate and shunt now draw
+their own mismatch into its injection (not separated further).
 
 ## In the channel (kstep, tt)
 
