@@ -5,7 +5,7 @@
 #   channel G   metal2 tracks: the control inputs, PD, pdb and each NAND output (inverter gates)
 #   logic row   44 devices, pitch 4 (x = 4 + 4j): PD inverter, then per control NAND2 + inverter
 #   channel M   metal2 tracks: VSS, VDD, pdb, NAND middles, each control's _b and _on
-#   switch row  24 lvt devices, pitch 4 from x = 26: per pair its isolation TG, shunt (3 slots) and
+#   switch row  24 lvt devices and 2 shunts, pitch 4 from x = 26: per pair its isolation TG, shunt (3 slots) and
 #               sample TGs, then the read and precharge TGs
 #   channel H   metal2 tracks: VSS, VDD, vcf, vcf1 | vcf2 (one track, two equal spans), VREF, BINR,
 #               BINS and the four hold nets (equal spans)
@@ -29,6 +29,7 @@ proc sq {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x 
 
 # ---- device kinds: generator, parameters, boundary half size, pin places (from the generator) --
 # name: {device params bx by gate_bottom sd_x sd_top body_x body_top gate_half}
+# (n8 is n42 widened by (8 - 0.15) / 2 each side; its gate stub is a narrow one at the gate's middle)
 set kinds {
     n84 {nfet_01v8     {w 0.84 l 0.15} 0.79 1.05  -0.655 0.22 0.575 -0.79 1.025 0.145}
     n42 {nfet_01v8     {w 0.42 l 0.15} 0.79 0.84  -0.445 0.22 0.365 -0.79 0.815 0.145}
@@ -161,7 +162,7 @@ label VC c metal1
 set nets {cr1 cs1 cr2 cs2}
 set rows {{0 1 2 3} {2 3 0 1} {1 0 3 2} {3 2 1 0}}
 set ax 4.5
-set ay 46.8
+set ay 46.8 ;# 1.05 um of metal3 clear above the top hold track's via pads
 proc xcol {ci} { global ax; return [expr {$ax + 8.76 + 27.8 * $ci}] }
 proc yrow {q}  { global ay; return [expr {$ay + 8.03 + 16.6 * $q}] }
 # line of net k in the channel left of array column ci (1..4)

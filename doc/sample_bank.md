@@ -82,8 +82,8 @@ printed in volts. The droop is taken with ngspice's gmin at 1 fS (see the deck):
 Mismatch, 20 samples at tt (`make bank-mismatch` at 1270432, pair isolation drawn; record in
 notes/bank_mismatch.txt): the signed pair-to-pair injection difference is -0.326 to 0.206 mV, sigma
 0.149 mV (budget 1 mV sigma); the droop stays under 0.0011 mV. Before pair isolation the same
-target gave 0.007 to 0.210 mV, sigma 0.050 mV: each pair's own isolation gate and shunt now draw
-their own mismatch into its injection (not separated further).
+target gave 0.007 to 0.210 mV, sigma 0.050 mV; presumably each pair's own isolation gate and shunt
+now add their mismatch to its injection (not traced).
 
 ## In the channel (kstep, tt)
 
