@@ -1,8 +1,9 @@
 # sample_bank: datasheet
 
 The four-capacitor ping-pong bank of clear-frame (cells/sample_bank.spice), drawn in
-layout/sample_bank.tcl. Figures are from one `signoff run signoff/sample_bank.toml` at f091a7c (pair
-isolation drawn), on the extracted layout (capacitance only), unless marked otherwise.
+layout/sample_bank.tcl. Figures are from `signoff run signoff/sample_bank.toml` at f091a7c (pair
+isolation drawn; run again after the comment-only commits that follow, same figures), on the
+extracted layout (capacitance only), unless marked otherwise. The picture is of f091a7c's layout.
 
 ![layout](sample_bank.png)
 
