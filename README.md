@@ -80,6 +80,26 @@ read 39.6 mV (`signoff sim ... kstep --corner tt` on a patched copy, one run). T
 73 bench runs and about 196 frames of 100 us (tools/frames_simulated.py; the fault's four kstep
 runs are not counted there). What is not built or not met is in signoff/pending.
 
+## Overload (design review R8, R12, R13, R17)
+
+A photocurrent far past full scale must never read darker than full scale, and must not disturb the
+frame held for its read or the frames after it.
+
+- The CTIA limits VC to about VDD - 0.35 V (a PMOS on VC, referred to VDD by a 1/20 replica below a
+  175 kOhm drop), so no switch of the bank, gate at VDD, ever sits at Vsg = 0.
+- Each pair's sample switches hang on a node of their own that a gate joins to the tracking node
+  only while that pair is written; a held pair sees VREF there, whatever VC does.
+- The anti-eclipse guard (cells/eclipse.spice) compares VC with VREF + about 0.1 V from RST falling
+  on, and once VC passes it holds SH1R and SH2R low at the bank until RST rises again: the reset
+  sample of an overloaded frame stops near VREF + 0.1 V while its signal sample reaches VC's limit.
+- IN falls below VSS in an overload (the detector's own junction takes the photocurrent once the
+  CTIA clips); notes/failures.md says why that is harmless here and what would stop it.
+
+The overload bench runs frames at 0.6, 1.2, 0.6, 1200, 0.6, 2.4, 5, 120 and 0.6 nA, each read in
+the next frame, and prints over_margin_mv (the least overload reading less the 1.2 nA reading),
+recover_mv (each later 0.6 nA reading against the first, including one read while the next frame is
+overloaded) and in_min_v; eclipse_trip is the guard's block bench (its threshold and delay).
+
 ## Headroom at ss_cold, 1.71 V (design review R1)
 
 For each input pair and switch, the input range where it conducts at ss_cold (ss, 1.71 V, -40 C,

@@ -1,21 +1,43 @@
 # clear-frame: the design review's findings and what shows each
 
-The design review of the architecture (one round, by reading, before any circuit) lists findings R1 to R11 (the architecture speaks of R1 to R12; the review holds no R12);
-this table names, for R1 to R11, the bench, row or run that shows each now, and where it stands.
+The design review of the architecture lists findings R1 to R11 (one round, by reading, before any
+circuit) and R12 to R17 (its review of the first channel and of the plan for the core, model and
+logic). This table names, for each, the bench, row or run that shows it now, and where it stands.
 Rows are in signoff/clear_frame.toml (project rows) and its included locked limits; "CI" means the
-sign-off run that CI makes (`make test`). Every figure is from the schematic: no block is drawn yet.
+sign-off run that CI makes (`make test`), here the run of commit @CI_COMMIT@ (README, "Results").
+Since the core was drawn, the channel's benches simulate sample_bank and buffer_pair from their
+extracted layouts (capacitance only) and the other blocks as schematics; each figure says which.
 Second-review cases are in doc/design_review.rst.
 
 | finding | what shows it | where it stands |
 |---|---|---|
-| R1 headroom at ss_cold, 1.71 V | lvt input pairs, lvt switches, VREF 0.283 V at tt (0.23 to 0.34 V over the corners and crossings, from the bias block's own runs); bufdc at 1.71 V at every corner (row buffer_follow); readgain and linearity at every corner in CI; the README's headroom table from an operating-point run at ss_cold | met in the CI run (commit 247f259), schematic: buffer_follow 0.19 to 0.66 mV at 1.71 V; the headroom table is in the README (ss_cold); at ss_cold the followers hand over near mid-scale (listed in signoff/pending) |
-| R2 read gain depends on the level | readgain (g_min, g_span_pct, cin_ff); project row read_gain (g_min >= 0.97) at every corner | met in the CI run, schematic: g_min 0.985 (ff_hot) to 0.989; cin 26 fF at tt (readgain, signoff sim, one run) |
-| R3 reset sample 3 us after RST | sequencer timing (rtl/sequencer.sv: SHkR falls at cycle 100); kstep compares frames on the same pair, up and down (row reset_step); project row ctia_int_bw (>= 0.6 MHz) | met in the CI run, schematic: reset_step at most 0.099 mV; ctia_int_bw 0.674 MHz at worst (ff_hot), 0.696 at ss_hot |
-| R4 two-pole follower settling | read at every corner (row settling, stretch 120 ns); power at tt | met in the CI run, schematic: settling 99 to 128 ns; the 120 ns stretch is missed at ss_cold and ss_hot (listed); active power 0.666 mW at tt |
-| R5 linearity budget | linearity at every corner (row linearity); the reset switch's leakage from an ff_hot run | met in the CI run, schematic: linearity at most 0.217 mV; the reset switch leaks 1.6 pA at ff_hot against its 1 pA target (listed) |
-| R6 wake-up and VREF | wake runs the real sequence from power-down to 30 us (row wake); the sequencer's wake-up state holds RST, PRE and all four SH lines high, no ST in frame 1; VREF from a 22.5 uA leg into a poly resistor with 20 pF, its mirror filtered and bypassed for 3.3 us after PD falls; project rows wake_vc and first_frame (second review, case 1) | met in the CI run, schematic: wake 1.75 to 2.67 us from a power-down operating point; wake_vc at most 0.025 mV; first_frame at most 0.096 mV |
-| R7 noise operating point | benches/noise.py prints the operating point it used (vc_op_mv) and fails beyond 50 mV; CTIA term CDS-weighted, followers' term unweighted from 1 kHz | met at tt in the CI run, schematic estimate: 204.5 uV (vc_op_mv about 5 mV); doc/noise.md has the three attempts on each term |
-| R8 a bright spot reads dark | the bench detector has its forward diode; the anti-eclipse measure and the overload bench are not built | not built: listed in signoff/pending (overload) |
-| R9 crossover offset under mismatch | the followers hand over near VREF + 0.2 V, away from the reset level and mid-scale; the printed linearity run with mismatch is not built | not built: listed in signoff/pending (linearity_mismatch) |
-| R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run (commit 247f259), schematic: buffer_stability at least 65.4 deg (ff_hot; 66.4 at tt, 69.5 at ss_cold, 71.2 at ss_hot, lowest of six loops each); ctia_stability at least 62.2 deg (ff_hot; 74.4 at tt, 88.3 at ss_cold, 79.2 at ss_hot, lowest of three states each) |
-| R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) | met in the CI run (commit 247f259): 73 bench runs, about 196 frames of 100 us, plus the planted fault's four kstep runs; the landing's CI run (commit 6e67b0c) took 941 s on 8 cores, inside the 30-minute aim |
+| R1 headroom at ss_cold, 1.71 V | lvt input pairs, lvt switches, VREF 0.283 V at tt (0.23 to 0.34 V over the corners and crossings, from the bias block's own runs); bufdc at 1.71 V at every corner (row buffer_follow); readgain and linearity at every corner in CI; the README's headroom table from an operating-point run at ss_cold (`make headroom`, schematic) | @R1@ |
+| R2 read gain depends on the level | readgain (g_min, g_span_pct, cin_ff); project row read_gain (g_min >= 0.97) at every corner | @R2@ |
+| R3 reset sample 3 us after RST | sequencer timing (rtl/sequencer.sv: SHkR falls at cycle 100); kstep compares frames on the same pair, up and down (row reset_step); project row ctia_int_bw (>= 0.6 MHz) | @R3@ |
+| R4 two-pole follower settling | read at every corner (row settling, stretch 120 ns); power at tt | @R4@ |
+| R5 linearity budget | linearity at every corner (row linearity); the reset switch's leakage from an ff_hot run | @R5@ |
+| R6 wake-up and VREF | wake runs the real sequence from power-down to 30 us (row wake); the sequencer's wake-up state holds RST, PRE and all four SH lines high, no ST in frame 1; VREF from a 22.5 uA leg into a poly resistor with 20 pF, its mirror filtered and bypassed for 3.3 us after PD falls; project rows wake_vc and first_frame (second review, case 1) | @R6@ |
+| R7 noise operating point | benches/noise.py prints the operating point it used (vc_op_mv) and fails beyond 50 mV; CTIA term CDS-weighted, followers' term unweighted from 1 kHz | @R7@ |
+| R8 a bright spot reads dark | the bench detector has its forward diode; the anti-eclipse guard (cells/eclipse.spice) stops the reset sample of an overloaded frame; the overload bench at 1200, 2.4, 5 and 120 nA (project row over_margin >= 0 mV at every corner) | @R8@ |
+| R9 crossover offset under mismatch | the followers hand over near VREF + 0.2 V (tt); `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md | @R9@ |
+| R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability; on the extracted pair also row buffer_pm of signoff/buffer_pair.toml); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | @R10@ |
+| R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) and the minutes the sign-off runs took | @R11@ |
+| R12 overload corrupts the frame being read | the CTIA limits VC to about VDD - 0.35 V (cells/ctia.spice); each pair's sample switches sit behind a pair isolation gate, held at VREF while the pair is held (cells/sample_bank.spice, drawn); the overload bench reads the 0.6 nA frame read during the 1200 nA frame and the 0.6 nA frames after overloads against the first (project row over_recover <= 1 mV at every corner) | @R12@ |
+| R13 a clamp behind the tracking filter has no room | not a clamp: the eclipse cell's comparator on VC (threshold about VREF + 0.1 V) stops the reset sample from RST falling until RST rises; eclipse_trip measures the threshold (project row eclipse_threshold, 65 to 160 mV, above the highest normal reset sample of about 58 mV) and that the latch clears (row eclipse_clear); overload's 2.4 and 5 nA frames straddle the threshold; the crossings run eclipse_trip and overload too | @R13@ |
+| R14 CI grows past its aim | the configurations run side by side (Makefile, `make signoff`); one frames run extracted against schematic, compared by ngspice's iteration and time-point counts; CI prints runs and frames per bench and the minutes taken; the model's fault (next step) is to aim at the short model_fs bench | @R14@ |
+| R15 a schematic-only fault stops reaching a drawn block | the read-switch fault (tests/faults/read_switch_other_pair.patch) patches layout/sample_bank.tcl and cells/sample_bank.spice together, with `make layout` as its build, so the extracted bank carries it and LVS still matches; the layout fault (array_unit_wrong_cap) is a [[fault]] of signoff/sample_bank.toml that LVS must catch | @R15@ |
+| R16 loop benches must break the loop at a port | buffer_pair's FBR and FBS and ctia's INN are ports, wired in cells/clear_frame.spice; ctia_loop and buffer_loop instantiate the cells as signoff supplies them | @R16@ |
+| R17 overload transients outside the co-simulation guard | benches/channel.inc: the 2 ns breakpoint guard also runs for about 0.8 us after either edge of RST and for about 0.6 us after the anti-eclipse comparator's output starts to move; the overload bench at every corner in CI and at the four crossings | @R17@ |
+
+## The issue "Corners and mismatch closed, overload handled, then the core drawn and extracted"
+
+| part | what was built or run | where it stands |
+|---|---|---|
+| 1. repairs | R12 (above); the tracking resistor at 0.69 x 103 um, a width the kit draws (49.1 kOhm at tt as before); R16 (above); `make headroom` with --schematic; this table's R10 and R11 rows rewritten from their runs | @P1@ |
+| 2. overload and anti-eclipse | R8, R12, R13, R17 (above); project rows over_margin, over_recover, eclipse_threshold, eclipse_clear | @P2@ |
+| 3. crossings | `make crossings` (sweeps/crossings.toml): ctia_loop, eclipse_trip, readgain, buffer_loop, bufdc, frames, linearity and overload at ss -40 C res/cap low, ff 85 C 1.71 V, tt res/cap low, tt res/cap high; record in doc/crossings.md | @P3@ |
+| 4. mismatch | `make mismatch` (sweeps/mismatch.toml): linearity and kstep, 30 fixed-seed samples at tt, record in doc/mismatch.md; darkpair prints offset_mv, whose sigma over CI's 30 samples is the stretch row column_offset and a [[goal]] with no bound | @P4@ |
+| 5. the core drawn | layout/sample_bank.tcl, layout/buffer_pair.tcl (`make layout`); signoff/sample_bank.toml (bank_hold: droop_mv, inj_diff_mv) and signoff/buffer_pair.toml (buffer_pm), kind analog; layout keys in signoff/clear_frame.toml; PNGs in doc/ (`make layout-png`) | @P5@ |
+| 6. planted faults on the drawn bank | array_unit_wrong_cap (lvs must fail), read_switch_other_pair (reset_step must fail, built by `make layout`) | @P6@ |
+| 7. CI | configurations side by side; the README records the run's size | @P7@ |
+| 8. docs | README's results from the CI run; this table; notes/failures.md; signoff/pending | @P8@ |

@@ -110,6 +110,18 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
   0.25 V (a PMOS clamp on VC, a 1/20 replica at 2 uA below a 125 kOhm drop from VDD), so every switch
   gate at VDD stays 0.25 V above its terminals (about 2.5 decades less leakage). Overload bench at
   tt: each later 0.6 nA reading within 0.033 mV of the first.
+- **That limit was not enough at ff_hot:** the 0.6 nA frame read during the 1200 nA frame came out
+  15.6 mV off (its reset and signal samples rose 65 and 49 mV; overload bench, ff_hot, schematic).
+  Cause: at 85 C on the ff corner an lvt PMOS of the sample gates' size still passes 0.6 nA at Vsg =
+  -0.29 V and Vsd 1.3 V (about one decade per 85 mV below Vsg = 0: 40 pA at -0.39 V; ngspice op),
+  and the held pair saw VC's limit for 50 us before its read. Fix: pair isolation in the bank (each
+  pair's two sample switches on a node of their own, joined to the tracking node only while the
+  pair is written and held at VREF by a weak NMOS otherwise), so a held pair never sees VC; and VC's
+  limit lowered to about VDD - 0.35 V (175 kOhm), for the overloaded pair's signal cap, which faces
+  BINS through its open read switch during the other pair's 1 us read. A lower limit still was not
+  taken: at ff, 85 C, 1.71 V the highest normal VC is about 1.12 V, and a limit at VDD - 0.45 V
+  would load the OTA's output with about 1 uA there (16 mV of bend at the top of the range, by
+  estimate). Overload bench, schematic: recover_mv at most 0.11 mV at ff_hot, 0.028 at tt.
 - **The overloaded frame itself read about 10 mV (the eclipse):** the reset sample, 3 us after RST
   falls, followed VC to the clip. Fix: the eclipse cell, a comparator on VC against VREF + about
   0.1 V (93 to 113 mV over the four corners, eclipse_trip) that latches SH1R and SH2R low at the
