@@ -2,6 +2,7 @@
 
 Usage: python3 tools/sweep_record.py TITLE OUT_FOLDER LOG > doc/RECORD.md
 
+SWEEP_COMMIT, where set, names the commit the sweep ran on (else HEAD, marked where the tree differs).
 OUT_FOLDER is the folder that `signoff sim --out` wrote (its spec/values.csv holds one line per row,
 place and value); LOG is what that `signoff sim` printed. The record gives, for each row, a table of
 its values by place (corner or sample), and then every line of the log that judges a row (signoff's
@@ -83,9 +84,12 @@ def main(argv):
     except RecordError as error:
         print(f"sweep_record.py: {error}", file=sys.stderr)
         return 1
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip():
-        commit += " with uncommitted changes"
+    # The commit the sweep ran on: SWEEP_COMMIT where the record is written later than the run.
+    commit = os.environ.get("SWEEP_COMMIT")
+    if not commit:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+        if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip():
+            commit += " with uncommitted changes"
     sys.stdout.write(record(title, values, judged, commit))
     return 0
 
