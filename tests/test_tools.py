@@ -91,6 +91,41 @@ class SweepRecord(unittest.TestCase):
                 sweep_record.row_lines(self.write(root, "log", "nothing judged\n"))
 
 
+class SweepRuns(unittest.TestCase):
+    def run_log(self, root, bench, where, text):
+        folder = os.path.join(root, "spec", bench, where)
+        os.makedirs(folder)
+        if text is not None:
+            with open(os.path.join(folder, "post.log"), "w") as handle:
+                handle.write(text)
+
+    def test_largest_in_either_order_and_a_miss(self):
+        for first, second in ((0.2, 0.7), (0.7, 0.2)):
+            with tempfile.TemporaryDirectory() as root:
+                self.run_log(root, "kstep", "tt", f"shift_mv = 0.1\nshift_mv = {first}\nstep_mv = 20\n")
+                self.run_log(root, "kstep", "tt_sample_1", f"shift_mv = {second}\nshift_mv = 0.05\n")
+                self.run_log(root, "kstep", "tt_sample_2", None)
+                text = sweep_record.runs_record("K", "kstep", "shift_mv", 0.5, [root], "abc")
+                where = "tt" if first > second else "tt_sample_1"
+                self.assertIn(f"Largest shift_mv: 0.7 at {where}, against 0.5 (MISSED)", text)
+                self.assertIn("2 runs measured, 1 without a post.log", text)
+                self.assertIn(f"| tt_sample_1 | {second:g}, 0.05 |", text)
+                self.assertNotIn("| 20 |", text)
+
+    def test_met_and_garbled(self):
+        with tempfile.TemporaryDirectory() as root:
+            self.run_log(root, "linearity", "tt", "inl_mv = 0.3\n")
+            self.assertIn("against 3.6 (met)", sweep_record.runs_record("L", "linearity", "inl_mv", 3.6, [root], "abc"))
+        for text in ("inl_mv = abc\n", "inl_mv 0.3\n", "gain = 1\n"):
+            with tempfile.TemporaryDirectory() as root:
+                self.run_log(root, "linearity", "tt", text)
+                with self.assertRaises(sweep_record.RecordError):
+                    sweep_record.runs_record("L", "linearity", "inl_mv", 3.6, [root], "abc")
+        with tempfile.TemporaryDirectory() as root:
+            with self.assertRaises(sweep_record.RecordError):
+                sweep_record.runs_record("L", "linearity", "inl_mv", 3.6, [root], "abc")
+
+
 if __name__ == "__main__":
     result = unittest.main(exit=False, verbosity=1).result
     failed = len(result.failures) + len(result.errors)
