@@ -43,42 +43,69 @@ benches/noise.py are the project's measurements, with their tests in tests/.
 
 ## Results
 
-Figures of the CI run of commit 247f259 (`make test` in a fresh clone: `signoff run
-signoff/clear_frame.toml`, SIGNOFF OPEN), all from the **schematic** (no block is drawn yet; wire
-loads estimated), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+Figures of the CI run of commit bd2f735 (`bash .ci/run` in a fresh clone with an empty HOME:
+`make test`, that is the unit tests and `signoff run` on each configuration in signoff/, side by
+side; exit 0: SIGNOFF OPEN on signoff/clear_frame.toml, every failing item on signoff/pending; SIGNOFF PASS on signoff/sample_bank.toml and signoff/buffer_pair.toml), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -40 C, res/cap high), ss_hot (ss, 1.71 V, 85 C, res/cap high), ff_hot (ff, 1.89 V, 85 C, res/cap
-low). Where a bench prints several values at a corner, the worst is given. Read noise is an
-estimate (.noise plus the sampled kT/C terms; benches/noise.py), as the specification says.
+low). **Netlists:** sample_bank and buffer_pair are **extracted** from their layouts (capacitance
+only); the CTIA, reset switch, anti-eclipse guard and bias block are **schematics** with estimated
+wire loads. signoff's own table calls a row "met on the schematic" where any block of its bench is
+a schematic, so the channel's rows read so; buffer_stability (buffer_pair alone) and the two
+blocks' own rows are wholly extracted. Where a bench prints several values at a corner, the worst
+is given. Read noise is an estimate (.noise plus the sampled kT/C terms; benches/noise.py), as the
+specification says.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| fullscale_tt (frames) | 0.684 to 0.756 | 0.713 | | | | V |
-| fullscale (frames) | 0.612 to 0.828 | 0.713 | 0.626 | 0.627 | 0.814 | V |
-| reset_step (kstep, mid-scale) | <= 0.5 | 0.099 | 0.026 | 0.057 | 0.097 | mV |
-| settling (read) | <= 180 | 112 | 128 | 126 | 99 | ns |
-| settling_stretch (read, stretch) | <= 120 | 112 | 128 (missed) | 126 (missed) | 99 | ns |
-| linearity | <= 3.6 | 0.112 | 0.204 | 0.054 | 0.217 | mV |
-| frame_mismatch (darkpair, sigma of 30 fixed-seed samples) | <= 3 | 0.040 | | | | mV |
-| active_power | <= 0.8 | 0.666 | | | | mW |
-| pd_current (pdown) | <= 2 | | | | 1.456 | uA |
-| read_noise (estimate) | <= 250 | 204.5 | | | | uV rms |
-| wake | <= 5 | 2.14 | 2.67 | 2.59 | 1.75 | us |
-| ctia_stability (lowest of three states) | >= 50 | 74.4 | 88.3 | 79.2 | 62.2 | deg |
-| buffer_stability (lowest of six) | >= 50 | 66.4 | 69.5 | 71.2 | 65.4 | deg |
-| buffer_follow (bufdc at 1.71 V) | <= 1.8 | 0.342 | 0.187 | 0.521 | 0.655 | mV |
-| read_gain (project row) | >= 0.97 | 0.987 | 0.989 | 0.988 | 0.985 | |
-| ctia_int_bw (project row) | >= 0.6 | 0.800 | 0.978 | 0.696 | 0.674 | MHz |
-| first_frame (project row) | <= 1 | 0.096 | 0.0005 | 0.065 | 0.011 | mV |
-| wake_vc (project row) | <= 1 | 0.0005 | 0.025 | 0.004 | 0.0005 | mV |
-| reset_step_full (project row, kstep at 1.2 nA) | <= 0.5 | 0.070 | 0.034 | 0.061 | 0.030 | mV |
-| kstep_pred (project row, bufdc at 1.71 V) | <= 0.5 | 0.144 | 0.099 | 0.205 | 0.190 | mV |
+| fullscale_tt (frames) | 0.684 to 0.756 | 0.709 | | | | V |
+| fullscale (frames) | 0.612 to 0.828 | 0.709 | 0.623 | 0.624 | 0.810 | V |
+| reset_step (kstep, mid-scale; bank extracted) | <= 0.5 | 0.050 | 0.011 | 0.038 | 0.034 | mV |
+| settling (read; followers extracted) | <= 180 | 111.8 | 128.8 | 126.7 | 97.5 | ns |
+| settling_stretch (read, stretch) | <= 120 | 111.8 | 128.8 (missed) | 126.7 (missed) | 97.5 | ns |
+| linearity | <= 3.6 | 0.285 | 0.286 | 0.102 | 0.302 | mV |
+| frame_mismatch (darkpair, sigma of 30 fixed-seed samples) | <= 3 | 0.344 | | | | mV |
+| active_power | <= 0.8 | 0.675 | | | | mW |
+| pd_current (pdown) | <= 2 | | | | 1.670 | uA |
+| read_noise (estimate) | <= 250 | 202.4 | | | | uV rms |
+| wake | <= 5 | 2.15 | 2.67 | 2.59 | 1.75 | us |
+| ctia_stability (lowest of three states) | >= 50 | 74.3 | 88.2 | 79.2 | 62.1 | deg |
+| buffer_stability (lowest of six; extracted) | >= 50 | 66.4 | 68.3 | 71.1 | 65.5 | deg |
+| buffer_follow (bufdc at 1.71 V) | <= 1.8 | 0.334 | 0.191 | 0.490 | 0.599 | mV |
+| read_gain (project row) | >= 0.97 | 0.988 | 0.988 | 0.987 | 0.987 | |
+| ctia_int_bw (project row) | >= 0.6 | 0.800 | 0.978 | 0.695 | 0.674 | MHz |
+| first_frame (project row) | <= 1 | 0.014 | 0.002 | 0.028 | 0.029 | mV |
+| wake_vc (project row) | <= 1 | 0.002 | 0.027 | 0.005 | 0.0004 | mV |
+| reset_step_full (project row, kstep at 1.2 nA) | <= 0.5 | 0.137 | 0.024 | 0.082 | 0.065 | mV |
+| kstep_pred (project row, bufdc at 1.71 V) | <= 0.5 | 0.144 | 0.102 | 0.200 | 0.181 | mV |
+| over_margin (project row, overload) | >= 0 | 378 | 408 | 329 | 384 | mV |
+| over_recover (project row, overload, three readings) | <= 1 | 0.061 | 0.033 | 0.016 | 0.093 | mV |
+| eclipse_threshold (project row, eclipse_trip) | 65 to 160 | 100.6 | 106.8 | 113.5 | 92.7 | mV |
+| eclipse_clear (project row, eclipse_trip) | >= 1.5 | 1.80 | 1.71 | 1.71 | 1.89 | V |
+| column_offset (stretch: sigma of darkpair's offset_mv, 30 samples; also a [[goal]] with no bound) | printed | 11.19 | | | | mV |
 | model_agreement, dynamic_range (stretch), logic_bench, logic_reset, flow_routed, flow_slack_slow, flow_slack_fast | | not built | | | | |
 
-The planted fault (tests/faults/read_switch_other_pair.patch: pair 2's reset-cap read switch wired
-to pair 1's cap) fails reset_step in the same run (signoff's faults check passed); at tt alone it
-read 39.6 mV (`signoff sim ... kstep --corner tt` on a patched copy, one run). The run simulated
-73 bench runs and about 196 frames of 100 us (tools/frames_simulated.py; the fault's four kstep
-runs are not counted there). What is not built or not met is in signoff/pending.
+The two drawn blocks' own configurations (kind analog, same run; extracted): sample_bank's
+bank_hold droop_mv 0.0000 / 0.0002 / 0.0073 mV and inj_diff_mv 0.011 / 0.003 / 0.010 mV at tt /
+ss_cold / ff_hot (limits 0.2 and 1.0); buffer_pair's buffer_pm at least 66.4 / 68.3 / 65.5 deg
+(limit 50); both DRC-clean in KLayout's and Magic's decks, LVS matched, SIGNOFF PASS. The read
+gain's input capacitance (readgain's cin_ff) is 25.1 to 26.5 fF with both blocks extracted.
+
+Planted faults in the same run: the read-switch slip (tests/faults/read_switch_other_pair.patch,
+planted in the bank's layout script and schematic together, built by `make layout`) fails reset_step at every corner: shift_mv up to 39.4 mV at tt (34.6 to 45.0 mV at the other corners) against 0.5, so signoff's faults check passed; the
+hold array's unit joined to the wrong cap (tests/faults/array_unit_wrong_cap.patch) fails
+sample_bank's LVS (signoff's faults check passed).
+
+**Size of the run:** 87 bench runs and about 234 frames of 100 us (tools/frames_simulated.py),
+plus the planted fault's four kstep runs (about 26 frames); the sign-off runs took 87 minutes side by
+side on 8 cores, against an aim of 30. Where the time goes: a channel frame now costs one to two
+minutes of one core (the extracted core's matrix is a third larger than the schematic's, the
+anti-eclipse guard and VC's limit add devices, and the co-simulation guard adds steps after RST's
+edges), and the channel benches need about 260 frames in all: darkpair's 30 mismatch samples 77,
+overload 38 (10 frames at each corner), linearity 34, kstep and kstep_full 26 each, the fault's
+kstep 26, frames 14; signoff's spec check took 75 of the 87 minutes and the fault 12. This run also
+shared the machine: for its first half hour with the crossings and mismatch sweeps at full
+priority, afterwards with them at the lowest (nice 19); an idle machine should take less, but no
+run on one was made. The CI limit of 120 minutes holds; the 30-minute aim does not.
 
 ## Overload (design review R8, R12, R13, R17)
 
@@ -100,12 +127,41 @@ the next frame, and prints over_margin_mv (the least overload reading less the 1
 recover_mv (each later 0.6 nA reading against the first, including one read while the next frame is
 overloaded) and in_min_v; eclipse_trip is the guard's block bench (its threshold and delay).
 
+## The drawn core
+
+layout/sample_bank.tcl and layout/buffer_pair.tcl place the kit's device generators (Magic's
+sky130 set-up) and write the wires; `make layout` runs them into build/layout/. Figures from
+`signoff run` on each configuration of kind analog (extracted, capacitance only; the CI run of
+bd2f735):
+
+| block | area | wiring | DRC (KLayout, Magic) | LVS | its own row |
+|---|---|---|---|---|---|
+| sample_bank | 184.4 x 153.9 um (28,385 um^2) | 1,453 fF in all; each hold net 246 to 249 fF, within 2.7 fF of the others | 0, 0 | match | bank_hold: droop_mv at most 0.0073 mV (ff_hot; limit 0.2), inj_diff_mv at most 0.011 mV (limit 1.0) |
+| buffer_pair | 191.9 x 123.3 um (23,652 um^2) | 1,690 fF in all; readgain's input capacitance 25.1 to 26.5 fF with both blocks extracted (CI) | 0, 0 | match | buffer_loop (buffer_pm >= 50 deg): at least 65.5 deg (ff_hot) |
+
+- Sample bank: the sixteen 0.5 pF units in a 4 x 4 common centroid (rows ABCD, CDAB, BADC, DCBA:
+  A CR1, B CS1, C CR2, D CS2) inside a ring of 20 dummy units on VSS; each hold net runs on its own
+  metal4 line between VSS shields, every unit reaching it by a stub of one length; the switches in
+  one row under the array with equal spans to each pair; the tracking resistor one kit PCell (0.69
+  x 103 um). doc/sample_bank.md gives its figures in full.
+- Buffer pair: one follower drawn once and placed twice, mirrored about the pair's axis, the shared
+  bias between them; the input pairs interdigitated ABBA on a shared source, the mirrors and top
+  sources in ABBA units, dummies at the row ends.
+- Extraction is capacitance only. One frames run at tt (`signoff sim ... frames --corner tt`, commit
+  54ec81b, counts from ngspice's rusage): extracted core 79,546 transient iterations, 37,391 accepted
+  time points and 1,978 circuit equations, against 87,182, 37,213 and 1,488 on the schematic: the
+  same number of steps with a matrix a third larger. With resistance as well (`parasitics = "rc"`
+  on both blocks, a scratch copy of the same commit), one read run at tt (1.5 frames) had not
+  finished after signoff's 30 minutes, where the same run with capacitance only takes a few
+  minutes: CI cannot afford it, so resistance is not extracted, and whether it matters is not shown.
+
 ## Headroom at ss_cold, 1.71 V (design review R1)
 
 For each input pair and switch, the input range where it conducts at ss_cold (ss, 1.71 V, -40 C,
 res/cap high), from the operating points of benches/headroom.sp (schematic; `signoff sim
 signoff/clear_frame.toml headroom --corner ss_cold --schematic`, one run, DC sweeps in 50 mV
-steps). The signal range there is VREF (0.31 V at ss_cold) to VREF + 0.72 V = 1.03 V, with margin
+steps; `make headroom` on commit 7edb8f6 gave the same switch peak, 12.45 kOhm at 0.9 V, and its
+other tables were not compared again). The signal range there is VREF (0.31 V at ss_cold) to VREF + 0.72 V = 1.03 V, with margin
 to VREF + 0.85 V = 1.16 V.
 
 | pair or switch | conducts from | to | measure |
@@ -123,7 +179,8 @@ it is listed in signoff/pending with the mismatch linearity run that would show 
 ## Use
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice
-(d_cosim with Icarus), Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a last line of
+(d_cosim with Icarus), Icarus Verilog, Magic and netgen (layout, extraction, LVS), KLayout (DRC,
+PNGs) and the SKY130 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list,
 signoff/pending, which also holds every part of the specification not built yet.
 
@@ -131,7 +188,20 @@ The main bench, the whole channel at typical (a dark frame, a 1.2 nA frame, a da
 
     make frames
 
+The drawn core (Magic, into build/layout/) and its PNGs:
+
+    make layout
+    make layout-png
+
 The tests, as CI runs them (the project's unit tests, then `signoff run` on each configuration in
-signoff/, the pending list and the frames each bench simulated):
+signoff/ side by side, the pending list and the frames each bench simulated):
 
     make test
+
+Sweeps too long for CI, each writing its record in doc/ (failures too): the crossings (each block's
+shortest bench at four crossings, doc/crossings.md) and mismatch (linearity and kstep with 30
+fixed-seed samples at tt, doc/mismatch.md); `make bank-mismatch` runs bank_hold with 20 samples on
+the extracted bank (notes/bank_mismatch.txt):
+
+    make crossings
+    make mismatch
