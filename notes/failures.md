@@ -129,6 +129,15 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
   above the 1.2 nA frame. The first comparator read 125 mV at tt: its second stage carried half its
   load at the pair's balance (trip moved up), and the degenerated side's body effect added about
   20 mV. Fix: second-stage NMOS twice the mirror's width, 80 kOhm instead of 100.
+- **Co-simulation stopped with "time reversal" in a 5 nA frame at ff_hot** (overload bench,
+  schematic), just before SHkR fell, with a guard only around reads and RST's edges. Cause: the 5 nA
+  frame crosses the anti-eclipse threshold about 3 us after RST falls, and the guard's fast switching
+  (latch, the bank's reset-sample gate) came at no sequencer edge that the guard knew of. A guard over
+  the whole reset-sample window cost 90% more time points in a frames run; fix: the guard also runs
+  for about 0.6 us once the comparator's output starts to move (bench-only copy of eclipse's node Y),
+  and its windows after RST's edges were shortened to about 0.8 us: a frames run at tt then took
+  37,203 accepted time points against 38,629 with the first guard (schematic, one run each), and
+  the CI run's overload benches at all four corners had no reversal.
 - **IN goes below VSS in an overload** (in_min_v -0.36 V at tt): once VC stops at its limit the OTA
   can no longer return the photocurrent through Cint, and the detector's own junction (the bench's
   photodiode model) takes it, forward-biased from VREF. Why that is harmless here: the only
