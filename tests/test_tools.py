@@ -105,9 +105,13 @@ class SweepRuns(unittest.TestCase):
                 self.run_log(root, "kstep", "tt", f"shift_mv = 0.1\nshift_mv = {first}\nstep_mv = 20\n")
                 self.run_log(root, "kstep", "tt_sample_1", f"shift_mv = {second}\nshift_mv = 0.05\n")
                 self.run_log(root, "kstep", "tt_sample_2", None)
-                text = sweep_record.runs_record("K", "kstep", "shift_mv", 0.5, [root], "abc")
+                text = sweep_record.runs_record("K", "kstep", "shift_mv", {"max": 0.5}, [root], "abc")
                 where = "tt" if first > second else "tt_sample_1"
-                self.assertIn(f"Largest shift_mv: 0.7 at {where}, against 0.5 (MISSED)", text)
+                self.assertIn(f"largest shift_mv: 0.7 at {where}, against at most 0.5 (MISSED)", text)
+                low = "tt" if first < second else "tt_sample_1"
+                text = sweep_record.runs_record("K", "kstep", "shift_mv", {"min": 0.06}, [root], "abc")
+                self.assertIn(f"smallest shift_mv: 0.05 at tt_sample_1, against at least 0.06 (MISSED)", text)
+                self.assertIn(low, text)
                 self.assertIn("2 runs measured, 1 without a post.log", text)
                 self.assertIn(f"| tt_sample_1 | {second:g}, 0.05 |", text)
                 self.assertNotIn("| 20 |", text)
@@ -115,15 +119,20 @@ class SweepRuns(unittest.TestCase):
     def test_met_and_garbled(self):
         with tempfile.TemporaryDirectory() as root:
             self.run_log(root, "linearity", "tt", "inl_mv = 0.3\n")
-            self.assertIn("against 3.6 (met)", sweep_record.runs_record("L", "linearity", "inl_mv", 3.6, [root], "abc"))
+            self.assertIn("against at most 3.6 (met)", sweep_record.runs_record("L", "linearity", "inl_mv", {"max": 3.6}, [root], "abc"))
+            both = sweep_record.runs_record("L", "linearity", "inl_mv", sweep_record.parse_bounds("min=0.2,max=3.6"), [root], "abc")
+            self.assertIn("against at least 0.2 (met)", both)
+        for bad in ("max=x", "low=1", "max=1,max=2", ""):
+            with self.assertRaises(sweep_record.RecordError):
+                sweep_record.parse_bounds(bad)
         for text in ("inl_mv = abc\n", "inl_mv 0.3\n", "gain = 1\n"):
             with tempfile.TemporaryDirectory() as root:
                 self.run_log(root, "linearity", "tt", text)
                 with self.assertRaises(sweep_record.RecordError):
-                    sweep_record.runs_record("L", "linearity", "inl_mv", 3.6, [root], "abc")
+                    sweep_record.runs_record("L", "linearity", "inl_mv", {"max": 3.6}, [root], "abc")
         with tempfile.TemporaryDirectory() as root:
             with self.assertRaises(sweep_record.RecordError):
-                sweep_record.runs_record("L", "linearity", "inl_mv", 3.6, [root], "abc")
+                sweep_record.runs_record("L", "linearity", "inl_mv", {"max": 3.6}, [root], "abc")
 
 
 if __name__ == "__main__":
