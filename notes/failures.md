@@ -138,6 +138,13 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
   and its windows after RST's edges were shortened to about 0.8 us: a frames run at tt then took
   37,203 accepted time points against 38,629 with the first guard (schematic, one run each), and
   the CI run's overload benches at all four corners had no reversal.
+- **Not mended: the overload bench at the crossing ss, -40 C, res/cap low stops with a time
+  reversal** at 611.02 us, in the 5 nA frame half a clock before SHkR falls, in two runs (the
+  channel's guard, and a guard that also held while the comparator's output was mid-way: the same
+  step both times, so that extra condition was taken back). ngspice went on to the end of the run,
+  but signoff voids a run on any ngspice error, so over_margin and over_recover are not measured
+  there. What switches at that instant is not traced (the bench saves no inner node there). The four
+  CI corners and the other three crossings ran without a reversal. Listed in signoff/pending.
 - **IN goes below VSS in an overload** (in_min_v -0.36 V at tt): once VC stops at its limit the OTA
   can no longer return the photocurrent through Cint, and the detector's own junction (the bench's
   photodiode model) takes it, forward-biased from VREF. Why that is harmless here: the only
@@ -225,3 +232,16 @@ at tt with the extracted pair.
   isolation the pair difference fell from 0.10 to about 0.01 mV, so far under its 1 mV limit that
   signoff took it for volts. The deck prints mV (the CDS outputs in the same run are 704.7 mV).
   Fix: inj_diff_mv joins droop_mv in the bench's as_printed list in signoff/sample_bank.toml.
+
+## Mismatch (make mismatch and a diagnostic run, tt, core extracted)
+
+- **The reset-step rejection misses its 0.5 mV under mismatch in several samples:** kstep with
+  fixed-seed mismatch at tt gave shift_mv 0.57, 0.53 and 0.52 mV in samples 1, 5 and 7 of the first
+  seven (nominal 0.050 mV; doc/mismatch.md has every sample). The locked row reset_step is judged
+  without mismatch and is met. Likely cause, not traced: the followers' handover between their
+  PMOS and native NMOS pairs, whose offsets differ under mismatch (bufdc with 3 samples, the
+  diagnostic run: follower offsets up to 24 mV, and track_mv up to 2.5 mV against buffer_follow's
+  1.8), so a 20 mV step near the handover meets a local slope a few percent off one; bufdc's own
+  prediction for sample 1, 0.13 mV at 1.71 V, does not explain 0.57 mV at 1.8 V, so this is not
+  proven. Not mended here (a follower change reaches its layout); listed in signoff/pending.
+
