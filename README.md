@@ -127,6 +127,16 @@ the next frame, and prints over_margin_mv (the least overload reading less the 1
 recover_mv (each later 0.6 nA reading against the first, including one read while the next frame is
 overloaded) and in_min_v; eclipse_trip is the guard's block bench (its threshold and delay).
 
+## Crossings and mismatch (outside CI)
+
+- **Crossings** (doc/crossings.md, generated from three `signoff sim` runs; core extracted): every
+  row measured at ss -40 C res/cap low, ff 85 C 1.71 V, and tt res/cap low and high is met; the
+  nearest are buffer_stability 53.5 deg at ss -40 C res/cap low and ctia_int_bw 0.632 MHz at ff
+  85 C 1.71 V. The overload bench at ss -40 C res/cap low stops with a co-simulation time reversal
+  (a bench fault, not mended: listed in signoff/pending), and linearity at tt res/cap high was not
+  run.
+- **Mismatch** (doc/mismatch.md; fixed-seed samples at tt, core extracted): @MMSUMMARY@
+
 ## The drawn core
 
 layout/sample_bank.tcl and layout/buffer_pair.tcl place the kit's device generators (Magic's

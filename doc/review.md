@@ -23,11 +23,11 @@ Second-review cases are in doc/design_review.rst.
 | R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability; on the extracted pair also row buffer_pm of signoff/buffer_pair.toml); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run: buffer_stability at least 65.5 deg (ff_hot, extracted); ctia_stability at least 62.1 deg (ff_hot); at the crossing ss, -40 C, res/cap low, buffer_loop gives 53.5 deg (doc/crossings.md) |
 | R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) and the minutes the sign-off runs took | the CI run of bd2f735: 87 bench runs, about 234 frames plus the fault's 26; 87 minutes side by side, past the 30-minute aim (README, "Results", says where the time goes) |
 | R12 overload corrupts the frame being read | the CTIA limits VC to about VDD - 0.35 V (cells/ctia.spice); each pair's sample switches sit behind a pair isolation gate, held at VREF while the pair is held (cells/sample_bank.spice, drawn); the overload bench reads the 0.6 nA frame read during the 1200 nA frame and the 0.6 nA frames after overloads against the first (project row over_recover <= 1 mV at every corner) | met in the CI run at every corner: over_recover at most 0.093 mV (ff_hot); before pair isolation, with the VC limit alone at VDD - 0.25 V, the reading during the overload was 15.6 mV off at ff_hot (schematic, notes/failures.md) |
-| R13 a clamp behind the tracking filter has no room | not a clamp: the eclipse cell's comparator on VC (threshold about VREF + 0.1 V) stops the reset sample from RST falling until RST rises; eclipse_trip measures the threshold (project row eclipse_threshold, 65 to 160 mV, above the highest normal reset sample of about 58 mV) and that the latch clears (row eclipse_clear); overload's 2.4 and 5 nA frames straddle the threshold; the crossings run eclipse_trip and overload too | met in the CI run: eclipse_threshold 92.7 to 113.5 mV; eclipse_clear at VDD; over_margin at least 329 mV; @R13X@ |
+| R13 a clamp behind the tracking filter has no room | not a clamp: the eclipse cell's comparator on VC (threshold about VREF + 0.1 V) stops the reset sample from RST falling until RST rises; eclipse_trip measures the threshold (project row eclipse_threshold, 65 to 160 mV, above the highest normal reset sample of about 58 mV) and that the latch clears (row eclipse_clear); overload's 2.4 and 5 nA frames straddle the threshold; the crossings run eclipse_trip and overload too | met in the CI run: eclipse_threshold 92.7 to 113.5 mV; eclipse_clear at VDD; over_margin at least 329 mV; at the crossings (doc/crossings.md) eclipse_threshold 80.3 to 114.4 mV and over_margin at least 216.7 mV (x_ff_hot_1v71), not measured at x_ss_cold_low (the bench stops with a co-simulation time reversal there; listed) |
 | R14 CI grows past its aim | the configurations run side by side (Makefile, `make signoff`); one frames run extracted against schematic, compared by ngspice's iteration and time-point counts; CI prints runs and frames per bench and the minutes taken; the model's fault (next step) is to aim at the short model_fs bench | done: one frames run at tt (commit 54ec81b) extracted against schematic, 79,546 against 87,182 transient iterations, 37,391 against 37,213 accepted time points, 1,978 against 1,488 equations; capacitance only (an RC read run did not finish in 30 minutes); the CI run still took 87 minutes (R11) |
 | R15 a schematic-only fault stops reaching a drawn block | the read-switch fault (tests/faults/read_switch_other_pair.patch) patches layout/sample_bank.tcl and cells/sample_bank.spice together, with `make layout` as its build, so the extracted bank carries it and LVS still matches; the layout fault (array_unit_wrong_cap) is a [[fault]] of signoff/sample_bank.toml that LVS must catch | met in the CI run: the read-switch fault fails reset_step at every corner (up to 45.0 mV), the array fault fails sample_bank's LVS; both faults checks passed |
 | R16 loop benches must break the loop at a port | buffer_pair's FBR and FBS and ctia's INN are ports, wired in cells/clear_frame.spice; ctia_loop and buffer_loop instantiate the cells as signoff supplies them | met: on the schematic at tt ctia_loop gives 78.49 dB and 0.800 MHz (signoff sim, one run), as before; the CI run judged both loop benches with buffer_pair extracted |
-| R17 overload transients outside the co-simulation guard | benches/channel.inc: the 2 ns breakpoint guard also runs for about 0.8 us after either edge of RST and for about 0.6 us after the anti-eclipse comparator's output starts to move; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run (overload at all four corners) @R17X@; a first guard after RST's edges alone let a 5 nA frame at ff_hot stop with one (the eclipse comparator firing just before SHkR fell) |
+| R17 overload transients outside the co-simulation guard | benches/channel.inc: the 2 ns breakpoint guard also runs for about 0.8 us after either edge of RST and for about 0.6 us after the anti-eclipse comparator's output starts to move; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run (overload at all four corners) and at three of the four crossings; at x_ss_cold_low the overload bench stops with a reversal in the 5 nA frame, twice at the same step, not mended (listed in signoff/pending); a first guard after RST's edges alone let a 5 nA frame at ff_hot stop with one (the eclipse comparator firing just before SHkR fell) |
 
 ## The issue "Corners and mismatch closed, overload handled, then the core drawn and extracted"
 
@@ -35,7 +35,7 @@ Second-review cases are in doc/design_review.rst.
 |---|---|---|
 | 1. repairs | R12 (above); the tracking resistor at 0.69 x 103 um, a width the kit draws (49.1 kOhm at tt as before); R16 (above); `make headroom` with --schematic; this table's R10 and R11 rows rewritten from their runs | done (R12, R16 above; the resistor; `make headroom`; R10, R11 rows) |
 | 2. overload and anti-eclipse | R8, R12, R13, R17 (above); project rows over_margin, over_recover, eclipse_threshold, eclipse_clear | done: rows met at every corner in the CI run (R8, R12, R13, R17 above) |
-| 3. crossings | `make crossings` (sweeps/crossings.toml): ctia_loop, eclipse_trip, readgain, buffer_loop, bufdc, frames, linearity and overload at ss -40 C res/cap low, ff 85 C 1.71 V, tt res/cap low, tt res/cap high; record in doc/crossings.md | @P3X@ |
+| 3. crossings | `make crossings` (sweeps/crossings.toml): ctia_loop, eclipse_trip, readgain, buffer_loop, bufdc, frames, linearity and overload at ss -40 C res/cap low, ff 85 C 1.71 V, tt res/cap low, tt res/cap high; record in doc/crossings.md | run, record in doc/crossings.md (three runs; generated): every row measured there is met; overload at x_ss_cold_low not measured (time reversal, listed) and linearity at x_tt_high not run |
 | 4. mismatch | `make mismatch` (sweeps/mismatch.toml): linearity and kstep, 30 fixed-seed samples at tt, record in doc/mismatch.md; darkpair prints offset_mv, whose sigma over CI's 30 samples is the stretch row column_offset and a [[goal]] with no bound | @MISMATCH@; column_offset (sigma of the dark level) 11.19 mV in the CI run |
 | 5. the core drawn | layout/sample_bank.tcl, layout/buffer_pair.tcl (`make layout`); signoff/sample_bank.toml (bank_hold: droop_mv, inj_diff_mv) and signoff/buffer_pair.toml (buffer_pm), kind analog; layout keys in signoff/clear_frame.toml; PNGs in doc/ (`make layout-png`) | done: both SIGNOFF PASS in the CI run (DRC 0 in both decks, LVS match, bank_hold and buffer_pm met); reset_step and settling judged with the extracted core at all four corners |
 | 6. planted faults on the drawn bank | array_unit_wrong_cap (lvs must fail), read_switch_other_pair (reset_step must fail, built by `make layout`) | done: both caught in the CI run |
