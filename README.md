@@ -135,7 +135,7 @@ overloaded) and in_min_v; eclipse_trip is the guard's block bench (its threshold
   85 C 1.71 V. The overload bench at ss -40 C res/cap low stops with a co-simulation time reversal
   (a bench fault, not mended: listed in signoff/pending), and linearity at tt res/cap high was not
   run.
-- **Mismatch** (doc/mismatch.md; fixed-seed samples at tt, core extracted): @MMSUMMARY@
+- **Mismatch** (doc/mismatch.md; fixed-seed samples at tt, core extracted): kstep in 23 samples and linearity in 25 samples of the 30 asked for (the sweep was stopped there for lack of time). linearity stays within its 3.6 mV in every sample (worst 2.18 mV, median 0.66); the reset-step rejection misses its 0.5 mV in 6 of 23 samples (worst 1.14 mV, median 0.26; nominal 0.050 mV): the locked reset_step, judged without mismatch, is met, but the channel's reset-step rejection is not robust to mismatch (listed in signoff/pending; notes/failures.md has the likely cause, the followers' handover, not proven).
 
 ## The drawn core
 

@@ -19,7 +19,7 @@ Second-review cases are in doc/design_review.rst.
 | R6 wake-up and VREF | wake runs the real sequence from power-down to 30 us (row wake); the sequencer's wake-up state holds RST, PRE and all four SH lines high, no ST in frame 1; VREF from a 22.5 uA leg into a poly resistor with 20 pF, its mirror filtered and bypassed for 3.3 us after PD falls; project rows wake_vc and first_frame (second review, case 1) | met in the CI run: wake 1.75 to 2.67 us from a power-down operating point; wake_vc at most 0.027 mV; first_frame at most 0.029 mV |
 | R7 noise operating point | benches/noise.py prints the operating point it used (vc_op_mv) and fails beyond 50 mV; CTIA term CDS-weighted, followers' term unweighted from 1 kHz | met at tt in the CI run, estimate with the core extracted: 202.4 uV (vc_op_mv about 5 mV) |
 | R8 a bright spot reads dark | the bench detector has its forward diode; the anti-eclipse guard (cells/eclipse.spice) stops the reset sample of an overloaded frame; the overload bench at 1200, 2.4, 5 and 120 nA (project row over_margin >= 0 mV at every corner) | met in the CI run at every corner: over_margin 329 mV at worst (ss_hot); the overload frames read 0.95 to 1.24 V; in_min_v -0.45 to -0.22 V (notes/failures.md) |
-| R9 crossover offset under mismatch | the followers hand over near VREF + 0.2 V (tt); `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md | @MISMATCH@ |
+| R9 crossover offset under mismatch | the followers hand over near VREF + 0.2 V (tt); `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md | run short: kstep 23 and linearity 25 of 30 samples (doc/mismatch.md); linearity met in every sample (worst 2.18 mV); reset-step rejection missed in 6 of 23 samples (worst 1.14 mV): listed |
 | R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability; on the extracted pair also row buffer_pm of signoff/buffer_pair.toml); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run: buffer_stability at least 65.5 deg (ff_hot, extracted); ctia_stability at least 62.1 deg (ff_hot); at the crossing ss, -40 C, res/cap low, buffer_loop gives 53.5 deg (doc/crossings.md) |
 | R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) and the minutes the sign-off runs took | the CI run of bd2f735: 87 bench runs, about 234 frames plus the fault's 26; 87 minutes side by side, past the 30-minute aim (README, "Results", says where the time goes) |
 | R12 overload corrupts the frame being read | the CTIA limits VC to about VDD - 0.35 V (cells/ctia.spice); each pair's sample switches sit behind a pair isolation gate, held at VREF while the pair is held (cells/sample_bank.spice, drawn); the overload bench reads the 0.6 nA frame read during the 1200 nA frame and the 0.6 nA frames after overloads against the first (project row over_recover <= 1 mV at every corner) | met in the CI run at every corner: over_recover at most 0.093 mV (ff_hot); before pair isolation, with the VC limit alone at VDD - 0.25 V, the reading during the overload was 15.6 mV off at ff_hot (schematic, notes/failures.md) |
@@ -36,7 +36,7 @@ Second-review cases are in doc/design_review.rst.
 | 1. repairs | R12 (above); the tracking resistor at 0.69 x 103 um, a width the kit draws (49.1 kOhm at tt as before); R16 (above); `make headroom` with --schematic; this table's R10 and R11 rows rewritten from their runs | done (R12, R16 above; the resistor; `make headroom`; R10, R11 rows) |
 | 2. overload and anti-eclipse | R8, R12, R13, R17 (above); project rows over_margin, over_recover, eclipse_threshold, eclipse_clear | done: rows met at every corner in the CI run (R8, R12, R13, R17 above) |
 | 3. crossings | `make crossings` (sweeps/crossings.toml): ctia_loop, eclipse_trip, readgain, buffer_loop, bufdc, frames, linearity and overload at ss -40 C res/cap low, ff 85 C 1.71 V, tt res/cap low, tt res/cap high; record in doc/crossings.md | run, record in doc/crossings.md (three runs; generated): every row measured there is met; overload at x_ss_cold_low not measured (time reversal, listed) and linearity at x_tt_high not run |
-| 4. mismatch | `make mismatch` (sweeps/mismatch.toml): linearity and kstep, 30 fixed-seed samples at tt, record in doc/mismatch.md; darkpair prints offset_mv, whose sigma over CI's 30 samples is the stretch row column_offset and a [[goal]] with no bound | @MISMATCH@; column_offset (sigma of the dark level) 11.19 mV in the CI run |
+| 4. mismatch | `make mismatch` (sweeps/mismatch.toml): linearity and kstep, 30 fixed-seed samples at tt, record in doc/mismatch.md; darkpair prints offset_mv, whose sigma over CI's 30 samples is the stretch row column_offset and a [[goal]] with no bound | run short: kstep 23 and linearity 25 of 30 samples (doc/mismatch.md); linearity met in every sample (worst 2.18 mV); reset-step rejection missed in 6 of 23 samples (worst 1.14 mV): listed; column_offset (sigma of the dark level) 11.19 mV in the CI run |
 | 5. the core drawn | layout/sample_bank.tcl, layout/buffer_pair.tcl (`make layout`); signoff/sample_bank.toml (bank_hold: droop_mv, inj_diff_mv) and signoff/buffer_pair.toml (buffer_pm), kind analog; layout keys in signoff/clear_frame.toml; PNGs in doc/ (`make layout-png`) | done: both SIGNOFF PASS in the CI run (DRC 0 in both decks, LVS match, bank_hold and buffer_pm met); reset_step and settling judged with the extracted core at all four corners |
 | 6. planted faults on the drawn bank | array_unit_wrong_cap (lvs must fail), read_switch_other_pair (reset_step must fail, built by `make layout`) | done: both caught in the CI run |
 | 7. CI | configurations side by side; the README records the run's size | done, past the aim: 87 minutes (R11) |

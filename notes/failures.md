@@ -236,8 +236,8 @@ at tt with the extracted pair.
 ## Mismatch (make mismatch and a diagnostic run, tt, core extracted)
 
 - **The reset-step rejection misses its 0.5 mV under mismatch in several samples:** kstep with
-  fixed-seed mismatch at tt gave shift_mv 0.57, 0.53 and 0.52 mV in samples 1, 5 and 7 of the first
-  seven (nominal 0.050 mV; doc/mismatch.md has every sample). The locked row reset_step is judged
+  fixed-seed mismatch at tt missed in 6 of 23 samples, worst 1.14 mV (tt_sample_15; nominal
+  0.050 mV; doc/mismatch.md has every sample). The locked row reset_step is judged
   without mismatch and is met. Likely cause, not traced: the followers' handover between their
   PMOS and native NMOS pairs, whose offsets differ under mismatch (bufdc with 3 samples, the
   diagnostic run: follower offsets up to 24 mV, and track_mv up to 2.5 mV against buffer_follow's
