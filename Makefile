@@ -10,6 +10,8 @@
 #   make layout-png  a PNG of each drawn block in doc/ (KLayout, tools/layout_png.py), committed
 #   make bank-mismatch  bank_hold with 20 mismatch samples at tt on the extracted bank (outside CI);
 #                  its record, notes/bank_mismatch.txt, is committed with the run that made it
+#   make bufdc-mismatch  bufdc with 30 mismatch samples at tt, at 1.71 V (its rows' supply) and 1.8 V
+#                  (kstep's), on the extracted followers (outside CI); record notes/bufdc_mismatch.txt
 #   make signoff   signoff run on every configuration in signoff/, side by side (the sign-off; minutes)
 #   make crossings the crossings outside CI: each block's shortest bench at four crossings (sweeps/)
 #   make mismatch  linearity and kstep with 30 fixed-seed mismatch samples at tt, outside CI (sweeps/)
@@ -30,7 +32,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUTS))
 PNGS := $(patsubst layout/%.tcl,doc/%.png,$(LAYOUTS))
 
-.PHONY: all rtl unit frames headroom layout layout-png bank-mismatch crossings mismatch signoff test clean
+.PHONY: all rtl unit frames headroom layout layout-png bank-mismatch bufdc-mismatch crossings mismatch signoff test clean
 
 all: rtl layout
 
@@ -92,6 +94,12 @@ bank-mismatch: layout
 	@{ echo "# make bank-mismatch at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
 	  signoff sim signoff/sample_bank.toml bank_hold --corner tt --samples 20 2>&1; } > notes/bank_mismatch.txt; \
 	  status=$$?; cat notes/bank_mismatch.txt; exit $$status
+
+bufdc-mismatch: layout
+	@{ echo "# make bufdc-mismatch at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
+	  signoff sim signoff/clear_frame.toml bufdc --corner tt --at vdd=1.71,1.8 --samples 30 -j $(SWEEP_JOBS) \
+	  --out build/sweeps/bufdc_mismatch 2>&1; } > notes/bufdc_mismatch.txt; \
+	  status=$$?; cat notes/bufdc_mismatch.txt; exit $$status
 
 # Every configuration is run whole, side by side (design review R14); each one's log is printed
 # after all have run, and a failing one fails the target.
