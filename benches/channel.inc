@@ -57,9 +57,12 @@ rpre b_pre pre 1k
 * around the reads, where the followers slew; after RST's edges, where an overloaded frame slews VC
 * and IN (RST falling) and the next frame dumps a railed hold cap onto VC (RST rising); and where the
 * anti-eclipse guard fires and stops a reset sample (design review R17; a 5 nA frame at ff_hot
-* stopped there, the guard firing just before SHkR fell). While PRE is low (a read), for about 0.8 us
-* after either edge of RST, or for about 0.6 us after the anti-eclipse comparator's output (eclipse's
-* node Y) starts to move, this oscillator puts an analog breakpoint every 2 ns on a dummy net, so
+* stopped there, the guard firing just before SHkR fell), and where SHkR falls after the guard has
+* fired (a 5 nA frame at ss, -40 C, res/cap low stopped there, 0.67 us after the guard fired). While
+* PRE is low (a read), for about 0.8 us after either edge of RST, for about 0.6 us after the
+* anti-eclipse comparator's output (eclipse's node Y) starts to move, or while eclipse's latch is
+* set and SH1R or SH2R is high or fell less than about 0.6 us ago, this oscillator puts an analog
+* breakpoint every 2 ns on a dummy net, so
 * those steps stay short and are accepted; elsewhere it ticks at 1 kHz and costs nothing. Its
 * control gctl is built from bench-only copies (B sources that load nothing) and low-passes.
 bgrst grst 0 v=v(b_rst)
@@ -68,7 +71,11 @@ cglp glp 0 2n
 bgy gy 0 v=v(xdut.xecl.y)
 rgy gy gylp 1k
 cgy gylp 0 0.2n
-bgctl gctl 0 v=min(min(v(pre), {vdig}-abs(v(grst)-v(glp))), abs(v(gy)-v(gylp)) > 0.1 ? 0 : {vdig})
+bgsh gsh 0 v=v(b_sh1r)+v(b_sh2r)
+rgsh gsh gshlp 1k
+cgsh gshlp 0 0.2n
+bgq gq 0 v=(v(xdut.xecl.q) > 0.8 && (v(gsh) > {vdig/2} || abs(v(gsh)-v(gshlp)) > 0.1)) ? 0 : {vdig}
+bgctl gctl 0 v=min(min(min(v(pre), {vdig}-abs(v(grst)-v(glp))), abs(v(gy)-v(gylp)) > 0.1 ? 0 : {vdig}), v(gq))
 aguard gctl guard_d guardclock
 .model guardclock d_osc(cntl_array=[0 0.3 0.6 2.5] freq_array=[250e6 250e6 1e3 1e3] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 aguardout [guard_d] [guard_a] guardbridge
