@@ -129,13 +129,22 @@ overloaded) and in_min_v; eclipse_trip is the guard's block bench (its threshold
 
 ## Crossings and mismatch (outside CI)
 
-- **Crossings** (doc/crossings.md, generated from three `signoff sim` runs; core extracted): every
-  row measured at ss -40 C res/cap low, ff 85 C 1.71 V, and tt res/cap low and high is met; the
-  nearest are buffer_stability 53.5 deg at ss -40 C res/cap low and ctia_int_bw 0.632 MHz at ff
-  85 C 1.71 V. The overload bench at ss -40 C res/cap low stops with a co-simulation time reversal
-  (a bench fault, not mended: listed in signoff/pending), and linearity at tt res/cap high was not
-  run.
-- **Mismatch** (doc/mismatch.md; fixed-seed samples at tt, core extracted): kstep in 23 samples and linearity in 25 samples of the 30 asked for (the sweep was stopped there for lack of time). linearity stays within its 3.6 mV in every sample (worst 2.18 mV, median 0.66); the reset-step rejection misses its 0.5 mV in 6 of 23 samples (worst 1.14 mV, median 0.26; nominal 0.050 mV): the locked reset_step, judged without mismatch, is met, but the channel's reset-step rejection is not robust to mismatch (listed in signoff/pending; notes/failures.md has the likely cause, the followers' handover, not proven).
+- **Crossings** (doc/crossings.md, generated from five `signoff sim` runs; core extracted): every
+  row is met at ss -40 C res/cap low, ff 85 C 1.71 V, and tt res/cap low and high; the nearest are
+  buffer_stability 53.5 deg at ss -40 C res/cap low and ctia_int_bw 0.632 MHz at ff 85 C 1.71 V.
+  The overload bench at ss -40 C res/cap low first stopped with a co-simulation time reversal; the
+  bench's guard now also covers SHkR's fall after the anti-eclipse latch has fired (commit
+  8636bdc), and it then read over_margin 326 mV and over_recover at most 0.11 mV there.
+- **Mismatch** (doc/mismatch.md; 30 fixed-seed samples at tt for each bench, core extracted, from
+  runs on 3f45cf1 and ccf21af): linearity stays within its 3.6 mV in every sample (worst 2.18 mV,
+  median 0.65); the reset-step rejection misses its 0.5 mV in 8 of 30 samples (worst 1.14 mV,
+  median 0.25; nominal 0.050 mV). The locked reset_step, judged without mismatch, is met, but the
+  channel's reset-step rejection is not robust to mismatch. The cause (notes/failures.md): the
+  followers' handover from the PMOS to the native pair spreads over the whole input range, so each
+  follower's pair-to-pair offset difference becomes a gain error of about 0.13 % a mV. `make
+  bufdc-mismatch` (notes/bufdc_mismatch.txt, 30 samples) shows it on the followers alone:
+  follower offsets -23 to +26 mV at VREF, track_mv over buffer_follow's 1.8 mV in 16 of 30
+  samples. Not mended; listed in signoff/pending.
 
 ## The drawn core
 
@@ -211,7 +220,8 @@ signoff/ side by side, the pending list and the frames each bench simulated):
 Sweeps too long for CI, each writing its record in doc/ (failures too): the crossings (each block's
 shortest bench at four crossings, doc/crossings.md) and mismatch (linearity and kstep with 30
 fixed-seed samples at tt, doc/mismatch.md); `make bank-mismatch` runs bank_hold with 20 samples on
-the extracted bank (notes/bank_mismatch.txt):
+the extracted bank (notes/bank_mismatch.txt) and `make bufdc-mismatch` bufdc with 30 samples on the
+extracted followers (notes/bufdc_mismatch.txt):
 
     make crossings
     make mismatch

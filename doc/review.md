@@ -19,15 +19,15 @@ Second-review cases are in doc/design_review.rst.
 | R6 wake-up and VREF | wake runs the real sequence from power-down to 30 us (row wake); the sequencer's wake-up state holds RST, PRE and all four SH lines high, no ST in frame 1; VREF from a 22.5 uA leg into a poly resistor with 20 pF, its mirror filtered and bypassed for 3.3 us after PD falls; project rows wake_vc and first_frame (second review, case 1) | met in the CI run: wake 1.75 to 2.67 us from a power-down operating point; wake_vc at most 0.027 mV; first_frame at most 0.029 mV |
 | R7 noise operating point | benches/noise.py prints the operating point it used (vc_op_mv) and fails beyond 50 mV; CTIA term CDS-weighted, followers' term unweighted from 1 kHz | met at tt in the CI run, estimate with the core extracted: 202.4 uV (vc_op_mv about 5 mV) |
 | R8 a bright spot reads dark | the bench detector has its forward diode; the anti-eclipse guard (cells/eclipse.spice) stops the reset sample of an overloaded frame; the overload bench at 1200, 2.4, 5 and 120 nA (project row over_margin >= 0 mV at every corner) | met in the CI run at every corner: over_margin 329 mV at worst (ss_hot); the overload frames read 0.95 to 1.24 V; in_min_v -0.45 to -0.22 V (notes/failures.md) |
-| R9 crossover offset under mismatch | the followers hand over near VREF + 0.2 V (tt); `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md | run short: kstep 23 and linearity 25 of 30 samples (doc/mismatch.md); linearity met in every sample (worst 2.18 mV); reset-step rejection missed in 6 of 23 samples (worst 1.14 mV): listed |
+| R9 crossover offset under mismatch | `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md; `make bufdc-mismatch`: the followers alone, 30 samples (notes/bufdc_mismatch.txt); a design-time deck with a 5 mV offset on one gate at a time (notes/failures.md) | not met as R9 asks: the handover from the PMOS to the native pair slides across the whole input range rather than overlapping away from the reset level and mid-scale, so each follower's pair-to-pair offset becomes a gain error (about 0.13 % a mV). linearity met in all 30 samples (worst 2.18 mV); reset-step rejection missed in 8 of 30 samples (worst 1.14 mV); three attempts at larger input pairs (schematic) took the predicted spread down by about a third at three times the input capacitance: listed (reset_step_mismatch, handover_midscale, buffer_follow_mismatch) |
 | R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability; on the extracted pair also row buffer_pm of signoff/buffer_pair.toml); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run: buffer_stability at least 65.5 deg (ff_hot, extracted); ctia_stability at least 62.1 deg (ff_hot); at the crossing ss, -40 C, res/cap low, buffer_loop gives 53.5 deg (doc/crossings.md) |
 | R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) and the minutes the sign-off runs took | the CI run of bd2f735: 87 bench runs, about 234 frames plus the fault's 26; 87 minutes side by side, past the 30-minute aim (README, "Results", says where the time goes) |
 | R12 overload corrupts the frame being read | the CTIA limits VC to about VDD - 0.35 V (cells/ctia.spice); each pair's sample switches sit behind a pair isolation gate, held at VREF while the pair is held (cells/sample_bank.spice, drawn); the overload bench reads the 0.6 nA frame read during the 1200 nA frame and the 0.6 nA frames after overloads against the first (project row over_recover <= 1 mV at every corner) | met in the CI run at every corner: over_recover at most 0.093 mV (ff_hot); before pair isolation, with the VC limit alone at VDD - 0.25 V, the reading during the overload was 15.6 mV off at ff_hot (schematic, notes/failures.md) |
-| R13 a clamp behind the tracking filter has no room | not a clamp: the eclipse cell's comparator on VC (threshold about VREF + 0.1 V) stops the reset sample from RST falling until RST rises; eclipse_trip measures the threshold (project row eclipse_threshold, 65 to 160 mV, above the highest normal reset sample of about 58 mV) and that the latch clears (row eclipse_clear); overload's 2.4 and 5 nA frames straddle the threshold; the crossings run eclipse_trip and overload too | met in the CI run: eclipse_threshold 92.7 to 113.5 mV; eclipse_clear at VDD; over_margin at least 329 mV; at the crossings (doc/crossings.md) eclipse_threshold 80.3 to 114.4 mV and over_margin at least 216.7 mV (x_ff_hot_1v71), not measured at x_ss_cold_low (the bench stops with a co-simulation time reversal there; listed) |
+| R13 a clamp behind the tracking filter has no room | not a clamp: the eclipse cell's comparator on VC (threshold about VREF + 0.1 V) stops the reset sample from RST falling until RST rises; eclipse_trip measures the threshold (project row eclipse_threshold, 65 to 160 mV, above the highest normal reset sample of about 58 mV) and that the latch clears (row eclipse_clear); overload's 2.4 and 5 nA frames straddle the threshold; the crossings run eclipse_trip and overload too | met in the CI run: eclipse_threshold 92.7 to 113.5 mV; eclipse_clear at VDD; over_margin at least 329 mV; at the crossings (doc/crossings.md) eclipse_threshold 80.3 to 114.4 mV and over_margin at least 216.7 mV (x_ff_hot_1v71); at x_ss_cold_low, with the guard of commit 8636bdc, over_margin 326 mV and over_recover at most 0.11 mV |
 | R14 CI grows past its aim | the configurations run side by side (Makefile, `make signoff`); one frames run extracted against schematic, compared by ngspice's iteration and time-point counts; CI prints runs and frames per bench and the minutes taken; the model's fault (next step) is to aim at the short model_fs bench | done: one frames run at tt (commit 54ec81b) extracted against schematic, 79,546 against 87,182 transient iterations, 37,391 against 37,213 accepted time points, 1,978 against 1,488 equations; capacitance only (an RC read run did not finish in 30 minutes); the CI run still took 87 minutes (R11) |
 | R15 a schematic-only fault stops reaching a drawn block | the read-switch fault (tests/faults/read_switch_other_pair.patch) patches layout/sample_bank.tcl and cells/sample_bank.spice together, with `make layout` as its build, so the extracted bank carries it and LVS still matches; the layout fault (array_unit_wrong_cap) is a [[fault]] of signoff/sample_bank.toml that LVS must catch | met in the CI run: the read-switch fault fails reset_step at every corner (up to 45.0 mV), the array fault fails sample_bank's LVS; both faults checks passed |
 | R16 loop benches must break the loop at a port | buffer_pair's FBR and FBS and ctia's INN are ports, wired in cells/clear_frame.spice; ctia_loop and buffer_loop instantiate the cells as signoff supplies them | met: on the schematic at tt ctia_loop gives 78.49 dB and 0.800 MHz (signoff sim, one run), as before; the CI run judged both loop benches with buffer_pair extracted |
-| R17 overload transients outside the co-simulation guard | benches/channel.inc: the 2 ns breakpoint guard also runs for about 0.8 us after either edge of RST and for about 0.6 us after the anti-eclipse comparator's output starts to move; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run (overload at all four corners) and at three of the four crossings; at x_ss_cold_low the overload bench stops with a reversal in the 5 nA frame, twice at the same step, not mended (listed in signoff/pending); a first guard after RST's edges alone let a 5 nA frame at ff_hot stop with one (the eclipse comparator firing just before SHkR fell) |
+| R17 overload transients outside the co-simulation guard | benches/channel.inc: the 2 ns breakpoint guard also runs for about 0.8 us after either edge of RST, for about 0.6 us after the anti-eclipse comparator's output starts to move, and while the anti-eclipse latch is set and a reset-sample line is high or fell less than about 0.6 us ago; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run of bd2f735 (overload at all four corners) or at the four crossings. Two guard gaps were found and closed: a first guard after RST's edges alone let a 5 nA frame at ff_hot stop (the comparator firing just before SHkR fell), and at x_ss_cold_low the 5 nA frame stopped where SHkR fell 0.67 us after the latch fired; the guard now also holds while the latch is set and a reset-sample line is high or just fell (commit 8636bdc; notes/failures.md) |
 
 ## The issue "Corners and mismatch closed, overload handled, then the core drawn and extracted"
 
@@ -35,8 +35,8 @@ Second-review cases are in doc/design_review.rst.
 |---|---|---|
 | 1. repairs | R12 (above); the tracking resistor at 0.69 x 103 um, a width the kit draws (49.1 kOhm at tt as before); R16 (above); `make headroom` with --schematic; this table's R10 and R11 rows rewritten from their runs | done (R12, R16 above; the resistor; `make headroom`; R10, R11 rows) |
 | 2. overload and anti-eclipse | R8, R12, R13, R17 (above); project rows over_margin, over_recover, eclipse_threshold, eclipse_clear | done: rows met at every corner in the CI run (R8, R12, R13, R17 above) |
-| 3. crossings | `make crossings` (sweeps/crossings.toml): ctia_loop, eclipse_trip, readgain, buffer_loop, bufdc, frames, linearity and overload at ss -40 C res/cap low, ff 85 C 1.71 V, tt res/cap low, tt res/cap high; record in doc/crossings.md | run, record in doc/crossings.md (three runs; generated): every row measured there is met; overload at x_ss_cold_low not measured (time reversal, listed) and linearity at x_tt_high not run |
-| 4. mismatch | `make mismatch` (sweeps/mismatch.toml): linearity and kstep, 30 fixed-seed samples at tt, record in doc/mismatch.md; darkpair prints offset_mv, whose sigma over CI's 30 samples is the stretch row column_offset and a [[goal]] with no bound | run short: kstep 23 and linearity 25 of 30 samples (doc/mismatch.md); linearity met in every sample (worst 2.18 mV); reset-step rejection missed in 6 of 23 samples (worst 1.14 mV): listed; column_offset (sigma of the dark level) 11.19 mV in the CI run |
+| 3. crossings | `make crossings` (sweeps/crossings.toml): ctia_loop, eclipse_trip, readgain, buffer_loop, bufdc, frames, linearity and overload at ss -40 C res/cap low, ff 85 C 1.71 V, tt res/cap low, tt res/cap high; record in doc/crossings.md | done, record in doc/crossings.md (five runs; generated): every row is met at every crossing; overload at x_ss_cold_low measured after the guard's repair (R17) |
+| 4. mismatch | `make mismatch` (sweeps/mismatch.toml): linearity and kstep, 30 fixed-seed samples at tt, record in doc/mismatch.md; darkpair prints offset_mv, whose sigma over CI's 30 samples is the stretch row column_offset and a [[goal]] with no bound | done, 30 samples each (doc/mismatch.md; generated): linearity met in every sample (worst 2.18 mV); reset-step rejection missed in 8 of 30 samples (worst 1.14 mV; cause found, not mended: R9, listed); column_offset (sigma of the dark level) 11.19 mV in the CI run |
 | 5. the core drawn | layout/sample_bank.tcl, layout/buffer_pair.tcl (`make layout`); signoff/sample_bank.toml (bank_hold: droop_mv, inj_diff_mv) and signoff/buffer_pair.toml (buffer_pm), kind analog; layout keys in signoff/clear_frame.toml; PNGs in doc/ (`make layout-png`) | done: both SIGNOFF PASS in the CI run (DRC 0 in both decks, LVS match, bank_hold and buffer_pm met); reset_step and settling judged with the extracted core at all four corners |
 | 6. planted faults on the drawn bank | array_unit_wrong_cap (lvs must fail), read_switch_other_pair (reset_step must fail, built by `make layout`) | done: both caught in the CI run |
 | 7. CI | configurations side by side; the README records the run's size | done, past the aim: 87 minutes (R11) |

@@ -138,13 +138,19 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
   and its windows after RST's edges were shortened to about 0.8 us: a frames run at tt then took
   37,203 accepted time points against 38,629 with the first guard (schematic, one run each), and
   the CI run's overload benches at all four corners had no reversal.
-- **Not mended: the overload bench at the crossing ss, -40 C, res/cap low stops with a time
-  reversal** at 611.02 us, in the 5 nA frame half a clock before SHkR falls, in two runs (the
-  channel's guard, and a guard that also held while the comparator's output was mid-way: the same
-  step both times, so that extra condition was taken back). ngspice went on to the end of the run,
-  but signoff voids a run on any ngspice error, so over_margin and over_recover are not measured
-  there. What switches at that instant is not traced (the bench saves no inner node there). The four
-  CI corners and the other three crossings ran without a reversal. Listed in signoff/pending.
+- **The overload bench at the crossing ss, -40 C, res/cap low stopped with a time reversal** at
+  611.02 us, in the 5 nA frame, in two runs (the channel's guard, and a guard that also held while
+  the comparator's output was mid-way: the same step both times, so that extra condition was taken
+  back). ngspice went on to the end of the run, but signoff voids a run on any ngspice error, so
+  over_margin and over_recover were not measured there. A diagnostic run of the bench up to that
+  frame, saving eclipse's Y and Q, the gated lines and the guard's control, stopped at the same
+  step: the latch had fired 0.67 us before SHkR fell (at that crossing the 5 nA ramp crosses the
+  threshold late), the guard's window after Y had closed 0.1 us before, and the step that ngspice
+  took back ended on the clock edge where SHkR falls. Fix (bench only, benches/channel.inc): the
+  guard also holds while eclipse's latch is set and SH1R or SH2R is high or fell less than about
+  0.6 us ago; only overload frames set the latch, so no other bench takes more steps. The same
+  diagnostic run passed that step, and the crossing's overload bench then ran to its end:
+  over_margin 326 mV, recover_mv at most 0.11 mV (doc/crossings.md, run 5).
 - **IN goes below VSS in an overload** (in_min_v -0.36 V at tt): once VC stops at its limit the OTA
   can no longer return the photocurrent through Cint, and the detector's own junction (the bench's
   photodiode model) takes it, forward-biased from VREF. Why that is harmless here: the only
@@ -236,12 +242,39 @@ at tt with the extracted pair.
 ## Mismatch (make mismatch and a diagnostic run, tt, core extracted)
 
 - **The reset-step rejection misses its 0.5 mV under mismatch in several samples:** kstep with
-  fixed-seed mismatch at tt missed in 6 of 23 samples, worst 1.14 mV (tt_sample_15; nominal
-  0.050 mV; doc/mismatch.md has every sample). The locked row reset_step is judged
-  without mismatch and is met. Likely cause, not traced: the followers' handover between their
-  PMOS and native NMOS pairs, whose offsets differ under mismatch (bufdc with 3 samples, the
-  diagnostic run: follower offsets up to 24 mV, and track_mv up to 2.5 mV against buffer_follow's
-  1.8), so a 20 mV step near the handover meets a local slope a few percent off one; bufdc's own
-  prediction for sample 1, 0.13 mV at 1.71 V, does not explain 0.57 mV at 1.8 V, so this is not
-  proven. Not mended here (a follower change reaches its layout); listed in signoff/pending.
+  fixed-seed mismatch at tt missed in 8 of 30 samples, worst 1.14 mV (tt_sample_15; nominal
+  0.050 mV; doc/mismatch.md has every sample). The locked row reset_step is judged without
+  mismatch and is met. Cause, found with a design-time deck (not kept: buffer_pair's follower
+  with a 5 mV source in series with one gate at a time, its input swept by .dc from VREF to 1.0 V
+  at tt on the schematic): the followers' handover from the PMOS to the native NMOS pair is not a
+  switch over a few tens of mV near VSW but a slide across the whole input range. 5 mV on one
+  PMOS pair gate moves the output 4.9 mV at VREF, 3.0 mV at VREF + 0.36 V and 0.2 mV at 1.0 V;
+  5 mV on one native pair gate 0.1, 2.1 and 4.8 mV. So each follower's gain is off one by about
+  0.13 % per mV of the difference between its two pairs' offsets (the summing stage's mismatch
+  moves the offset, not the gain, to within a fifth of that). kstep reads the difference of the
+  two followers' gains times the 20 mV step. A 30-sample bufdc run at tt and 1.8 V (a diagnostic
+  run) gives local gains off one by up to 4 %, which puts the sigma of the pair-to-pair offset
+  difference near 9 mV; the small native pair (W 2, L 0.9) is the likely bulk of it (inferred from
+  the areas, not measured device by device). `make bufdc-mismatch` (30 samples, its record in
+  notes/bufdc_mismatch.txt) gives bufdc's own prediction, kstep_pred_mv, up to 0.78 mV (sigma
+  0.23), against kstep's own 1.14 mV worst. The slide is
+  also why linearity holds under mismatch (worst 2.18 mV): an offset that changes evenly over the
+  range is a gain error, which the line fit removes. Mending it needs a smaller pair-to-pair
+  offset (a native pair of several times the area, whose gate capacitance the read gain and the
+  input-capacitance budget must then carry) rather than a sharper handover (a sharp one would put
+  the whole offset difference as a step into the signal range and break linearity under
+  mismatch). Not mended here; listed in signoff/pending.
+- **Three attempts at the follower's matching, each on the schematic with bufdc's prediction as
+  the measure** (bufdc with 30 fixed-seed samples at tt and 1.8 V, `--schematic`; readgain and
+  buffer_loop at tt; in worktree copies, not merged). bufdc's kstep_pred_mv (the worst over signal
+  levels), largest and sigma, and readgain's cin_ff: as built (native W 2, L 0.9) 1.46 mV, 0.26,
+  12.0 fF; attempt 1, native W 6 (the kit's 3.3 V native models stop at L 0.908 um, so area comes
+  from W) 0.75 mV, 0.19, 15.4 fF; attempt 2, native W 12: 0.79 mV, 0.18, 20.6 fF; attempt 3,
+  native W 12 and PMOS pair W 20, L 1 (four times its area): 0.68 mV, 0.17, 40.3 fF, with the read
+  gain's span over the levels up from 0.74 to 1.28 %. Six times the native area took off only about
+  a quarter of the spread, and quadrupling the PMOS pair as well barely more, while the input
+  capacitance tripled. What is left is most likely the summing stage's share (its mismatch
+  currents move as the tail hands over; in the design-time deck 5 mV on one top source's gate
+  changed the offset across the input range a fifth as much as 5 mV on one pair gate did), not measured device by device; a robust
+  reset-step rejection then needs a different handover or input stage, not larger devices. None kept (phase margin stayed 65 to 66 deg in each).
 
