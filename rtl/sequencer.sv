@@ -10,7 +10,10 @@
 // Wake-up: when en rises, PD falls, and RST, PRE and all four SH lines stay high for 100 cycles
 // (5 us) so every hold cap tracks the reset level; frame 1 then starts on pair 1. Frame 1 has no
 // read (nothing valid is held yet). In power-down PD is high and every other output is low.
-// Every output is a flip-flop, so no output glitches.
+// Every output is a flip-flop, so no output glitches in run. While rst_n is low the outputs are
+// forced to the power-down state by one gate each, so they are known from time zero, before any
+// clock edge (a flip-flop's asynchronous reset acts only on an edge of rst_n, and none may come
+// at time zero).
 `timescale 1ns / 1ps
 
 module sequencer #(
@@ -37,6 +40,9 @@ module sequencer #(
     output logic st2,
     output logic pre
 );
+    // Registered outputs; the ports are these, gated by rst_n (see the end of the module).
+    logic pd_q, rst_q, sh1r_q, sh1s_q, sh2r_q, sh2s_q, st1_q, st2_q, pre_q;
+
     typedef enum logic [1:0] {S_OFF, S_WAKE, S_RUN} state_t;
 
     state_t state;
@@ -89,22 +95,28 @@ module sequencer #(
             cycle <= '0;
             pair2 <= 1'b0;
             have_frame <= 1'b0;
-            {pd, rst, sh1r, sh1s, sh2r, sh2s, st1, st2, pre} <= 9'b1_0000_0000;
+            {pd_q, rst_q, sh1r_q, sh1s_q, sh2r_q, sh2s_q, st1_q, st2_q, pre_q} <= 9'b1_0000_0000;
         end else begin
             state <= n_state;
             cycle <= n_cycle;
             pair2 <= n_pair2;
             have_frame <= n_have;
-            pd <= (n_state == S_OFF);
-            rst <= n_wake || n_rst;
-            sh1r <= n_wake || (n_shr && !n_pair2);
-            sh1s <= n_wake || (n_shs && !n_pair2);
-            sh2r <= n_wake || (n_shr && n_pair2);
-            sh2s <= n_wake || (n_shs && n_pair2);
+            pd_q <= (n_state == S_OFF);
+            rst_q <= n_wake || n_rst;
+            sh1r_q <= n_wake || (n_shr && !n_pair2);
+            sh1s_q <= n_wake || (n_shs && !n_pair2);
+            sh2r_q <= n_wake || (n_shr && n_pair2);
+            sh2s_q <= n_wake || (n_shs && n_pair2);
             // The pair read is the one not being written: it holds the last whole frame.
-            st1 <= n_st && n_pair2;
-            st2 <= n_st && !n_pair2;
-            pre <= n_wake || (n_run && !n_read);
+            st1_q <= n_st && n_pair2;
+            st2_q <= n_st && !n_pair2;
+            pre_q <= n_wake || (n_run && !n_read);
         end
     end
+
+    // Reset asserted: the power-down state at once (PD high, every switch open), known from time
+    // zero whatever the flip-flops hold.
+    assign pd = pd_q | ~rst_n;
+    assign {rst, sh1r, sh1s, sh2r, sh2s, st1, st2, pre} =
+        {rst_q, sh1r_q, sh1s_q, sh2r_q, sh2s_q, st1_q, st2_q, pre_q} & {8{rst_n}};
 endmodule
