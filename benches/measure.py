@@ -190,3 +190,31 @@ def step_error(vin_r, out_r, vin_s, out_s, step):
     if worst is None:
         raise MeasureError("the sweep is shorter than the step")
     return abs(worst[0]), worst[1]
+
+
+def poly_fit(x, y, order):
+    """Least-squares polynomial coefficients [c0, c1, ...] of y = c0 + c1 x + ... + c_order x^order,
+    from the normal equations (orders up to 3 over inputs of about a volt are well conditioned)."""
+    if order < 0 or len(x) != len(y) or len(x) < order + 2:
+        raise MeasureError(f"a fit of order {order} needs at least {order + 2} points, as many x as y")
+    size = order + 1
+    matrix = [[sum(v ** (i + j) for v in x) for j in range(size)] + [sum(w * v ** i for v, w in zip(x, y))]
+              for i in range(size)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(matrix[r][col]))
+        if abs(matrix[pivot][col]) < 1e-300:
+            raise MeasureError("the fit's points do not determine the polynomial (too few distinct x)")
+        matrix[col], matrix[pivot] = matrix[pivot], matrix[col]
+        for row in range(size):
+            if row != col:
+                factor = matrix[row][col] / matrix[col][col]
+                matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[col])]
+    coefficients = [matrix[i][size] / matrix[i][i] for i in range(size)]
+    if not all(math.isfinite(c) for c in coefficients):
+        raise MeasureError("the fit did not give finite coefficients")
+    return coefficients
+
+
+def poly_value(coefficients, x):
+    """c0 + c1 x + c2 x^2 + ... at x."""
+    return sum(c * x ** i for i, c in enumerate(coefficients))

@@ -156,6 +156,18 @@ def estimate(ctia_low, ctia_high, followers, kelvin):
     return math.sqrt(ctia), math.sqrt(buf), math.sqrt(ktc), math.sqrt(ctia + buf)
 
 
+def read_noise(folder, files, kelvin):
+    """Runs the two noise decks in folder with files (header, netlist) and returns (VC at the
+    operating point in mV, and (CTIA, followers, kT/C, total) in V rms). Shared with the model bench
+    (benches/model.py), which runs the same decks for its read-noise parameter."""
+    log = run(folder, "ctia", CTIA_DECK.format(common=COMMON, f_low=F_LOW_CTIA, f_split=F_SPLIT, f_high=F_HIGH, **files))
+    vc_op = op_value(log, "vc_op_mv")
+    if abs(vc_op) > 50:
+        raise MeasureError(f"VC sits {vc_op:.1f} mV from VREF at the operating point (at most 50): the CTIA is not biased as it integrates")
+    run(folder, "followers", FOLLOWER_DECK.format(common=COMMON, f_low=F_LOW_FOLLOWERS, f_high=F_HIGH, **files))
+    return vc_op, estimate(spectrum(folder, "ctia_low.dat"), spectrum(folder, "ctia_high.dat"), spectrum(folder, "followers.dat"), kelvin)
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -165,16 +177,11 @@ def main():
         print(f"noise: the run's folder, header, netlist or temperature is not set: {error}", file=sys.stderr)
         return 2
     try:
-        log = run(folder, "ctia", CTIA_DECK.format(common=COMMON, f_low=F_LOW_CTIA, f_split=F_SPLIT, f_high=F_HIGH, **files))
-        vc_op = op_value(log, "vc_op_mv")
-        print(f"vc_op_mv = {vc_op:.6g}")
-        if abs(vc_op) > 50:
-            raise MeasureError(f"VC sits {vc_op:.1f} mV from VREF at the operating point (at most 50): the CTIA is not biased as it integrates")
-        run(folder, "followers", FOLLOWER_DECK.format(common=COMMON, f_low=F_LOW_FOLLOWERS, f_high=F_HIGH, **files))
-        parts = estimate(spectrum(folder, "ctia_low.dat"), spectrum(folder, "ctia_high.dat"), spectrum(folder, "followers.dat"), kelvin)
+        vc_op, parts = read_noise(folder, files, kelvin)
     except MeasureError as error:
         print(f"noise: cannot estimate: {error}", file=sys.stderr)
         return 1
+    print(f"vc_op_mv = {vc_op:.6g}")
     for name, value in zip(("ctia_uv", "followers_uv", "ktc_uv", "read_noise_uv"), parts):
         print(f"{name} = {1e6 * value:.6g}")
     return 0
