@@ -19,7 +19,8 @@
 //   power-down   PD high: VREF, VC and both outputs at VSS, every held sample lost
 //
 // Every parameter's default is the value that the model bench's block runs gave at tt on the
-// project's netlists (sample_bank and buffer_pair extracted, the other blocks schematic); the model
+// project's netlists (sample_bank and buffer_pair extracted, the other blocks schematic; the run of
+// `signoff sim signoff/clear_frame.toml model --corner tt` at commit d7a45a2); the model
 // bench (benches/model.py) sets each of them from its own block runs at the corner it runs:
 //   ramp      the CTIA with the reset switch, the anti-eclipse guard, the bias block and the bank as
 //             its load, integrating a dark, a 1.2 nA and a 20 nA frame: V_OFF, C_INT, I_LEAK,
@@ -31,31 +32,31 @@
 `timescale 1ns / 1ps
 
 module clear_frame_model #(
-    parameter real VREF = 0.2818,        // ramp: VREF from the bias block (V)
-    parameter real V_OFF = 0.00126,      // ramp: VC - VREF at the reset sample, dark frame (V)
-    parameter real C_INT = 150.0e-15,    // ramp: Cint,eff from the 1.2 nA frame's signal less its reset sample (F)
-    parameter real I_LEAK = 0.0,         // ramp: dark current into Cint from the dark frame's ramp (A)
-    parameter real T_LAG = 0.0,          // ramp: delay of the ramp after RST falls (s)
-    parameter real VC_MAX = 1.45,        // ramp: highest VC of the 20 nA frame, VC's clip (V)
-    parameter real V_TRIP = 0.100,       // eclipse: VC - VREF at which the guard stops the reset sample (V)
-    parameter real INJ_R = 0.0,          // readpath: injection of a reset sample (V)
-    parameter real INJ_S = 0.0,          // readpath: injection of a signal sample (V)
-    parameter real HMIN_R = 0.0048,      // readpath: the reset side's floor, a sample at VREF (V)
-    parameter real HMIN_S = 0.0048,      // readpath: the signal side's floor (V)
-    parameter real G0_R = 0.985,         // readpath: read gain of the reset side at h = 0
-    parameter real G1_R = 0.0,           // readpath: its change with the held level (1/V)
-    parameter real G0_S = 0.985,         // readpath: read gain of the signal side at h = 0
-    parameter real G1_S = 0.0,           // readpath: its change with the held level (1/V)
-    parameter real A0_R = 0.0,           // readpath: follower R's offset at VREF (V)
-    parameter real A1_R = 1.0,           // readpath: follower R's slope
-    parameter real A2_R = 0.0,           // readpath: follower R's second order (1/V)
-    parameter real A3_R = 0.0,           // readpath: follower R's third order (1/V^2)
-    parameter real A0_S = 0.0,           // readpath: follower S's offset at VREF (V)
-    parameter real A1_S = 1.0,           // readpath: follower S's slope
-    parameter real A2_S = 0.0,           // readpath: follower S's second order (1/V)
-    parameter real A3_S = 0.0,           // readpath: follower S's third order (1/V^2)
-    parameter real READ_NOISE = 204.5e-6, // noise: read noise of OUTS - OUTR (V rms, an estimate)
-    parameter integer NOISE_SEED = 0     // > 0: add READ_NOISE to each read, seeded; 0: no noise
+    parameter real VREF = 0.282053,          // ramp: VREF from the bias block (V)
+    parameter real V_OFF = -2.8667e-05,      // ramp: VC - VREF at the reset sample, dark frame (V)
+    parameter real C_INT = 150.10e-15,       // ramp: Cint,eff from the 1.2 nA frame's signal less its reset sample (F)
+    parameter real I_LEAK = 0.517e-12,       // ramp: dark current into Cint from the dark frame's ramp (A)
+    parameter real T_LAG = 226.7e-9,         // ramp: delay of the ramp after RST falls (s)
+    parameter real VC_MAX = 1.46879,         // ramp: highest VC of the 20 nA frame, VC's clip (V)
+    parameter real V_TRIP = 0.10062,         // eclipse: VC - VREF at which the guard stops the reset sample (V)
+    parameter real INJ_R = -1.2118e-04,      // readpath: injection of a reset sample (V)
+    parameter real INJ_S = 0.00130758,       // readpath: injection of a signal sample (V)
+    parameter real HMIN_R = 0.00482266,      // readpath: the reset side's floor, a sample at VREF (V)
+    parameter real HMIN_S = 0.00470836,      // readpath: the signal side's floor (V)
+    parameter real G0_R = 0.986177,          // readpath: read gain of the reset side at h = 0
+    parameter real G1_R = -0.00167691,       // readpath: its change with the held level (1/V)
+    parameter real G0_S = 0.985533,          // readpath: read gain of the signal side at h = 0
+    parameter real G1_S = -0.00117107,       // readpath: its change with the held level (1/V)
+    parameter real A0_R = 6.9099e-04,        // readpath: follower R's offset at VREF (V)
+    parameter real A1_R = 0.999532,          // readpath: follower R's slope
+    parameter real A2_R = 0.00525033,        // readpath: follower R's second order (1/V)
+    parameter real A3_R = -0.00201469,       // readpath: follower R's third order (1/V^2)
+    parameter real A0_S = 6.9119e-04,        // readpath: follower S's offset at VREF (V)
+    parameter real A1_S = 0.999526,          // readpath: follower S's slope
+    parameter real A2_S = 0.00527574,        // readpath: follower S's second order (1/V)
+    parameter real A3_S = -0.00204198,       // readpath: follower S's third order (1/V^2)
+    parameter real READ_NOISE = 202.4e-6,    // noise: read noise of OUTS - OUTR (V rms, an estimate)
+    parameter integer NOISE_SEED = 0         // > 0: add READ_NOISE to each read, seeded; 0: no noise
 ) (
     input  real  iph,                    // photocurrent out of IN (A)
     input  logic pd, rst, sh1r, sh1s, sh2r, sh2s, st1, st2, pre,
