@@ -38,10 +38,11 @@ FULLSCALE_NA = 1.2          # architecture: 1.2 nA for 90 us on 0.15 pF reads 0.
 WINDOW = 90e-6              # SHkS falls 90 us after SHkR
 RESET_SAMPLE = 3e-6         # SHkR falls 3 us after RST
 # Levels above VREF for the read path: dense near VREF, where the reset samples lie (up to the
-# guard's 0.1 V) and where the read path has a floor, then up past full scale.
+# guard's 0.1 V), then up past full scale. A warm-up level is sampled and read on each pair first
+# and not used: the first read after the run's start reads about 4 mV high whatever its level (the
+# bank and followers still settling from the operating point).
 READPATH_LEVELS = [0.0, 0.005, 0.015, 0.03, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8]
-FLOOR_LEVEL = 0.001         # levels below this give the floor; those from GAIN_LEVEL up, the gain
-GAIN_LEVEL = 0.015
+WARMUP_LEVEL = 0.05
 
 BENCH_REFERENCE = """vdd vdd 0 {vdd}
 vbench vbench 0 1.8
@@ -197,9 +198,10 @@ def ramp_parameters(log):
 
 def readpath_deck(files, vdig):
     cycle = 4e-6
-    count = 2 * len(READPATH_LEVELS)
+    levels = [WARMUP_LEVEL] + READPATH_LEVELS
+    count = 2 * len(levels)
     stop = count * cycle + 1e-6
-    level = [(0.0, 0.0)] + [(c * cycle, READPATH_LEVELS[c // 2]) for c in range(count)] + [(stop, READPATH_LEVELS[-1])]
+    level = [(0.0, levels[0])] + [(c * cycle, levels[c // 2]) for c in range(count)] + [(stop, levels[-1])]
     spans = {name: [] for name in ("sh1r", "sh1s", "sh2r", "sh2s", "st1", "st2")}
     low_pre = []
     for c in range(count):
@@ -221,29 +223,21 @@ def readpath_deck(files, vdig):
 
 
 def fit_gain(levels, inputs):
-    """(INJ, G0, G1, H_MIN) of one side from the levels u sampled and the follower inputs w read:
-    w = (G0 + G1 h) h with h = u + INJ, matched to a quadratic fit w = c0 + c1 u + c2 u^2 over the
-    levels from GAIN_LEVEL up; H_MIN, the held level that the levels at VREF read as (the floor of
-    the model's h = max(u + INJ, H_MIN)), from the levels below FLOOR_LEVEL."""
-    upper = [(u, w) for u, w in zip(levels, inputs) if u >= GAIN_LEVEL]
-    floor = [w for u, w in zip(levels, inputs) if u < FLOOR_LEVEL]
-    if not floor:
-        raise MeasureError("the read path was not sampled at VREF")
-    c0, c1, c2 = poly_fit([u for u, _ in upper], [w for _, w in upper], 2)
+    """(INJ, G0, G1) of one side from the levels u sampled and the follower inputs w read:
+    w = (G0 + G1 h) h with h = u + INJ, matched to a quadratic fit w = c0 + c1 u + c2 u^2."""
+    c0, c1, c2 = poly_fit(levels, inputs, 2)
     if not 0.5 < c1 < 1.5:
         raise MeasureError(f"the read path's gain {c1:.3f} is not a follower's read gain")
     inj = c0 / c1
     for _ in range(20):  # c1 = G0 + 2 G1 INJ and c0 = G0 INJ + G1 INJ^2, with G1 = c2
         g0 = c1 - 2 * c2 * inj
         inj = c0 / (g0 + c2 * inj)
-    g0 = c1 - 2 * c2 * inj
-    h_min = sum(floor) / len(floor) / g0
-    return inj, g0, c2, h_min
+    return inj, c1 - 2 * c2 * inj, c2
 
 
-def held_input(u, inj, g0, g1, h_min):
+def held_input(u, inj, g0, g1):
     """The model's follower input w for a sample taken at u (model/clear_frame.sv, read gain)."""
-    h = max(u + inj, h_min)
+    h = u + inj
     return (g0 + g1 * h) * h
 
 
@@ -255,9 +249,9 @@ def readpath_parameters(data, vdig):
     for pair in (1, 2):
         samples = crossings(t, column(data, f"v(sh{pair}s)"), vdig / 2, "fall")
         ends = crossings(t, column(data, f"v(st{pair})"), vdig / 2, "fall")
-        if len(samples) != len(READPATH_LEVELS) or len(ends) != len(READPATH_LEVELS):
-            raise MeasureError(f"readpath: pair {pair}: {len(samples)} samples and {len(ends)} reads, {len(READPATH_LEVELS)} expected")
-        for sample, end in zip(samples, ends):
+        if len(samples) != len(READPATH_LEVELS) + 1 or len(ends) != len(READPATH_LEVELS) + 1:
+            raise MeasureError(f"readpath: pair {pair}: {len(samples)} samples and {len(ends)} reads, {len(READPATH_LEVELS) + 1} expected")
+        for sample, end in zip(samples[1:], ends[1:]):    # the warm-up level's read is not used
             if not sample < end:
                 raise MeasureError("readpath: a read ends before its sample")
             level = value_at(t, vc, sample - 20e-9) - value_at(t, vref, sample - 20e-9)
@@ -275,12 +269,12 @@ def readpath_parameters(data, vdig):
     params, worst = {}, 0.0
     for side in ("r", "s"):
         levels, inputs, fin, fout = found[side]
-        inj, g0, g1, h_min = fit_gain(levels, inputs)
+        inj, g0, g1 = fit_gain(levels, inputs)
         transfer = poly_fit(fin, fout, 3)
         worst = max(worst, max(abs(poly_value(transfer, w) - y) for w, y in zip(fin, fout)),
-                    max(abs(held_input(u, inj, g0, g1, h_min) - w) for u, w in zip(levels, inputs)))
+                    max(abs(held_input(u, inj, g0, g1) - w) for u, w in zip(levels, inputs)))
         tag = side.upper()
-        params.update({f"INJ_{tag}": inj, f"G0_{tag}": g0, f"G1_{tag}": g1, f"HMIN_{tag}": h_min})
+        params.update({f"INJ_{tag}": inj, f"G0_{tag}": g0, f"G1_{tag}": g1})
         params.update({f"A{k}_{tag}": c for k, c in enumerate(transfer)})
     return params, worst
 

@@ -7,8 +7,7 @@
 //   reset sample CRk holds u_R = VC - VREF when SHkR falls, or V_TRIP if VC had passed VREF + V_TRIP
 //                before it (the anti-eclipse guard stops an overloaded frame's reset sample)
 //   signal sample CSk holds u_S = VC - VREF when SHkS falls
-//   injection    the held level is h = max(u + INJ_x, HMIN_x): the sample switch's charge as it
-//                opens, and a floor a few mV above VREF that the read path reads a sample at VREF as
+//   injection    the held level is h = u + INJ_x (the sample switch's charge as it opens)
 //   read gain    during STk, with PRE low, follower input x sits at
 //                   w_x = BINx - VREF = g_x(h) * h,   g_x(h) = G0_x + G1_x * h
 //                (the 2 pF hold cap shares its charge with the follower's input capacitance)
@@ -41,8 +40,6 @@ module clear_frame_model #(
     parameter real V_TRIP = 0.10062,         // eclipse: VC - VREF at which the guard stops the reset sample (V)
     parameter real INJ_R = -1.2118e-04,      // readpath: injection of a reset sample (V)
     parameter real INJ_S = 0.00130758,       // readpath: injection of a signal sample (V)
-    parameter real HMIN_R = 0.00482266,      // readpath: the reset side's floor, a sample at VREF (V)
-    parameter real HMIN_S = 0.00470836,      // readpath: the signal side's floor (V)
     parameter real G0_R = 0.986177,          // readpath: read gain of the reset side at h = 0
     parameter real G1_R = -0.00167691,       // readpath: its change with the held level (1/V)
     parameter real G0_S = 0.985533,          // readpath: read gain of the signal side at h = 0
@@ -167,13 +164,13 @@ module clear_frame_model #(
         u = vc_of(q) - VREF;
         if (!rst && u > V_TRIP)
             u = V_TRIP;                  // the guard stopped this reset sample as VC passed VREF + V_TRIP
-        cr[k] = (u + INJ_R > HMIN_R) ? u + INJ_R : HMIN_R;
+        cr[k] = u + INJ_R;
         drive;
     endtask
 
     task automatic sample_s(input integer k);
         integrate;
-        cs[k] = (vc_of(q) - VREF + INJ_S > HMIN_S) ? vc_of(q) - VREF + INJ_S : HMIN_S;
+        cs[k] = vc_of(q) - VREF + INJ_S;
         drive;
     endtask
 

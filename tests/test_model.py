@@ -65,30 +65,27 @@ class Ramp(unittest.TestCase):
 
 
 class ReadGain(unittest.TestCase):
-    def test_known_gain_injection_and_floor(self):
-        inj, g0, g1, h_min = 0.0015, 0.98, 0.004, 0.0048
+    def test_known_gain_and_injection(self):
+        inj, g0, g1 = 0.0015, 0.98, 0.004
         levels = model.READPATH_LEVELS
-        inputs = [model.held_input(u, inj, g0, g1, h_min) for u in levels]
-        got = model.fit_gain(levels, inputs)
+        got = model.fit_gain(levels, [model.held_input(u, inj, g0, g1) for u in levels])
         self.assertAlmostEqual(got[0], inj, places=7)
         self.assertAlmostEqual(got[1], g0, places=7)
         self.assertAlmostEqual(got[2], g1, places=6)
-        self.assertAlmostEqual(got[3], h_min, places=6)
 
     def test_negative_injection_keeps_its_sign(self):
         levels = model.READPATH_LEVELS
-        got = model.fit_gain(levels, [model.held_input(u, -0.002, 0.97, 0.0, 0.0) for u in levels])
+        got = model.fit_gain(levels, [model.held_input(u, -0.002, 0.97, 0.0) for u in levels])
         self.assertAlmostEqual(got[0], -0.002, places=7)
-
-    def test_no_level_at_vref_fails(self):
-        levels = [u for u in model.READPATH_LEVELS if u > 0]
-        with self.assertRaises(MeasureError):
-            model.fit_gain(levels, [0.98 * u for u in levels])
 
     def test_no_gain_fails(self):
         levels = model.READPATH_LEVELS
         with self.assertRaises(MeasureError):
             model.fit_gain(levels, [0.1 * u for u in levels])
+
+    def test_too_few_levels_fail(self):
+        with self.assertRaises(MeasureError):
+            model.fit_gain([0.0, 0.1, 0.2], [0.0, 0.098, 0.196])
 
 
 class Reads(unittest.TestCase):

@@ -7,16 +7,14 @@
 // wake-up), frames 1 to 8, and the run ends in frame 8 at cycle 1500. Fourteen frames start, one
 // photocurrent each, set 0.5 us after RST rises (the wake-up's RST for frame 1), as
 // model/frames_tb.sv does: the first two 0 and 1.2 nA (calibration), the others uniform from 0 to
-// 1.2 nA, seeded, each redrawn until it lies at least 30 pA from the two frames before it.
+// 1.2 nA, seeded, each redrawn until it lies at least 20 pA from the two frames before it.
 //
 // Readings. Each reading OUTS - OUTR, taken as ST falls, must be that of the last whole frame: the
 // frame written on the pair read, and that frame the one before the frame being written. The
 // calibration frames' readings give the gain and the dark offset (their gain is checked within 1%
-// against the model's G0_S * A1_S * 90 us / C_INT); every other reading must lie within 5 mV of
-// offset + gain * I of its own frame (the model departs from that line by up to about 3 mV: its read
-// path's floor near VREF; a 1 mV tolerance failed 4 of 10 readings for that alone). At the tt gain
-// (0.59 V/nA) 30 pA is 17.7 mV, so a reading of a neighbouring frame, or of the pair being written,
-// misses by more than 12 mV.
+// against the model's G0_S * A1_S * 90 us / C_INT); every other reading must lie within 1 mV of
+// offset + gain * I of its own frame. At the tt gain (0.59 V/nA) 20 pA is 11.8 mV, so a reading of
+// a neighbouring frame, or of the pair being written, misses by more than 10 mV.
 //
 // Rules, checked each cycle at the clock's falling edge (outputs settle after the rising one):
 //   unknown        no output is X or Z
@@ -52,10 +50,8 @@ module logic_tb;
     localparam int NFRAMES = FRAMES_A + FRAMES_B;
     localparam int READS_PLANNED = (FRAMES_A - 1) + (FRAMES_B - 1);
     localparam real FULL = 1.2e-9;               // full-scale photocurrent (A)
-    localparam real SPACING = 30e-12;            // least difference from the two frames before (A)
-    localparam real TOL = 5e-3;                  // reading tolerance (V): the model's own departure from a
-                                                 // line (its read path's floor near VREF, about 3 mV) fits
-
+    localparam real SPACING = 20e-12;            // least difference from the two frames before (A)
+    localparam real TOL = 1e-3;                  // reading tolerance (V)
     localparam real WINDOW = 90e-6;              // SHkR to SHkS falling (s)
 
     logic clk = 1'b0, rst_n = 1'b0, en = 1'b0;
