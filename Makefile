@@ -1,8 +1,11 @@
 # clear-frame: build, tests and sign-off.
 #
 #   make rtl       the sequencer, compiled for ngspice's d_cosim (Icarus): build/rtl/sequencer.vvp
-#   make unit      short tests of the project's own measurements (benches/measure.py, post.py, noise.py)
+#   make unit      short tests of the project's own measurements (benches/measure.py, post.py, noise.py,
+#                  flow/figures.py)
 #   make frames    the main bench: the whole channel at typical (signoff sim ... frames --corner tt)
+#   make flow      the sequencer through ORFS's stock flow on sky130hd and OpenSTA at the slow and fast
+#                  corners (flow/run.sh; about 3 minutes, outputs in build/flow/)
 #   make headroom  the README's headroom table: benches/headroom.sp at ss_cold on the schematic (it reads
 #                  device currents by instance name, which extraction renumbers)
 #   make layout    the drawn blocks: each layout/CELL.tcl run in Magic (the kit's device generators) into
@@ -32,7 +35,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUTS))
 PNGS := $(patsubst layout/%.tcl,doc/%.png,$(LAYOUTS))
 
-.PHONY: all rtl unit frames headroom layout layout-png bank-mismatch bufdc-mismatch crossings mismatch signoff test clean
+.PHONY: all rtl unit flow frames headroom layout layout-png bank-mismatch bufdc-mismatch crossings mismatch signoff test clean
 
 all: rtl layout
 
@@ -83,6 +86,9 @@ mismatch: rtl layout
 
 unit:
 	$(PYTHON) tests/run.py
+
+flow:
+	bash flow/run.sh
 
 frames: rtl
 	signoff sim signoff/clear_frame.toml frames --corner tt
