@@ -19,7 +19,7 @@
 //
 // Every parameter's default is the value that the model bench's block runs gave at tt on the
 // project's netlists (sample_bank and buffer_pair extracted, the other blocks schematic; the run of
-// `signoff sim signoff/clear_frame.toml model --corner tt` at commit d7a45a2); the model
+// `signoff sim signoff/clear_frame.toml model_fs --corner tt` at commit 9ef740e); the model
 // bench (benches/model.py) sets each of them from its own block runs at the corner it runs:
 //   ramp      the CTIA with the reset switch, the anti-eclipse guard, the bias block and the bank as
 //             its load, integrating a dark, a 1.2 nA and a 20 nA frame: V_OFF, C_INT, I_LEAK,
@@ -38,20 +38,20 @@ module clear_frame_model #(
     parameter real T_LAG = 226.7e-9,         // ramp: delay of the ramp after RST falls (s)
     parameter real VC_MAX = 1.46879,         // ramp: highest VC of the 20 nA frame, VC's clip (V)
     parameter real V_TRIP = 0.10062,         // eclipse: VC - VREF at which the guard stops the reset sample (V)
-    parameter real INJ_R = -1.2118e-04,      // readpath: injection of a reset sample (V)
-    parameter real INJ_S = 0.00130758,       // readpath: injection of a signal sample (V)
-    parameter real G0_R = 0.986177,          // readpath: read gain of the reset side at h = 0
-    parameter real G1_R = -0.00167691,       // readpath: its change with the held level (1/V)
-    parameter real G0_S = 0.985533,          // readpath: read gain of the signal side at h = 0
-    parameter real G1_S = -0.00117107,       // readpath: its change with the held level (1/V)
-    parameter real A0_R = 6.9099e-04,        // readpath: follower R's offset at VREF (V)
-    parameter real A1_R = 0.999532,          // readpath: follower R's slope
-    parameter real A2_R = 0.00525033,        // readpath: follower R's second order (1/V)
-    parameter real A3_R = -0.00201469,       // readpath: follower R's third order (1/V^2)
-    parameter real A0_S = 6.9119e-04,        // readpath: follower S's offset at VREF (V)
-    parameter real A1_S = 0.999526,          // readpath: follower S's slope
-    parameter real A2_S = 0.00527574,        // readpath: follower S's second order (1/V)
-    parameter real A3_S = -0.00204198,       // readpath: follower S's third order (1/V^2)
+    parameter real INJ_R = 4.9568e-05,       // readpath: injection of a reset sample (V)
+    parameter real INJ_S = 0.00161775,       // readpath: injection of a signal sample (V)
+    parameter real G0_R = 0.985299,          // readpath: read gain of the reset side at h = 0
+    parameter real G1_R = -7.8223e-04,       // readpath: its change with the held level (1/V)
+    parameter real G0_S = 0.98398,           // readpath: read gain of the signal side at h = 0
+    parameter real G1_S = 3.8985e-04,        // readpath: its change with the held level (1/V)
+    parameter real A0_R = 6.8950e-04,        // readpath: follower R's offset at VREF (V)
+    parameter real A1_R = 0.999551,          // readpath: follower R's slope
+    parameter real A2_R = 0.0051964,         // readpath: follower R's second order (1/V)
+    parameter real A3_R = -0.00197417,       // readpath: follower R's third order (1/V^2)
+    parameter real A0_S = 6.8980e-04,        // readpath: follower S's offset at VREF (V)
+    parameter real A1_S = 0.999544,          // readpath: follower S's slope
+    parameter real A2_S = 0.00522815,        // readpath: follower S's second order (1/V)
+    parameter real A3_S = -0.00200647,       // readpath: follower S's third order (1/V^2)
     parameter real READ_NOISE = 202.4e-6,    // noise: read noise of OUTS - OUTR (V rms, an estimate)
     parameter integer NOISE_SEED = 0         // > 0: add READ_NOISE to each read, seeded; 0: no noise
 ) (
