@@ -278,3 +278,25 @@ at tt with the extracted pair.
   changed the offset across the input range a fifth as much as 5 mV on one pair gate did), not measured device by device; a robust
   reset-step rejection then needs a different handover or input stage, not larger devices. None kept (phase margin stayed 65 to 66 deg in each).
 
+
+## The model, the logic and the flow (the specification's last part)
+
+- **Sequencer outputs unknown until the first clock edge.** The flip-flops' asynchronous reset acts
+  on an edge of rst_n, and none comes at time zero, so every output was X until the first rising
+  clock edge (25 ns): the Icarus reset test (tests/logic/reset_tb.sv) counts all nine outputs
+  unknown on that RTL (commit 7f12208's parent), and every channel deck saw a PD-low blip of up to
+  a clock period at t = 0. Fix (rtl/sequencer.sv, commit 7f12208): each output is gated by rst_n
+  (PD = PD_q | ~rst_n, the others AND rst_n), so reset puts the power-down state on the pins at
+  once; the reset test then counts none. In a short ngspice deck with d_cosim the bridge's first
+  output still comes 1 ns after t = 0 (the co-simulation's own first step), with the old and the new
+  RTL alike.
+- **A read-path "floor" that was the bench's start-up.** The model bench's first read-path run
+  sampled the levels in rising order from VREF; the reads at VREF came out about 4.8 mV high, and
+  the model took a floor term (a held level never below about 4.8 mV), which then put the logic
+  bench's readings of the dimmest frames 3 mV off a straight line (4 of 10 failed its 1 mV check).
+  A second run with a 50 mV level first showed that the first read on each pair reads about 4.6 mV
+  high whatever its level (the bank and followers still settling from the operating point), and
+  that VREF itself reads 0.04 to 0.44 mV (reset side) and 1.4 to 2.2 mV (signal side): plain
+  injection. Fix (benches/model.py, commit 9ef740e): a warm-up level is sampled and read on each
+  pair first and not used; the floor term was taken out of the model, and the logic bench's 1 mV
+  tolerance stands.

@@ -1,0 +1,115 @@
+# clear-frame: datasheet
+
+A readout-channel hard macro for one pixel of a SWIR linear-array sensor, on SKY130 with 1.8 V
+devices: VDD 1.71 to 1.89 V, -40 to 85 C. Each 100 us frame it integrates the detector's
+photocurrent (0 to 1.2 nA) for 90 us on a 0.15 pF capacitor while it reads out the previous frame,
+and the reset noise of that capacitor still cancels: integration-while-read correlated double
+sampling. Full scale is 0.72 V of differential output (OUTS - OUTR) for 1.2 nA.
+
+Every figure below names the run that made it and what was simulated:
+- **channel**: the whole macro on transistors, in ngspice, with the sequencer (rtl/sequencer.sv)
+  co-simulated in Icarus, the detector's bench model on IN and a 3 pF line on each output.
+  sample_bank and buffer_pair are **extracted** from their drawn layouts (capacitance only); the
+  CTIA, reset switch, anti-eclipse guard and bias block are **schematics** with estimated wire
+  loads (they are not drawn).
+- **block**: one block's own bench on the same netlists (named in the table).
+- **model**: the real-number model (model/clear_frame.sv), its parameters from block runs at the
+  same corner on those netlists.
+- **estimate**: the read noise, from .noise and the sampled kT/C terms (ngspice has no periodic
+  noise analysis; its devices are silent in transient).
+
+## Pins
+
+| pin | dir | what |
+|---|---|---|
+| VDD, VSS | supply | analog rail, 1.71 to 1.89 V |
+| IN | in | detector node, the CTIA's virtual ground (at VREF); photocurrent flows out of IN |
+| VREF | out | CTIA reference and detector common, 0.282 V at tt (0.23 to 0.34 V over corners and crossings); 0 V in power-down |
+| IBIAS | in | 10 uA reference current sourced into the pin |
+| PD | in | power-down, high = off |
+| RST | in | CTIA reset, high = reset |
+| SH1R, SH1S, SH2R, SH2S | in | sample lines of pair 1 and pair 2: the hold cap tracks VC while high, the falling edge samples |
+| ST1, ST2 | in | read pair 1 or pair 2 onto the followers while high |
+| PRE | in | holds both follower inputs at VREF while high; never high with ST1 or ST2 |
+| OUTR, OUTS | out | reset and signal column lines, 3 pF each; CDS output OUTS - OUTR > 0; pulled to VSS in power-down |
+
+The control inputs come from the sequencer's rail (1.71 to 1.89 V, independent of VDD); every
+switch gate is driven from VDD by the block's own inverters. The sequencer (rtl/sequencer.sv,
+synthesisable SystemVerilog) has inputs clk (20 MHz), rst_n (low = reset: every output at once in
+the power-down state, PD high and the rest low) and en (low = power-down), and drives the nine
+control pins from flip-flops. en and rst_n are timed as synchronous to clk (flow/constraint.sdc):
+drive them from the clock's domain, or synchronise them outside.
+
+## Timing (20 MHz, 2000 cycles = 100 us a frame)
+
+Frame F writes pair k (1, 2, 1, ...) and pair k is read during frame F + 1.
+
+```
+cycle      0    40   100                  999 1000   1020 1021             1900      2000
+           |    |    |                      |   |      |   |                  |         |
+RST        ‾‾‾‾‾|____________________________________________________________________|‾‾‾‾ (next frame)
+SHkR       ‾‾‾‾‾‾‾‾‾‾|_______________________________________________________________|‾‾‾‾ (pair k)
+SHkS       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾
+PRE        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+STj        _____________________________________|‾‾‾‾‾‾|____________________________________ (pair j != k)
+                reset sample: SHkR falls 3 us after RST      signal sample: SHkS falls 90 us later
+```
+
+- Cycle 0: RST, SHkR and SHkS rise; pair k tracks VC, which sits at VREF in reset.
+- Cycle 40 (2 us): RST falls; Cint's reset charge is frozen.
+- Cycle 100 (5 us): SHkR falls: the reset sample.
+- Cycle 1900 (95 us): SHkS falls: the signal sample, 90.0 us after the reset sample.
+- Cycles 999 to 1021: the read of the other pair: PRE falls at 999, STj is high from 1000 to 1019,
+  PRE rises at 1021. The reading is OUTS - OUTR at the end of ST.
+
+## Modes
+
+- **Run**: the frames above; a frame's reading appears on OUTR and OUTS during the next frame's
+  read, settled within 180 ns of ST rising (row settling).
+- **Power-down** (en low, or PD high at the pin): PD high and every other control low; VREF and
+  both outputs at VSS, every mirror off, the hold caps' contents lost. Supply current at most 2 uA
+  (row pd_current: 1.67 uA at ff_hot).
+- **Wake-up**: when en rises, PD falls and the sequencer holds RST, PRE and all four SH lines high
+  for 100 cycles (5 us), so every hold cap tracks the reset level; frame 1 then starts on pair 1.
+  Frame 1 has no read; the first reading, of frame 1, comes in frame 2. Outputs within 1 mV of
+  their final values within 5 us of PD falling (row wake).
+- **Overload**: a photocurrent far above full scale never reads darker than full scale. VC is
+  limited to about VDD - 0.35 V; the anti-eclipse guard (cells/eclipse.spice) stops the reset
+  sample once VC passes about VREF + 0.1 V between RST falling and SHkR falling, so an overloaded
+  frame reads high (0.95 to 1.24 V) instead of near zero; the pair held for its read is isolated
+  from VC, and the frames after an overload read as before (rows over_margin, over_recover).
+
+## Figures
+
+FIGURES_TABLE
+
+## Curves
+
+CURVES
+
+## The real-number model
+
+model/clear_frame.sv (module `clear_frame_model`) stands in for the transistors in chip
+simulations. Its ports are the control pins as logic, the photocurrent as a real (amperes), and
+VREF, VC, OUTR and OUTS as reals (volts). Its lines are the channel's equations: VC = VREF + V_OFF
++ Q / C_INT with Q the photocurrent and a dark current integrated from RST falling (after a short
+lag), clipped at VC_MAX; the anti-eclipse guard's clamp of the reset sample at V_TRIP; each held
+sample with its switch's injection; the read gain g(h) = G0 + G1 h of each side; each follower's
+cubic transfer; and the read noise as a parameter (added to each read when NOISE_SEED > 0). Its
+defaults are the block runs' values at tt; at another corner, run the model bench there and pass
+the parameters it printed. The model bench (benches/model.py) makes the block runs at the corner
+it runs (the CTIA's ramp, the read path, the guard, the noise decks), writes the parameters, runs
+the model at the linearity bench's eight photocurrents and the channel on transistors at the same
+eight, and prints the largest difference (row model_agreement, 7.2 mV) and 20 log10(0.72 V / read
+noise) (stretch row dynamic_range); model_fs makes the same block runs and reads one 1.2 nA frame
+from the model alone (row model_fullscale).
+
+MODEL_TEXT
+
+## The sequencer's logic and flow
+
+LOGIC_TEXT
+
+## Not met
+
+NOT_MET
