@@ -2,7 +2,8 @@
 // sequencer signals as the transistors (architecture, "Model and logic").
 //
 // The channel, in the model's terms (every voltage in volts, u = a level above VREF):
-//   integration  VC = VREF + V_OFF + Q / C_INT,   dQ/dt = IPH + I_LEAK from T_LAG after RST falls;
+//   integration  VC = VREF + V_OFF + Q / C_INT,   dQ/dt = IPH + I_LEAK from T_LAG after RST falls
+//                (I_LEAK: the dark frame's ramp, leakage and the CTIA's drift, of either sign);
 //                VC clips at VC_MAX (the CTIA's swing limit)
 //   reset sample CRk holds u_R = VC - VREF when SHkR falls, or V_TRIP if VC had passed VREF + V_TRIP
 //                before it (the anti-eclipse guard stops an overloaded frame's reset sample)
@@ -34,7 +35,7 @@ module clear_frame_model #(
     parameter real VREF = 0.282053,          // ramp: VREF from the bias block (V)
     parameter real V_OFF = -2.8667e-05,      // ramp: VC - VREF at the reset sample, dark frame (V)
     parameter real C_INT = 150.10e-15,       // ramp: Cint,eff from the 1.2 nA frame's signal less its reset sample (F)
-    parameter real I_LEAK = 0.517e-12,       // ramp: dark current into Cint from the dark frame's ramp (A)
+    parameter real I_LEAK = 0.517e-12,       // ramp: the dark frame's ramp as a current into Cint: leakage and the CTIA's own drift (A)
     parameter real T_LAG = 226.7e-9,         // ramp: delay of the ramp after RST falls (s)
     parameter real VC_MAX = 1.46879,         // ramp: highest VC of the 20 nA frame, VC's clip (V)
     parameter real V_TRIP = 0.10062,         // eclipse: VC - VREF at which the guard stops the reset sample (V)

@@ -28,7 +28,8 @@ IBIAS->[bias: mirror, VREF, PD] --> bias lines                  PD -> every bloc
 | buffer_pair | cells/buffer_pair.spice, layout/buffer_pair.tcl (drawn) | two identical followers: lvt PMOS and native NMOS input pairs with a current-switch handover, folded-cascode summing, class-AB output; one follower drawn once and placed mirrored |
 | bias | cells/bias.spice | the 10 uA reference mirrored to the blocks; VREF from 22.5 uA into a poly resistor with a 20 pF bypass, its output mirror's gates filtered (bypassed for 3.3 us after PD falls); power-down |
 | clear_frame | cells/clear_frame.spice | the top: the macro's pins, wiring the blocks and the feedback wires (IN to the CTIA's inverting input, each follower's output to its inverting input) |
-| sequencer | rtl/sequencer.sv | synthesisable SystemVerilog: frame timing, wake-up state, power-down; co-simulated in every channel bench by ngspice's d_cosim (Icarus) |
+| sequencer | rtl/sequencer.sv | synthesisable SystemVerilog: frame timing, wake-up state, power-down, outputs in the power-down state from time zero while rst_n is low; co-simulated in every channel bench by ngspice's d_cosim (Icarus); through the stock OpenROAD flow by flow/run.sh |
+| model | model/clear_frame.sv | the real-number model for chip simulations: the channel's equations, its parameters set by block runs at each corner (benches/model.py) |
 
 The core (sample_bank and buffer_pair) is drawn by short Magic Tcl scripts that place the kit's
 device generators and write each wire (`make layout`, into build/; no GDS is committed). Each has a
@@ -38,8 +39,11 @@ extracted netlists (capacitance only). PNGs: doc/sample_bank.png, doc/buffer_pai
 layout-png`).
 
 Benches are plain ngspice decks in benches/ (channel decks include benches/channel.inc: the bench
-reference, the detector model, the 3 pF lines and the sequencer); benches/post.py and
-benches/noise.py are the project's measurements, with their tests in tests/.
+reference, the detector model, the 3 pF lines and the sequencer); benches/post.py,
+benches/noise.py and benches/model.py (the model's block runs and its comparison with the
+transistors) are the project's measurements, with their tests in tests/. The sequencer's logic
+benches are in tests/logic/ (a self-checking bench around the model and an Icarus reset test), its
+flow in flow/. The datasheet is doc/datasheet.md.
 
 ## Results
 
@@ -199,7 +203,8 @@ it is listed in signoff/pending with the mismatch linearity run that would show 
 
 The project needs `signoff`, the machine's sign-off command (`signoff help`), with ngspice
 (d_cosim with Icarus), Icarus Verilog, Magic and netgen (layout, extraction, LVS), KLayout (DRC,
-PNGs) and the SKY130 kit under `$PDK_ROOT`. Only a last line of
+PNGs), Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the sequencer's flow) and
+the SKY130 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list,
 signoff/pending, which also holds every part of the specification not built yet.
 
@@ -211,6 +216,18 @@ The drawn core (Magic, into build/layout/) and its PNGs:
 
     make layout
     make layout-png
+
+The sequencer through the stock OpenROAD flow and OpenSTA at the slow and fast corners (about 3
+minutes, outputs in build/flow/), and the datasheet's curves (the benches at tt, then PNGs in doc/;
+installs Debian's python3-matplotlib when it is missing):
+
+    make flow
+    make datasheet-plots
+
+One bench at one corner, e.g. the model against the transistors, or the logic benches:
+
+    signoff sim signoff/clear_frame.toml model --corner tt
+    signoff sim signoff/clear_frame.toml logic --corner tt
 
 The tests, as CI runs them (the project's unit tests, then `signoff run` on each configuration in
 signoff/ side by side, the pending list and the frames each bench simulated):

@@ -104,11 +104,41 @@ eight, and prints the largest difference (row model_agreement, 7.2 mV) and 20 lo
 noise) (stretch row dynamic_range); model_fs makes the same block runs and reads one 1.2 nA frame
 from the model alone (row model_fullscale).
 
-MODEL_TEXT
+Agreement and the model's own full-scale reading, from `signoff sim signoff/clear_frame.toml model
+model_fs --corner tt,ss_cold,ss_hot,ff_hot` at commit 057c2e8 (model against the channel on
+transistors, core extracted, other blocks schematic; the transistors' full scale is the frames
+bench's in the CI run of 347550e):
+
+| corner | err_mv (limit 7.2) | worst at | model full scale | transistors' full scale | C_INT | VREF | read noise (estimate) | dr_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.58 | 1.2 nA | 0.7099 V | 0.7093 V | 150.1 fF | 0.2821 V | 202.4 uV | 71.0 |
+| ss_cold | 1.96 | 0.90 nA | 0.6216 V | 0.6231 V | 171.0 fF | 0.3063 V | 160.6 uV | 73.0 |
+| ss_hot | 2.44 | 0.90 nA | 0.6218 V | 0.6236 V | 171.0 fF | 0.3283 V | 209.7 uV | 70.7 |
+| ff_hot | 2.36 | 1.2 nA | 0.8127 V | 0.8102 V | 130.8 fF | 0.2527 V | 248.6 uV | 69.2 |
+
+The model's error is mostly a gain error of 0.3 to 0.4 % (the model reads low at ss, high at
+ff_hot); its cause is not traced (the ramp run differs from the channel in its controls, sources
+with 0.2 ns edges in place of the sequencer's bridges, and in VC's load, the bank without the
+followers' read). The read path's fit leaves at most 0.92 mV at any level (readpath_fit_mv, ss_hot). The
+dynamic range is a stretch row at tt alone (71.0 dB against 72: not met, listed).
 
 ## The sequencer's logic and flow
 
-LOGIC_TEXT
+- **Self-checking bench** (tests/logic/logic_tb.sv; bench `logic`, row logic_bench): the sequencer
+  around the model at its tt defaults for 14 frames of seeded random photocurrents (seed 7), with
+  a power-down of 20 us after frame 5's read and a wake-up. Every reading is checked within 1 mV
+  against its own frame (the line through two calibration frames at 0 and 1.2 nA), and every
+  cycle against the switch rules: never PRE with ST, never ST of the pair being written, SH edges
+  in order, no read in the first frame after a wake-up, every output but PD low in power-down.
+  The planted fault (tests/faults/sequencer_reads_written_pair.patch: ST of the pair being
+  written) gives 743 failures in a scratch copy.
+- **Reset test** (tests/logic/reset_tb.sv; row logic_reset): rst_n asserted from time zero; any
+  unknown output at any time, time zero included, is counted. The RTL before commit 7f12208 gave
+  all nine outputs unknown until the first clock edge; the outputs are now gated by rst_n.
+- **Flow** (flow/run.sh; rows flow_routed, flow_slack_slow, flow_slack_fast): the stock
+  OpenROAD-flow-scripts flow on sky130hd at 20 MHz with CORNERS slow and fast, then OpenSTA one
+  corner at a time (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, 5% derate early and late, the
+  flow's one nominal SPEF at both): LOGIC_FLOW_FIGURES.
 
 ## Not met
 

@@ -24,7 +24,7 @@ Second-review cases are in doc/design_review.rst.
 | R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) and the minutes the sign-off runs took | the CI run of bd2f735: 87 bench runs, about 234 frames plus the fault's 26; 87 minutes side by side, past the 30-minute aim (README, "Results", says where the time goes) |
 | R12 overload corrupts the frame being read | the CTIA limits VC to about VDD - 0.35 V (cells/ctia.spice); each pair's sample switches sit behind a pair isolation gate, held at VREF while the pair is held (cells/sample_bank.spice, drawn); the overload bench reads the 0.6 nA frame read during the 1200 nA frame and the 0.6 nA frames after overloads against the first (project row over_recover <= 1 mV at every corner) | met in the CI run at every corner: over_recover at most 0.093 mV (ff_hot); before pair isolation, with the VC limit alone at VDD - 0.25 V, the reading during the overload was 15.6 mV off at ff_hot (schematic, notes/failures.md) |
 | R13 a clamp behind the tracking filter has no room | not a clamp: the eclipse cell's comparator on VC (threshold about VREF + 0.1 V) stops the reset sample from RST falling until RST rises; eclipse_trip measures the threshold (project row eclipse_threshold, 65 to 160 mV, above the highest normal reset sample of about 58 mV) and that the latch clears (row eclipse_clear); overload's 2.4 and 5 nA frames straddle the threshold; the crossings run eclipse_trip and overload too | met in the CI run: eclipse_threshold 92.7 to 113.5 mV; eclipse_clear at VDD; over_margin at least 329 mV; at the crossings (doc/crossings.md) eclipse_threshold 80.3 to 114.4 mV and over_margin at least 216.7 mV (x_ff_hot_1v71); at x_ss_cold_low, with the guard of commit 8636bdc, over_margin 326 mV and over_recover at most 0.11 mV |
-| R14 CI grows past its aim | the configurations run side by side (Makefile, `make signoff`); one frames run extracted against schematic, compared by ngspice's iteration and time-point counts; CI prints runs and frames per bench and the minutes taken; the model's fault (next step) is to aim at the short model_fs bench | done: one frames run at tt (commit 54ec81b) extracted against schematic, 79,546 against 87,182 transient iterations, 37,391 against 37,213 accepted time points, 1,978 against 1,488 equations; capacitance only (an RC read run did not finish in 30 minutes); the CI run still took 87 minutes (R11) |
+| R14 CI grows past its aim | the configurations run side by side (Makefile, `make signoff`); one frames run extracted against schematic, compared by ngspice's iteration and time-point counts; CI prints runs and frames per bench and the minutes taken; the model's fault (tests/faults/cint_double.patch) aims at the short model_fs bench (block runs and the model alone, no channel run) | done: one frames run at tt (commit 54ec81b) extracted against schematic, 79,546 against 87,182 transient iterations, 37,391 against 37,213 accepted time points, 1,978 against 1,488 equations; capacitance only (an RC read run did not finish in 30 minutes); the CI run still took 87 minutes (R11) |
 | R15 a schematic-only fault stops reaching a drawn block | the read-switch fault (tests/faults/read_switch_other_pair.patch) patches layout/sample_bank.tcl and cells/sample_bank.spice together, with `make layout` as its build, so the extracted bank carries it and LVS still matches; the layout fault (array_unit_wrong_cap) is a [[fault]] of signoff/sample_bank.toml that LVS must catch | met in the CI run: the read-switch fault fails reset_step at every corner (up to 45.0 mV), the array fault fails sample_bank's LVS; both faults checks passed |
 | R16 loop benches must break the loop at a port | buffer_pair's FBR and FBS and ctia's INN are ports, wired in cells/clear_frame.spice; ctia_loop and buffer_loop instantiate the cells as signoff supplies them | met: on the schematic at tt ctia_loop gives 78.49 dB and 0.800 MHz (signoff sim, one run), as before; the CI run judged both loop benches with buffer_pair extracted |
 | R17 overload transients outside the co-simulation guard | benches/channel.inc: the 2 ns breakpoint guard also runs for about 0.8 us after either edge of RST, for about 0.6 us after the anti-eclipse comparator's output starts to move, and while the anti-eclipse latch is set and a reset-sample line is high or fell less than about 0.6 us ago; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run of bd2f735 (overload at all four corners) or at the four crossings. Two guard gaps were found and closed: a first guard after RST's edges alone let a 5 nA frame at ff_hot stop (the comparator firing just before SHkR fell), and at x_ss_cold_low the 5 nA frame stopped where SHkR fell 0.67 us after the latch fired; the guard now also holds while the latch is set and a reset-sample line is high or just fell (commit 8636bdc; notes/failures.md) |
@@ -41,3 +41,16 @@ Second-review cases are in doc/design_review.rst.
 | 6. planted faults on the drawn bank | array_unit_wrong_cap (lvs must fail), read_switch_other_pair (reset_step must fail, built by `make layout`) | done: both caught in the CI run |
 | 7. CI | configurations side by side; the README records the run's size | done, past the aim: 87 minutes (R11) |
 | 8. docs | README's results from the CI run; this table; notes/failures.md; signoff/pending | done with this run's figures |
+
+## The issue "The real-number model, the sequencer's bench, reset test and flow, and the datasheet"
+
+| part | what was built or run | where it stands |
+|---|---|---|
+| 1. the model | model/clear_frame.sv: VC = VREF + V_OFF + Q / C_INT with a dark ramp and a lag after RST, VC's clip, the guard's clamp of the reset sample, each held sample with its injection, the read gain g(h) = G0 + G1 h of each side (fitted from the read path, not from bufdc: R2), each follower's cubic transfer, the read noise as a parameter; every parameter commented with the block run that sets it | done |
+| 2. the model benches | benches/model.py: block runs (ramp: bias, CTIA, reset switch, guard, bank; readpath: bias, bank, followers; eclipse_trip; the noise decks) through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, then the model in Icarus and, for `model`, the channel on transistors at the linearity bench's eight photocurrents; `model_fs` the model alone on a 1.2 nA frame (project row model_fullscale); nothing cached | MODEL_STATUS |
+| 3. the logic bench | tests/logic/logic_tb.sv around the model (14 seeded random frames with a power-down and wake-up; readings within 1 mV of their own frame; switch rules each cycle, frame 1 without ST: R6) | LOGIC_STATUS |
+| 4. the reset test | tests/logic/reset_tb.sv; the RTL's outputs gated by rst_n (commit 7f12208; the earlier RTL gave nine unknown outputs until the first clock edge) | RESET_STATUS |
+| 5. the flow | flow/run.sh: stock OpenROAD-flow-scripts on sky130hd, 20 MHz, CORNERS slow and fast, then OpenSTA one corner at a time with 5% derate | FLOW_STATUS |
+| 6. the two faults | cint_double (Cint at twice its area: model_fullscale must fail); sequencer_reads_written_pair (logic_bench must fail) | FAULT_STATUS |
+| 7. the datasheet | doc/datasheet.md with its table (tools/datasheet_table.py) and its curves (`make datasheet-plots`, tools/datasheet_plots.py) | done |
+| 8. docs and CI | README, this table, notes/failures.md, signoff/pending; `signoff run --release` once on signoff/clear_frame.toml, its last line in the README | RELEASE_STATUS |
