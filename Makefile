@@ -12,6 +12,9 @@
 #                  its record, notes/bank_mismatch.txt, is committed with the run that made it
 #   make bufdc-mismatch  bufdc with 30 mismatch samples at tt, at 1.71 V (its rows' supply) and 1.8 V
 #                  (kstep's), on the extracted followers (outside CI); record notes/bufdc_mismatch.txt
+#   make datasheet-plots  the datasheet's main curves, doc/ds_*.png (tools/datasheet_plots.py, committed):
+#                  linearity, read, overload, wake and noise at tt (signoff sim, -j 4, into build/datasheet/,
+#                  about half an hour of wall time), then drawn with Debian's matplotlib, installed if missing
 #   make signoff   signoff run on every configuration in signoff/, side by side (the sign-off; minutes)
 #   make crossings the crossings outside CI: each block's shortest bench at four crossings (sweeps/)
 #   make mismatch  linearity and kstep with 30 fixed-seed mismatch samples at tt, outside CI (sweeps/)
@@ -32,7 +35,7 @@ LAYOUTS := $(wildcard layout/*.tcl)
 GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUTS))
 PNGS := $(patsubst layout/%.tcl,doc/%.png,$(LAYOUTS))
 
-.PHONY: all rtl unit frames headroom layout layout-png bank-mismatch bufdc-mismatch crossings mismatch signoff test clean
+.PHONY: all rtl unit frames headroom layout layout-png bank-mismatch bufdc-mismatch crossings mismatch datasheet-plots signoff test clean
 
 all: rtl layout
 
@@ -100,6 +103,23 @@ bufdc-mismatch: layout
 	  signoff sim signoff/clear_frame.toml bufdc --corner tt --at vdd=1.71,1.8 --samples 30 -j $(SWEEP_JOBS) \
 	  --out build/sweeps/bufdc_mismatch 2>&1; } > notes/bufdc_mismatch.txt; \
 	  status=$$?; cat notes/bufdc_mismatch.txt; exit $$status
+
+# The datasheet's curves: the benches at tt into build/datasheet/, then tools/datasheet_plots.py draws
+# doc/ds_*.png from the data they wrote. build/datasheet/stamp names the commit the benches ran at
+# (+changes on a dirty tree) and their command, for each PNG's caption. A failed run draws nothing.
+DATASHEET_BENCHES := linearity read overload wake noise
+PLOT_PYTHON ?= /usr/bin/python3
+
+datasheet-plots: rtl layout
+	@$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || { apt-get install -y --no-install-recommends python3-matplotlib \
+	  || { apt-get update && apt-get install -y --no-install-recommends python3-matplotlib; }; }
+	@$(PLOT_PYTHON) -c 'import matplotlib' || { echo "datasheet-plots: $(PLOT_PYTHON) has no matplotlib"; exit 1; }
+	@commit=$$(git rev-parse --short HEAD) || exit 1; [ -z "$$(git status --porcelain)" ] || commit=$$commit+changes; \
+	command="signoff sim signoff/clear_frame.toml $(DATASHEET_BENCHES) --corner tt -j $(SWEEP_JOBS) --out build/datasheet"; \
+	echo "$$command (at $$commit)"; \
+	nice -n 19 $$command || { echo "datasheet-plots: the run failed; nothing drawn"; exit 1; }; \
+	printf 'commit %s\ncommand %s\n' "$$commit" "$$command" > build/datasheet/stamp
+	$(PLOT_PYTHON) tools/datasheet_plots.py build/datasheet doc
 
 # Every configuration is run whole, side by side (design review R14); each one's log is printed
 # after all have run, and a failing one fails the target.
