@@ -85,7 +85,38 @@ FIGURES_TABLE
 
 ## Curves
 
-CURVES
+Made by `make datasheet-plots` (tools/datasheet_plots.py, committed with its output) from one run
+of `signoff sim signoff/clear_frame.toml linearity read overload wake noise --corner tt -j 4` at
+commit 6468505 (channel: core extracted, other blocks schematic; the circuits are those of the CI
+run of 347550e). Each PNG's caption names its run.
+
+- CDS output against photocurrent and its deviation from the least-squares line (linearity bench,
+  eight frames): 591.6 mV/nA, deviation at most 0.28 mV.
+
+  ![CDS output against photocurrent](ds_cds_linearity.png)
+- The read's settling: OUTS - OUTR from ST rising, a 1.2 nA frame into two 3 pF lines (read bench):
+  within 1 mV of 0.7112 V after 112 ns.
+
+  ![Read settling](ds_read_settling.png)
+- Read-noise density by block, an estimate (noise bench: .noise of the CTIA while integrating with
+  the CDS weight, the followers unweighted from 1 kHz; the hold caps' kT/C is inside the CTIA
+  term): CTIA 114 uV, followers 167 uV, read noise 202 uV rms.
+
+  ![Read-noise density by block](ds_noise.png)
+- Wake-up from power-down (wake bench, the real sequence): OUTR, OUTS and VC from PD falling;
+  outputs within 1 mV after 2.15 us (limit 5 us).
+
+  ![Wake-up](ds_wake.png)
+- Overload transfer (overload bench: 0.6, 1.2, 0.6, 1200, 0.6, 2.4, 5, 120 and 0.6 nA): every
+  overloaded frame reads 1.09 to 1.17 V, at least 378 mV above full scale; the 0.6 nA frames read
+  alike before and after.
+
+  ![Overload transfer](ds_overload.png)
+- The drawn core (`make layout-png`, KLayout, from the GDS that `make layout` writes): the sample
+  bank (184.4 x 153.9 um) and the follower pair (191.9 x 123.3 um).
+
+  ![Sample bank](sample_bank.png)
+  ![Buffer pair](buffer_pair.png)
 
 ## The real-number model
 
@@ -142,4 +173,22 @@ dynamic range is a stretch row at tt alone (71.0 dB against 72: not met, listed)
 
 ## Not met
 
-NOT_MET
+Every row of the specification is built. What is not met, from signoff/pending (each with its
+figure and run there):
+
+- **Stretch rows** (printed, they gate nothing): dynamic_range reads 71.0 dB at tt against 72 (the
+  model's read noise, 202.4 uV; 72 dB needs 181 uV); settling_stretch reads 128.8 ns at ss_cold and
+  126.7 ns at ss_hot against 120 (the binding 180 ns row is met everywhere).
+- **Under mismatch** (fixed-seed samples at tt, outside CI): the reset-step rejection misses 0.5 mV
+  in 8 of 30 samples (worst 1.14 mV, doc/mismatch.md), and the followers' own linearity misses
+  buffer_follow's 1.8 mV in 16 of 30 samples (notes/bufdc_mismatch.txt); the locked rows, judged
+  without mismatch, are met. The cause is the followers' handover, which slides over the whole
+  input range; three recorded attempts at larger input pairs did not mend it.
+- **Targets of the architecture that no row judges**: the reset switch's leakage (1.6 pA at ff_hot
+  against 1 pA), the CTIA's open-loop gain (78.5 dB at tt, 71.3 dB at ff_hot against 80 dB), the
+  followers' slew (about 16 V/us against 20), the power-down budget (1.67 uA at ff_hot against 1 uA;
+  the row's 2 uA is met), the followers' handover near mid-scale at ss_cold.
+- **Sequencer**: en and rst_n have no synchroniser (drive them synchronous to clk); the flow's slacks
+  are timed on one nominal-RC extraction at both corners; the model's reading would race a PRE that
+  rises on ST's falling edge, which the sequencer never does.
+- **CI time**: the sign-off takes well over the specification's 30-minute aim (README, "Results").
