@@ -32,9 +32,11 @@ SOURCE = {
     "wake": "channel", "overload": "channel", "noise": "estimate (.noise)",
     "ctia_loop": "CTIA (schematic)", "buffer_loop": "followers (extracted)",
     "bufdc": "followers (extracted)", "readgain": "bank, followers (extracted)",
-    "eclipse_trip": "guard (schematic)", "model": "model (err_mv: against the channel)", "model_fs": "model",
+    "eclipse_trip": "guard (schematic)", "model": "model against the channel", "model_fs": "model",
     "logic": "sequencer and model (Icarus)", "flow": "sequencer, routed",
 }
+# Rows whose bench prints figures of different kinds.
+ROW_SOURCE = {"dynamic_range": "model (its read noise: the estimate)"}
 
 
 class TableError(Exception):
@@ -127,7 +129,7 @@ def table(rows, runs):
         bench = figure.split(".")[0]
         title = name + (" (stretch)" if stretch else "")
         lines.append(f"| {title} | {limit_text(low, high)} | " + " | ".join(cells)
-                     + f" | {unit} | {SOURCE.get(bench, bench)} | {label or ''} |")
+                     + f" | {unit} | {ROW_SOURCE.get(name, SOURCE.get(bench, bench))} | {label or ''} |")
     return "\n".join(lines)
 
 

@@ -47,69 +47,46 @@ flow in flow/. The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures of the CI run of commit bd2f735 (`bash .ci/run` in a fresh clone with an empty HOME:
-`make test`, that is the unit tests and `signoff run` on each configuration in signoff/, side by
-side; exit 0: SIGNOFF OPEN on signoff/clear_frame.toml, every failing item on signoff/pending; SIGNOFF PASS on signoff/sample_bank.toml and signoff/buffer_pair.toml), at the corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
--40 C, res/cap high), ss_hot (ss, 1.71 V, 85 C, res/cap high), ff_hot (ff, 1.89 V, 85 C, res/cap
-low). **Netlists:** sample_bank and buffer_pair are **extracted** from their layouts (capacitance
-only); the CTIA, reset switch, anti-eclipse guard and bias block are **schematics** with estimated
-wire loads. signoff's own table calls a row "met on the schematic" where any block of its bench is
-a schematic, so the channel's rows read so; buffer_stability (buffer_pair alone) and the two
-blocks' own rows are wholly extracted. Where a bench prints several values at a corner, the worst
-is given. Read noise is an estimate (.noise plus the sampled kT/C terms; benches/noise.py), as the
-specification says.
+doc/datasheet.md gives every row at every corner (its table is made by tools/datasheet_table.py
+from the release run's values), the pins, the timing, the modes, the main curves, the model and
+what is not met. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res/cap high), ss_hot (ss,
+1.71 V, 85 C, res/cap high), ff_hot (ff, 1.89 V, 85 C, res/cap low). **Netlists:** sample_bank and
+buffer_pair are **extracted** from their layouts (capacitance only); the CTIA, reset switch,
+anti-eclipse guard and bias block are **schematics** with estimated wire loads. signoff's own
+table calls a row "met on the schematic" where any block of its bench is a schematic. Read noise
+is an estimate (.noise plus the sampled kT/C terms; benches/noise.py), as the specification says.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | unit |
-|---|---|---|---|---|---|---|
-| fullscale_tt (frames) | 0.684 to 0.756 | 0.709 | | | | V |
-| fullscale (frames) | 0.612 to 0.828 | 0.709 | 0.623 | 0.624 | 0.810 | V |
-| reset_step (kstep, mid-scale; bank extracted) | <= 0.5 | 0.050 | 0.011 | 0.038 | 0.034 | mV |
-| settling (read; followers extracted) | <= 180 | 111.8 | 128.8 | 126.7 | 97.5 | ns |
-| settling_stretch (read, stretch) | <= 120 | 111.8 | 128.8 (missed) | 126.7 (missed) | 97.5 | ns |
-| linearity | <= 3.6 | 0.285 | 0.286 | 0.102 | 0.302 | mV |
-| frame_mismatch (darkpair, sigma of 30 fixed-seed samples) | <= 3 | 0.344 | | | | mV |
-| active_power | <= 0.8 | 0.675 | | | | mW |
-| pd_current (pdown) | <= 2 | | | | 1.670 | uA |
-| read_noise (estimate) | <= 250 | 202.4 | | | | uV rms |
-| wake | <= 5 | 2.15 | 2.67 | 2.59 | 1.75 | us |
-| ctia_stability (lowest of three states) | >= 50 | 74.3 | 88.2 | 79.2 | 62.1 | deg |
-| buffer_stability (lowest of six; extracted) | >= 50 | 66.4 | 68.3 | 71.1 | 65.5 | deg |
-| buffer_follow (bufdc at 1.71 V) | <= 1.8 | 0.334 | 0.191 | 0.490 | 0.599 | mV |
-| read_gain (project row) | >= 0.97 | 0.988 | 0.988 | 0.987 | 0.987 | |
-| ctia_int_bw (project row) | >= 0.6 | 0.800 | 0.978 | 0.695 | 0.674 | MHz |
-| first_frame (project row) | <= 1 | 0.014 | 0.002 | 0.028 | 0.029 | mV |
-| wake_vc (project row) | <= 1 | 0.002 | 0.027 | 0.005 | 0.0004 | mV |
-| reset_step_full (project row, kstep at 1.2 nA) | <= 0.5 | 0.137 | 0.024 | 0.082 | 0.065 | mV |
-| kstep_pred (project row, bufdc at 1.71 V) | <= 0.5 | 0.144 | 0.102 | 0.200 | 0.181 | mV |
-| over_margin (project row, overload) | >= 0 | 378 | 408 | 329 | 384 | mV |
-| over_recover (project row, overload, three readings) | <= 1 | 0.061 | 0.033 | 0.016 | 0.093 | mV |
-| eclipse_threshold (project row, eclipse_trip) | 65 to 160 | 100.6 | 106.8 | 113.5 | 92.7 | mV |
-| eclipse_clear (project row, eclipse_trip) | >= 1.5 | 1.80 | 1.71 | 1.71 | 1.89 | V |
-| column_offset (stretch: sigma of darkpair's offset_mv, 30 samples; also a [[goal]] with no bound) | printed | 11.19 | | | | mV |
-| model_agreement, dynamic_range (stretch), logic_bench, logic_reset, flow_routed, flow_slack_slow, flow_slack_fast | | not built | | | | |
+**The release run.** `signoff run signoff/clear_frame.toml --release`, once, in a fresh clone of
+commit 8904677 with an empty HOME (after `make rtl layout`), ended with the line:
 
-The two drawn blocks' own configurations (kind analog, same run; extracted): sample_bank's
-bank_hold droop_mv 0.0000 / 0.0002 / 0.0073 mV and inj_diff_mv 0.011 / 0.003 / 0.010 mV at tt /
-ss_cold / ff_hot (limits 0.2 and 1.0); buffer_pair's buffer_pm at least 66.4 / 68.3 / 65.5 deg
-(limit 50); both DRC-clean in KLayout's and Magic's decks, LVS matched, SIGNOFF PASS. The read
-gain's input capacitance (readgain's cin_ff) is 25.1 to 26.5 fF with both blocks extracted.
+    SIGNOFF PASS clear_frame: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Planted faults in the same run: the read-switch slip (tests/faults/read_switch_other_pair.patch,
-planted in the bank's layout script and schematic together, built by `make layout`) fails reset_step at every corner: shift_mv up to 39.4 mV at tt (34.6 to 45.0 mV at the other corners) against 0.5, so signoff's faults check passed; the
-hold array's unit joined to the wrong cap (tests/faults/array_unit_wrong_cap.patch) fails
-sample_bank's LVS (signoff's faults check passed).
+Its checks: lock passed (the project's copy of the locked limits equals the lock); spec, 30 of 30
+items passed (every locked row and the project's rows at every corner, including model_agreement,
+logic_bench, logic_reset and the three flow rows; the stretch rows settling_stretch and
+dynamic_range were printed as missed, and gate nothing); faults, 3 of 3 caught: the sequencer
+reading the pair being written fails logic_bench (743 failures), Cint at twice its size fails
+model_fullscale (0.31 to 0.40 V against 0.612 to 0.828, at every corner), the read-switch slip
+fails reset_step (up to 45.0 mV); the Liberty checks are not applicable (no Liberty: the rows judge
+the transistors). So every binding row is met; what stays in signoff/pending is stretch rows,
+misses under mismatch outside CI, targets of the architecture that no row judges, and the CI time.
 
-**Size of the run:** 87 bench runs and about 234 frames of 100 us (tools/frames_simulated.py),
-plus the planted fault's four kstep runs (about 26 frames); the sign-off runs took 87 minutes side by
-side on 8 cores, against an aim of 30. Where the time goes: a channel frame now costs one to two
-minutes of one core (the extracted core's matrix is a third larger than the schematic's, the
-anti-eclipse guard and VC's limit add devices, and the co-simulation guard adds steps after RST's
-edges), and the channel benches need about 260 frames in all: darkpair's 30 mismatch samples 77,
-overload 38 (10 frames at each corner), linearity 34, kstep and kstep_full 26 each, the fault's
-kstep 26, frames 14; signoff's spec check took 75 of the 87 minutes and the fault 12. This run also
-shared the machine: for its first half hour with the crossings and mismatch sweeps at full
-priority, afterwards with them at the lowest (nice 19); an idle machine should take less, but no
-run on one was made. The CI limit of 120 minutes holds; the 30-minute aim does not.
+**CI.** `bash .ci/run` runs `make test`: the unit tests, then `signoff run` on each configuration in
+signoff/ side by side (signoff/sample_bank.toml and signoff/buffer_pair.toml: the drawn blocks'
+DRC, LVS and own rows), the pending list and the frames each bench simulated. The last CI run
+recorded here is that of commit 347550e, before this issue's benches: exit 0, SIGNOFF OPEN on
+signoff/clear_frame.toml (only the then unbuilt model, logic and flow rows failing, all pending),
+SIGNOFF PASS on the two drawn blocks' configurations, 87 bench runs and 234.5 frames of 100 us,
+82 minutes side by side on 8 cores. The release run above, signoff/clear_frame.toml alone, is the
+size of this issue's CI for that configuration: 91 bench runs and 272.4 frames of 100 us in the spec check (65
+minutes), and the three faults' 9 runs (28 minutes: the read-switch fault's four kstep runs, about 26
+frames, two at a time), 93 minutes in all with the build, on 8 cores with nothing else running. Both are far past the
+specification's 30-minute aim (listed as ci_time); where the time goes: a channel frame costs one
+to two minutes of one core (the extracted core's matrix is a third larger than the schematic's,
+the anti-eclipse guard and VC's limit add devices, the co-simulation guard adds steps after RST's
+edges), and the channel benches need about 300 frames in all, darkpair's 30 mismatch samples,
+overload (10 frames at each corner) and the model's channel runs (8 frames at each corner) the
+most. The CI limit of 120 minutes must hold.
 
 ## Overload (design review R8, R12, R13, R17)
 

@@ -46,13 +46,12 @@ Frame F writes pair k (1, 2, 1, ...) and pair k is read during frame F + 1.
 
 ```
 cycle      0    40   100                  999 1000   1020 1021             1900      2000
-           |    |    |                      |   |      |   |                  |         |
-RST        ‾‾‾‾‾|____________________________________________________________________|‾‾‾‾ (next frame)
-SHkR       ‾‾‾‾‾‾‾‾‾‾|_______________________________________________________________|‾‾‾‾ (pair k)
-SHkS       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾
-PRE        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-STj        _____________________________________|‾‾‾‾‾‾|____________________________________ (pair j != k)
-                reset sample: SHkR falls 3 us after RST      signal sample: SHkS falls 90 us later
+RST        ‾‾‾‾‾|____________________________________________________________________|‾‾‾‾‾‾‾‾‾ (next frame)
+SHkR       ‾‾‾‾‾‾‾‾‾‾|_______________________________________________________________|‾‾‾‾‾‾‾‾‾ (pair k)
+SHkS       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾‾‾‾‾‾
+PRE        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+STj        ___________________________________|‾‾‾‾‾‾|_________________________________________ (pair j != k)
+                reset sample: SHkR falls 3 us after RST falls; signal sample: SHkS falls 90 us later
 ```
 
 - Cycle 0: RST, SHkR and SHkS rise; pair k tracks VC, which sits at VREF in reset.
@@ -81,7 +80,66 @@ STj        _____________________________________|‾‾‾‾‾‾|____________
 
 ## Figures
 
-FIGURES_TABLE
+From `signoff run signoff/clear_frame.toml --release`, once, in a fresh clone of commit 8904677
+(README, "Results"): every locked row of the specification and the project's own rows, at each
+corner where the row holds: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res/cap high), ss_hot
+(ss, 1.71 V, 85 C, res/cap high), ff_hot (ff, 1.89 V, 85 C, res/cap low). Where a bench prints
+several values at a corner, the worst is given; "(missed)" marks a value outside its limit (only
+stretch rows, which gate nothing). Rows at one corner are those the specification sets there
+(typical; power-down at ff_hot; mismatch sigma over 30 fixed-seed samples at tt) or benches that no
+analog corner bears on (logic, flow). "from" says what the figure comes from (see the top of this
+page); channel and block runs simulate sample_bank and buffer_pair extracted and the other blocks
+as schematics. The table is generated: `python3 tools/datasheet_table.py "release
+8904677=build/signoff/clear_frame/spec/values.csv"` in that clone.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | unit | from | run |
+|---|---|---|---|---|---|---|---|---|
+| fullscale_tt | 0.684 to 0.756 | 0.7093 |  |  |  | V | channel | release 8904677 |
+| fullscale | 0.612 to 0.828 | 0.7093 | 0.6231 | 0.6236 | 0.8102 | V | channel | release 8904677 |
+| reset_step | <= 0.5 | 0.04465 | 0.01409 | 0.04221 | 0.04234 | mV | channel | release 8904677 |
+| settling | <= 180 | 111.8 | 128.8 | 126.7 | 97.51 | ns | channel | release 8904677 |
+| settling_stretch (stretch) | <= 120 | 111.8 | 128.8 (missed) | 126.7 (missed) | 97.51 | ns | channel | release 8904677 |
+| linearity | <= 3.6 | 0.2845 | 0.2851 | 0.1107 | 0.3149 | mV | channel | release 8904677 |
+| frame_mismatch | <= 3 | 0.3298 |  |  |  | mV | channel | release 8904677 |
+| active_power | <= 0.8 | 0.6755 |  |  |  | mW | channel | release 8904677 |
+| pd_current | <= 2 |  |  |  | 1.67 | uA | channel | release 8904677 |
+| read_noise | <= 250 | 202.4 |  |  |  | uV rms | estimate (.noise) | release 8904677 |
+| dynamic_range (stretch) | >= 72 | 71.02 (missed) |  |  |  | dB | model (its read noise: the estimate) | release 8904677 |
+| wake | <= 5 | 2.146 | 2.674 | 2.589 | 1.748 | us | channel | release 8904677 |
+| ctia_stability | >= 50 | 74.34 | 88.23 | 79.19 | 62.14 | deg | CTIA (schematic) | release 8904677 |
+| buffer_stability | >= 50 | 66.37 | 68.26 | 71.09 | 65.48 | deg | followers (extracted) | release 8904677 |
+| buffer_follow | <= 1.8 | 0.3339 | 0.1911 | 0.4895 | 0.5989 | mV | followers (extracted) | release 8904677 |
+| model_agreement | <= 7.2 | 0.5839 | 1.955 | 2.441 | 2.357 | mV | model against the channel | release 8904677 |
+| logic_bench | <= 0 | 0 |  |  |  | failures | sequencer and model (Icarus) | release 8904677 |
+| logic_reset | <= 0 | 0 |  |  |  | outputs | sequencer and model (Icarus) | release 8904677 |
+| flow_routed | <= 0 | 0 |  |  |  | violations | sequencer, routed | release 8904677 |
+| flow_slack_slow | >= 0 | 0.3548 |  |  |  | ns | sequencer, routed | release 8904677 |
+| flow_slack_fast | >= 0 | 0.1089 |  |  |  | ns | sequencer, routed | release 8904677 |
+| read_gain | >= 0.97 | 0.9876 | 0.9876 | 0.9869 | 0.9869 |  | bank, followers (extracted) | release 8904677 |
+| ctia_int_bw | >= 0.6 | 0.8002 | 0.9776 | 0.6954 | 0.6738 | MHz | CTIA (schematic) | release 8904677 |
+| first_frame | <= 1 | 0.01412 | 0.001674 | 0.008627 | 0.0285 | mV | channel | release 8904677 |
+| wake_vc | <= 1 | 0.001562 | 0.02619 | 0.005438 | 0.0002222 | mV | channel | release 8904677 |
+| reset_step_full | <= 0.5 | 0.136 | 0.02303 | 0.07457 | 0.08178 | mV | channel | release 8904677 |
+| kstep_pred | <= 0.5 | 0.1444 | 0.102 | 0.1996 | 0.1815 | mV | followers (extracted) | release 8904677 |
+| over_margin | >= 0 | 378 | 408.2 | 328.9 | 383.9 | mV | channel | release 8904677 |
+| over_recover | <= 1 | 0.05623 | 0.06101 | 0.009183 | 0.1104 | mV | channel | release 8904677 |
+| eclipse_threshold | 65 to 160 | 100.6 | 106.8 | 113.5 | 92.7 | mV | guard (schematic) | release 8904677 |
+| eclipse_clear | >= 1.5 | 1.8 | 1.71 | 1.71 | 1.89 | V | guard (schematic) | release 8904677 |
+| column_offset (stretch) | >= 0 | 11.19 |  |  |  | mV | channel | release 8904677 |
+| model_fullscale | 0.612 to 0.828 | 0.7099 | 0.6216 | 0.6218 | 0.8127 | V | model | release 8904677 |
+
+The two drawn blocks' own configurations (kind analog, wholly extracted), from the CI run of
+347550e (SIGNOFF PASS on both; DRC clean in KLayout's and Magic's decks, LVS matched):
+
+| block | row | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| sample_bank | bank_hold droop_mv (a pair held 150 us) | <= 0.2 | 0.0000 | 0.0002 | 0.0073 | mV |
+| sample_bank | bank_hold inj_diff_mv (injection, reset against signal) | <= 1.0 | 0.0105 | 0.0027 | 0.0095 | mV |
+| buffer_pair | buffer_pm (lowest of six) | >= 50 | 66.4 | 68.3 | 65.5 | deg |
+
+Other figures: column offset (the dark CDS level's sigma over 30 fixed-seed samples, removed by
+fixed-pattern correction) 11.19 mV; active power 0.676 mW at tt (VDD only; the sequencer's own rail
+is the flow's: 159 cells, 1,510 um^2 of standard cells on sky130hd).
 
 ## Curves
 
@@ -169,11 +227,12 @@ dynamic range is a stretch row at tt alone (71.0 dB against 72: not met, listed)
 - **Flow** (flow/run.sh; rows flow_routed, flow_slack_slow, flow_slack_fast): the stock
   OpenROAD-flow-scripts flow on sky130hd at 20 MHz with CORNERS slow and fast, then OpenSTA one
   corner at a time (ss 100 C 1.60 V and ff -40 C 1.95 V Liberty, 5% derate early and late, the
-  flow's one nominal SPEF at both): LOGIC_FLOW_FIGURES.
+  flow's one nominal SPEF at both): no violation after detailed routing, worst slack 0.355 ns at the slow corner and 0.109 ns at the fast one (both hold paths; the worst setup slack at slow is 26.7 ns), 159 cells and 1,510 um^2 (fill and taps left out).
 
 ## Not met
 
-Every row of the specification is built. What is not met, from signoff/pending (each with its
+Every row of the specification is built, and every binding row is met: the release run
+(`signoff run signoff/clear_frame.toml --release`, commit 8904677) ended SIGNOFF PASS. What is not met, from signoff/pending (each with its
 figure and run there):
 
 - **Stretch rows** (printed, they gate nothing): dynamic_range reads 71.0 dB at tt against 72 (the
