@@ -1,12 +1,3 @@
-"""Figures of one run of flow/run.sh, read from the flow's reports and the two STA logs.
-
-    python3 flow/figures.py BUILD      BUILD is build/flow: ORFS's logs/ and reports/, sta_slow.log
-                                       and sta_fast.log (flow/sta.tcl at each corner)
-
-Prints 'name = number' lines only once every figure is read; a missing or garbled report raises
-and prints none.
-"""
-
 import os
 import re
 import sys
@@ -16,7 +7,7 @@ STAGE = os.path.join("sky130hd", "sequencer", "base")
 SLACK_ROW = re.compile(r"^\S.*\s(-?\d+(?:\.\d+)?)\s+\((?:MET|VIOLATED)\)\s*$")
 GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group \S+\s*$")
 USAGE_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+(\d+(?:\.\d+)?)\s*$")
-# Physical-only cells: no logic, so neither counted nor in the area.
+# physical-only cells
 PHYSICAL = ("Fill cell", "Tap cell", "Endcap cell")
 
 
@@ -26,8 +17,7 @@ def read(path):
 
 
 def route_violations(drc_report, route_log):
-    """Violations left after detailed routing: the entries of its DRC report, which must agree with
-    the last count in its log (a report that stopped short or a log of another run disagrees)."""
+    """Violations left after detailed routing; the DRC report and the log's last count agree."""
     entries = len(re.findall(r"(?m)^violation type:", drc_report))
     counts = re.findall(r"Number of violations = (\d+)", route_log)
     if not counts:
@@ -38,8 +28,7 @@ def route_violations(drc_report, route_log):
 
 
 def worst_slack(sta_log):
-    """The smaller of the worst setup (and recovery) and worst hold (and removal) slack, from
-    OpenSTA's endpoint tables (report_checks -format end); each side must have a path."""
+    """The worse of the worst setup and worst hold slack; each side must have a path."""
     worst = {}
     side = None
     for line in sta_log.splitlines():

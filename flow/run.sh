@@ -1,15 +1,10 @@
 #!/usr/bin/env bash
-# The sequencer (rtl/sequencer.sv) through ORFS's stock flow on sky130hd, then timed by OpenSTA at the
-# slow and the fast corner, one at a time, with 5% derates. Prints, on stdout, 'name = number' lines
-# (route_violations, slack_slow_ns, slack_fast_ns, cell_count, area_um2) for the bench 'flow' in
-# signoff/clear_frame.toml; anything else goes to stderr. Outputs stay in build/flow/, emptied first
-# so nothing is left from an earlier run. Exits non-zero, saying why, on any failure.
 set -euo pipefail
 
 fail() { echo "flow/run.sh: $*" >&2; exit 1; }
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-# ORFS's environment comes from FLOW_HOME alone: its tools are on PATH here, and it has no env script.
+# orfs needs only FLOW_HOME
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 for tool in make yosys openroad klayout python3; do
@@ -26,7 +21,7 @@ rm -rf "$out"
 mkdir -p "$out"
 cd "$out"
 
-# The flow writes into the current folder. Two threads at most: the machine is shared.
+# two threads at most
 echo "flow/run.sh: running ORFS (log build/flow/make.log)" >&2
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES=2 > make.log 2>&1 \
     || { tail -n 30 make.log >&2; fail "the flow failed (build/flow/make.log)"; }
@@ -36,7 +31,7 @@ for file in 6_final.odb 6_final.spef; do
     [ -s "$results/$file" ] || fail "the flow wrote no $file"
 done
 
-# One session for each corner, with only its Liberty loaded, as sign-off times it.
+# one session a corner, one liberty each
 for corner in slow fast; do
     case $corner in
         slow) liberty=$lib/sky130_fd_sc_hd__ss_100C_1v60.lib ;;

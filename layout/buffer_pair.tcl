@@ -1,25 +1,7 @@
-# buffer_pair layout: the kit's device generators placed by hand, in Magic (batch).
-#   cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       ../../layout/buffer_pair.tcl          (make layout)
-# Writes build/layout/buffer_pair.gds. Schematic: cells/buffer_pair.spice.
-#
-# Floorplan: follower R (buffer_pair_amp) | shared bias (buffer_pair_bias) | follower S, the same
-# cell mirrored about the pair's axis. Each cell is rows of devices; above each row a wiring
-# channel. Wiring convention (the same for every pin):
-#   - each device pin gets a via and a metal2 stub straight up to its net's metal3 track in the
-#     channel just above its row (one track per net and channel, in the order the row lists);
-#   - a net used in more than one channel gets one metal4 vertical at a fixed x that joins its tracks;
-#   - channel 0 of every cell is the bus: the bias nets, VDD and VSS as metal3 tracks across the whole
-#     cell width at the same heights in all three cells, so the cells join by abutment.
-# Matching: the input pairs are each one multi-finger device with the fingers in ABBA order (shared
-# source), the switch mirror (XSD/XTN) one 8-finger device in AABBBBAA order, the bottom mirror and
-# top sources unit devices in ABBA order; each of these rows has dummies at both ends, with gate,
-# source, drain and body on the rail (LVS drops them). The long bias resistors are the generator's
-# snakes of about 25 um columns, each one device of the schematic's length.
-# ---------------------------------------------------------------- drawing primitives
+# drawing primitives
 set G 0.005
 proc gsnap {v} { global G; return [expr {round($v / $G) * $G}] }
-# the cursor box, in um (`box values` prints nothing)
+# the cursor box, in um
 proc setbox {x0 y0 x1 y1} {
     box values [gsnap $x0]um [gsnap $y0]um [gsnap $x1]um [gsnap $y1]um
 }
@@ -48,18 +30,16 @@ proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# ---------------------------------------------------------------- pins and channels
-# A pin: net, x, y of its via1 (metal1 below). Each row's pins go to the channel above the row.
-# Metal2 stubs 0.2 wide; metal3 tracks 0.34 wide at a 0.7 pitch; metal4 verticals 0.4 wide at 1.0.
+# pins and channels
+# metal2 stubs 0.2 wide, metal3 tracks 0.34 at a 0.7 pitch, metal4 verticals 0.4 at 1.0
 proc pin {net x y {horiz 0}} {
     global PINS
     lappend PINS [list $net [gsnap $x] [gsnap $y] $horiz]
 }
 
-# ---------------------------------------------------------------- devices
-# Generator margins: prBoundary to the drawn centre. MOS half width nf*(l+0.29)/2 + 0.57 (native
-# +0.1); half height w/2 + 0.83 (pfet), 0.785 (nfet), 0.965 (native). Gate pad above the diffusion
-# by 0.32 (pfet) or 0.275 (nfet). Guard ring (with metal1 on its top side) on the prBoundary.
+# devices
+# generator margins: MOS half width nf*(l+0.29)/2 + 0.57 (native +0.1), half height w/2 + 0.83
+# (pfet), 0.785 (nfet), 0.965 (native); gate pad 0.32 (pfet) or 0.275 (nfet) above the diffusion
 set X 0
 set ROWY 0
 set ROWH 0
@@ -67,13 +47,12 @@ proc kit {type} {
     return sky130::sky130_fd_pr__$type
 }
 proc place {name type x0 y0 hw hh params} {
-    # placement report in the log: name, kind, boundary
+    # placement report in the log
     puts "DEV $name $type [gsnap $x0] [gsnap $y0] [gsnap [expr {$x0+2*$hw}]] [gsnap [expr {$y0+2*$hh}]]"
     setbox $x0 $y0 $x0 $y0
     eval magic::gencell [kit $type] $name $params
 }
-# mos NAME TYPE W L NF STRIPS GATES BODY : strips = nf+1 nets left to right (even ones source side),
-# gates = one net (all fingers, joined by a metal1 bar on the top pads) or nf nets.
+# mos: nf+1 strip nets left to right; gates one net or nf nets
 proc mos {name type w l nf strips gates body} {
     global X ROWY ROWH
     set pitch [expr {$l + 0.29}]
@@ -90,7 +69,7 @@ proc mos {name type w l nf strips gates body} {
     set jog [expr {$l < 0.5}]
     if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] ; set bar 1 } else { set bar 0 }
     set ph [expr {max($l/2.0 - 0.02, 0.145)}]
-    # short channels: the bottom gate pads are under metal1's minimum area; widen them
+    # short channels: bottom gate pads widened to metal1's minimum area
     if {$l < 0.5} {
         for {set j 1} {$j <= $nf} {incr j} {
             set gx [expr {$cx + ($j - 0.5 - $nf/2.0)*$pitch}]
@@ -103,7 +82,7 @@ proc mos {name type w l nf strips gates body} {
         set xb [expr {$cx + ($nf - 0.5 - $nf/2.0)*$pitch + $ph}]
         rect metal1 $xa [expr {$gy-0.115}] $xb [expr {$gy+0.115}]
     }
-    # strips: via at mid height; jogged out sideways on short-channel devices
+    # strips: via at mid height, jogged out on short channels
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$cx + ($k - $nf/2.0)*$pitch}]
         set net [lindex $strips $k]
@@ -115,7 +94,7 @@ proc mos {name type w l nf strips gates body} {
             pin $net $sx $cy
         }
     }
-    # gates: a fingers' gate that is its neighbouring strip's net (diode) is bridged in metal1
+    # diode fingers bridged in metal1
     set done {}
     for {set j 1} {$j <= $nf} {incr j} {
         set gx [expr {$cx + ($j - 0.5 - $nf/2.0)*$pitch}]
@@ -130,27 +109,24 @@ proc mos {name type w l nf strips gates body} {
         }
         if {$bar && $j > 1} continue
         if {$bar && [lsearch $done $net] >= 0} continue
-        # neighbouring fingers on one gate net (the pairs' inner fingers): pads joined, one stub
+        # inner fingers on one gate net: pads joined, one stub
         if {$j > 1 && $net eq [lindex $gates [expr {$j-2}]]} {
             rect metal1 [expr {$gx - $pitch - $ph}] [expr {$gy-0.115}] [expr {$gx + $ph}] [expr {$gy+0.115}]
             continue
         }
         pin $net $gx $gy 1
     }
-    # body: via on the guard ring's top side (on the first strip's stub when that is the same net)
+    # body: via on the guard ring's top side
     if {!$jog && [lindex $strips 0] eq $body} {
         pin $body [expr {$cx - $nf/2.0*$pitch}] $ry 1
     } else {
         pin $body [expr {$x0 + 0.15}] $ry 1
     }
-    # n-wells (0.265 beyond the boundary) 1.27 apart
+    # n-wells 1.27 apart
     set X [expr {$x0 + 2*$hw + ([string match pfet* $type] ? 1.9 : 1.5)}]
 }
-# res NAME L NETBOT NETTOP : one straight 0.35 um high-resistance poly resistor (ring = VSS); the
-#   bottom end jogs out to the right in metal1 so that both stubs go up.
-# reschain NAME L N NETA NETB : the generator's snake of N columns (L > 30 um), one device of the
-#   schematic's length: Magic extracts N (l + 0.13) - 4.29 um for N columns of l. The snake's
-#   ends are local interconnect: contacted here to metal1. NETA at the first column's bottom.
+# res: one straight 0.35 um poly resistor, bottom end jogged right
+# reschain: the generator's snake of n columns, extracted as n (l + 0.13) - 4.29 um
 proc res {name l netbot nettop} {
     global X ROWY ROWH
     set hw 0.74 ; set hh [expr {$l/2.0 + 2.645}]
@@ -186,9 +162,8 @@ proc reschain {name l n neta netb} {
     set X [expr {$x0 + 2*$hw + 1.5}]
 }
 
-# ---------------------------------------------------------------- rows, channels, verticals
-# A row is read twice: once for its height (SIZING), then placed with every device's top on the
-# row's top, so that every stub up to the channel is short.
+# rows, channels, verticals
+# a row is read twice: its height, then placed top-aligned so that every stub is short
 set SIZING 0
 proc sizing {hh} {
     global SIZING ROWH
@@ -198,8 +173,7 @@ proc sizing {hh} {
     }
     return 0
 }
-# start_cell NAME BUS, then devrow { device commands } for each row from the bottom (each places
-# its row at ROWY and its channel above it), then risers, then finish_cell WIDTH.
+# start_cell, a devrow for each row from the bottom, risers, finish_cell
 set CH 0
 proc start_cell {name bus} {
     global PINS TRACKS CH ROWY BUS NETCH SPAN
@@ -208,7 +182,7 @@ proc start_cell {name bus} {
     set PINS {}
     array unset TRACKS ; array unset NETCH ; array unset SPAN
     set CH 0
-    # channel 0: the bus (drawn by finish_cell, across the cell's width)
+    # channel 0: the bus
     set y 0.5
     foreach net $bus {
         set TRACKS(0,$net) $y
@@ -235,8 +209,7 @@ proc devrow {body} {
     uplevel 1 $body
     if {$X > $XMAX} { set XMAX $X }
     incr CH
-    # one track per net, in order of first use; the follower inputs first (short stubs, and next
-    # to each other: INN follows INP in the loop, so their coupling is bootstrapped)
+    # one track per net in order of use; INN and INP first, side by side (bootstrapped coupling)
     set y [expr {$ROWY + $ROWH + 1.0}]
     set span [dict create]
     foreach net {INN INP} {
@@ -263,9 +236,7 @@ proc devrow {body} {
     set ROWY [expr {$y + 1.3}]
     return
 }
-# risers FIXED X0 TOPS: a metal4 vertical for each net on more than one channel (or in TOPS, a dict
-# net -> top y, for the Miller caps' plates); FIXED is a dict net -> x, the others take free x
-# from X0 upwards.
+# risers: a metal4 vertical for each net on more than one channel or in tops
 proc risers {fixed x0 tops} {
     global TRACKS NETCH SPAN BUS VX
     array unset VX
@@ -290,7 +261,7 @@ proc risers {fixed x0 tops} {
             while {1} {
                 set ok 1
                 foreach u $used { if {abs($u - $x) < 0.99} { set ok 0 } }
-                # keep 2 um clear of the input verticals (input capacitance)
+                # 2 um clear of the input verticals (input capacitance)
                 foreach n {INN INP} {
                     if {[dict exists $fixed $n] && abs([dict get $fixed $n] - $x) < 1.99} { set ok 0 }
                 }
@@ -315,63 +286,61 @@ proc risers {fixed x0 tops} {
     }
 }
 
-# ---------------------------------------------------------------- the cells
+# the cells
 set BUSNETS {VSS VDD BIASB VCP VCN VABP VABN VSW VBT PDB PDI}
 set XMARGIN 2.0
 
-# ---- buffer_pair_amp: one follower. Rows from the bus up: NMOS mirror and output, NMOS pairs and
-# cascodes, PMOS tail and pair, PMOS top sources and cascodes, then the two Miller caps.
+# buffer_pair_amp
 set XMAX 0
 start_cell buffer_pair_amp $BUSNETS
 devrow {
-    # bottom mirror XB1/XB2 (W 32 each): units of 2 x 8 um in ABBA order, dummies at the ends
+    # bottom mirror XB1/XB2: 2 x 8 um units, ABBA, end dummies
     mos DB1 nfet_01v8_lvt 8 1 1 {VSS VSS} VSS VSS
     mos B1a nfet_01v8_lvt 8 1 2 {SB1 BL SB1} DL VSS
     mos B2a nfet_01v8_lvt 8 1 2 {SB2 BR SB2} DL VSS
     mos B2b nfet_01v8_lvt 8 1 2 {SB2 BR SB2} DL VSS
     mos B1b nfet_01v8_lvt 8 1 2 {SB1 BL SB1} DL VSS
     mos DB2 nfet_01v8_lvt 8 1 1 {VSS VSS} VSS VSS
-    # their degeneration resistors (3.842 um)
+    # degeneration resistors
     res RB1 3.84 VSS SB1
     res RB2 3.84 VSS SB2
-    # output NMOS (W 12) and the power-down pulls
+    # output nmos and power-down pulls
     mos ON nfet_01v8_lvt 6 1 2 {VSS OUT VSS} B VSS
     mos XO nfet_01v8 4 0.15 1 {VSS OUT} PDI VSS
     mos XB nfet_01v8 1 0.15 1 {VSS B} PDI VSS
 }
 devrow {
-    # native NMOS pair XN1/XN2 (W 2 each): 4 fingers ABBA on a shared source, dummies at the ends;
-    # centred under the PMOS pair (x 9.08) so the input wires stay short (input capacitance)
+    # native pair XN1/XN2: 4 fingers ABBA, shared source, end dummies; under the pmos pair
+    # (x 9.08) for short input wires
     mos DN1 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
     mos NP nfet_03v3_nvt 1 0.9 4 {TL VTN TR VTN TL} {INN INP INP INN} VSS
     mos DN2 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
-    # switch mirror XSD/XTN (W 8 each): one device of 8 fingers, AABBBBAA, dummies at the ends
+    # switch mirror XSD/XTN: 8 fingers AABBBBAA, end dummies
     mos DS1 nfet_01v8_lvt 2 1 1 {VSS VSS} VSS VSS
     mos SDTN nfet_01v8_lvt 2 1 8 {VSS NSW VSS VTN VSS VTN VSS NSW VSS} NSW VSS
     mos DS2 nfet_01v8_lvt 2 1 1 {VSS VSS} VSS VSS
-    # NMOS cascodes XC3/XC4 (W 16) and the class-AB NMOS
+    # nmos cascodes XC3/XC4 and class-AB nmos
     mos C3 nfet_01v8_lvt 8 0.5 2 {BL DL BL} VCN VSS
     mos C4 nfet_01v8_lvt 8 0.5 2 {BR B BR} VCN VSS
     mos ABN nfet_01v8_lvt 4 0.5 1 {B A} VABN VSS
 }
 devrow {
-    # PMOS pair XP1/XP2 (W 10 each): 4 fingers ABBA on a shared source, body at VT; dummies;
-    # centred at x 9.08 above the native pair
+    # pmos pair XP1/XP2: 4 fingers ABBA, shared source, body VT, end dummies; at x 9.08
     set X 3.1
     mos DP1 pfet_01v8_lvt 5 0.5 1 {VDD VDD} VDD VDD
     mos PP pfet_01v8_lvt 5 0.5 4 {BL VT BR VT BL} {INN INP INP INN} VT
     mos DP2 pfet_01v8_lvt 5 0.5 1 {VDD VDD} VDD VDD
-    # tail XTP (W 60) and its resistor
+    # tail XTP and its resistor
     mos TP pfet_01v8_lvt 10 1 6 {STP VT STP VT STP VT STP} BIASB VDD
     res RTP 1.87 STP VDD
-    # current switch XS1 + XS2 (W 3 each): one device of two fingers
+    # current switch XS1 + XS2, one 2-finger device
     mos S pfet_01v8_lvt 3 0.5 2 {VT NSW VT} VSW VT
-    # class-AB PMOS XABP (W 8) and the power-down pull of A
+    # class-AB pmos XABP and A's power-down pull
     mos ABP pfet_01v8_lvt 4 0.5 2 {A B A} VABP VDD
     mos XA pfet_01v8_lvt 1 0.35 1 {VDD A} PDB VDD
 }
 devrow {
-    # top sources XT1/XT2 (W 30 each): units of 2 x 7.5 um in ABBA order, dummies at the ends
+    # top sources XT1/XT2: 2 x 7.5 um units, ABBA, end dummies
     mos DT1 pfet_01v8_lvt 7.5 1 1 {VDD VDD} VDD VDD
     mos T1a pfet_01v8_lvt 7.5 1 2 {ST1 TL ST1} VBT VDD
     mos T2a pfet_01v8_lvt 7.5 1 2 {ST2 TR ST2} VBT VDD
@@ -380,17 +349,15 @@ devrow {
     mos DT2 pfet_01v8_lvt 7.5 1 1 {VDD VDD} VDD VDD
     res RT1 8.41 ST1 VDD
     res RT2 8.41 ST2 VDD
-    # PMOS cascodes XC1/XC2 (W 40), output PMOS XOP (W 16), nulling resistors
+    # pmos cascodes XC1/XC2, output pmos XOP, nulling resistors
     mos C1 pfet_01v8_lvt 10 0.5 4 {TL DL TL DL TL} VCP VDD
     mos C2 pfet_01v8_lvt 10 0.5 4 {TR A TR A TR} VCP VDD
     mos OP pfet_01v8_lvt 8 1 2 {VDD OUT VDD} A VDD
     res RZ1 6.96 A A1
     res RZ2 6.96 B B1
 }
-# Miller caps: 2 x 1 pF each side (22.361 um squares); top plates A1, B1; bottom plates OUT,
-# joined in metal3. Generator: origin 12.11, 11.38 from its prBoundary's corner. The top plate's
-# contact (and its metal4) covers a central fifth of the plate (ccov 20): Magic counts the whole
-# metal4 over the bottom plate as wiring, 44.5 fF a cap at full coverage, 11.3 fF at a fifth.
+# miller caps, 22.361 um squares, bottom plates joined in metal3; ccov 20: the top contact's
+# metal4 over the bottom plate extracts 11.3 fF a cap, not 44.5 fF
 set mx 2.5
 set my [expr {$ROWY + 1.0}]
 setbox $mx $my $mx $my
@@ -408,22 +375,20 @@ array set AMPVX [array get VX]
 array set AMPTR [array get TRACKS]
 array set AMPCH [array get NETCH]
 
-# ---- buffer_pair_bias: the shared bias. Rows from the bus up: NMOS (VNB mirror, class-AB and
-# cascode replicas, power-down pulls), PMOS (BIASB mirror, replicas, power-down pulls), the poly
-# resistors (snakes of about 25 um columns).
+# buffer_pair_bias
 set XMAX 0
 start_cell buffer_pair_bias $BUSNETS
 devrow {
-    # PD input inverters (regular devices)
+    # pd inverters
     mos IN1 nfet_01v8 0.5 0.15 1 {VSS PDB} PD VSS
     mos IN2 nfet_01v8 0.5 0.15 1 {VSS PDI} PDB VSS
-    # VNB mirror: the reference diode XR2 between its mirrors XCP2, XAP3, XBT2 (all L = 1)
+    # VNB mirror: diode XR2 between XCP2, XAP3, XBT2
     mos CP2 nfet_01v8_lvt 1 1 1 {VSS VCP} VNB VSS
     mos R2 nfet_01v8_lvt 1 1 1 {VSS VNB} VNB VSS
     mos AP3 nfet_01v8_lvt 2 1 1 {VSS VABP} VNB VSS
     mos BT2 nfet_01v8_lvt 1.54 1 1 {VSS VBT} VNB VSS
     mos R2X nfet_01v8 0.5 0.15 1 {VSS VNB} PDI VSS
-    # VCN replica XCN2 and the class-AB NMOS replicas XAN2, XAN1
+    # VCN replica XCN2, class-AB nmos replicas XAN2, XAN1
     mos CN2 nfet_01v8_lvt 1 0.5 1 {XCN VCN} VCN VSS
     mos CNX nfet_01v8 0.5 0.15 1 {VSS VCN} PDI VSS
     mos AN2 nfet_01v8_lvt 1.33 0.5 1 {XAN VABN} VABN VSS
@@ -433,14 +398,14 @@ devrow {
 devrow {
     mos IP1 pfet_01v8 1 0.15 1 {VDD PDB} PD VDD
     mos IP2 pfet_01v8 1 0.15 1 {VDD PDI} PDB VDD
-    # BIASB mirror: the diode XBD (W 18.75 as 3 fingers of 6.25) beside its mirrors (L = 1)
+    # BIASB mirror: diode XBD, 3 fingers of 6.25, beside its mirrors
     mos R1 pfet_01v8_lvt 3.75 1 1 {SR1 VNB} BIASB VDD
     mos CN1 pfet_01v8_lvt 3.75 1 1 {SCN VCN} BIASB VDD
     mos BD pfet_01v8_lvt 6.25 1 3 {SBD BIASB SBD BIASB} BIASB VDD
     mos SW0 pfet_01v8_lvt 3.75 1 1 {SSW VSW} BIASB VDD
     mos AN0 pfet_01v8_lvt 7.5 1 1 {SAN VABN} BIASB VDD
     mos BDX pfet_01v8_lvt 1 0.35 1 {VDD BIASB} PDB VDD
-    # replicas: VCP cascode, class-AB PMOS pair, VBT top source; their power-down pulls
+    # replicas of VCP, class-AB pmos and VBT, with their power-down pulls
     mos CP1 pfet_01v8_lvt 2.5 0.5 1 {XCP VCP} VCP VDD
     mos CPX pfet_01v8_lvt 0.5 0.35 1 {VDD VCP} PDB VDD
     mos AP1 pfet_01v8_lvt 2.4 1 1 {VDD XAP} XAP VDD
@@ -450,14 +415,14 @@ devrow {
     mos BTX pfet_01v8_lvt 0.5 0.35 1 {VDD VBT} PDB VDD
 }
 devrow {
-    # degeneration resistors of the BIASB mirror (VDD side)
+    # BIASB mirror degeneration
     res RBD 8.95 SBD VDD
     reschain RR1 50.156 2 SR1 VDD
     reschain RCN1 50.156 2 SCN VDD
     reschain RSW0 50.156 2 SSW VDD
     res RAN0 24.4 SAN VDD
     reschain RBT 76.739 3 SBT VDD
-    # VCP, VCN and VSW setting resistors
+    # VCP, VCN and VSW resistors
     reschain RCP 221.911 9 XCP VDD
     reschain RCN 180.374 7 XCN VSS
     reschain RSW 258.255 10 VSW VSS
@@ -469,7 +434,7 @@ array set BIASVX [array get VX]
 array set BIASTR [array get TRACKS]
 array set BIASCH [array get NETCH]
 
-# ---- buffer_pair: R | bias | S (S mirrored about the pair's axis); the bus joins by abutment
+# buffer_pair: R | bias | S mirrored; the bus joins by abutment
 load buffer_pair -silent
 set by [expr {$AMPTR(0,VSS) - 0.17}]
 setbox 0 $by 0 $by
@@ -480,7 +445,7 @@ set XS [expr {$AMPW + $BIASW}]
 setbox $XS $by $XS $by
 getcell buffer_pair_amp
 sideways
-# ports, labelled on metal in the top cell
+# ports, labelled in the top cell
 proc portlabel {name layer x y n} {
     set d [expr {$layer eq "metal4" ? 0.2 : 0.17}]
     rect $layer [expr {$x-$d}] [expr {$y-$d}] [expr {$x+$d}] [expr {$y+$d}]

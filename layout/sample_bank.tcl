@@ -1,22 +1,3 @@
-# sample_bank layout: the kit's device generators placed and wired by hand (Magic, sky130A).
-# Run from build/layout/ (make layout); writes sample_bank.gds there.
-#
-# Floorplan, bottom to top (um):
-#   channel G   metal2 tracks: the control inputs, PD, pdb and each NAND output (inverter gates)
-#   logic row   44 devices, pitch 4 (x = 4 + 4j): PD inverter, then per control NAND2 + inverter
-#   channel M   metal2 tracks: VSS, VDD, pdb, NAND middles, each control's _b and _on
-#   switch row  24 lvt devices and 2 shunts, pitch 4 from x = 26: per pair its isolation TG, shunt (3 slots) and
-#               sample TGs, then the read and precharge TGs
-#   channel H   metal2 tracks: VSS, VDD, vcf, vcf1 | vcf2 (one track, two equal spans), VREF, BINR,
-#               BINS and the four hold nets (equal spans)
-#   hold array  6 x 6 MIM units at 27.8 x 16.6 um pitch: 4 x 4 common centroid in a dummy ring
-# with the tracking resistor upright to the left of the array.
-# Each device pin is a vertical metal1 stub to its net's track: sources, drains and bodies up,
-# gates down; the two rows' stubs sit on different x (logic at 0 mod 4, switches at 2 mod 4).
-# The hold nets run on metal4 in the channels between array columns (one line per net in every
-# channel, so every unit has the same wiring) and metal5 stubs from each unit's top plate.
-
-# a stale sample_bank.mag from an earlier run names generated cells that were never saved
 file delete -force sample_bank.mag
 load sample_bank -silent
 
@@ -27,9 +8,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 proc sq {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 
-# ---- device kinds: generator, parameters, boundary half size, pin places (from the generator) --
-# name: {device params bx by gate_bottom sd_x sd_top body_x body_top gate_half}
-# (n8 is n42 widened by (8 - 0.15) / 2 each side; its gate stub is a narrow one at the gate's middle)
+# device kinds: {device params bx by gate_bottom sd_x sd_top body_x body_top gate_half}
+# n8: n42 widened by (8 - 0.15) / 2 each side, its gate stub at the middle
 set kinds {
     n84 {nfet_01v8     {w 0.84 l 0.15} 0.79 1.05  -0.655 0.22 0.575 -0.79 1.025 0.145}
     n42 {nfet_01v8     {w 0.42 l 0.15} 0.79 0.84  -0.445 0.22 0.365 -0.79 0.815 0.145}
@@ -39,7 +19,7 @@ set kinds {
     pL  {pfet_01v8_lvt {w 1.68 l 0.35} 0.89 1.495 -1.095 0.32 1.02  -0.89 1.47  0.155}
 }
 
-# ---- tracks: channel -> net -> y ---------------------------------------------------------------
+# tracks
 set yL 15.0 ;# logic row centre
 set yS 32.0 ;# switch row centre
 set ctls {sh1r sh1s sh2r sh2s st1 st2 pre}
@@ -53,7 +33,7 @@ foreach c $ctls { dict set trk M ${c}_b [expr {$yL + 1.7 + 0.8 * $i}]; incr i }
 foreach c $ctls { dict set trk M ${c}_on [expr {$yL + 1.7 + 0.8 * $i}]; incr i }
 set i 0
 foreach n {VSS VDD vcf vcfk VREF BINR BINS sh0 cr1 sh1 cs1 sh2 cr2 sh3 cs2} { dict set trk H $n [expr {$yS + 2.3 + 0.8 * $i}]; incr i }
-# vcf1 and vcf2 share a track: each spans its own pair's devices only
+# vcf1 and vcf2: one track, a span each
 foreach n {vcf1 vcf2} { dict set trk H $n [dict get $trk H vcfk] }
 foreach c $ctls { dict set trk M ${c}g_m [dict get $trk M gm] }
 
@@ -80,9 +60,8 @@ proc stub {ch net x y1 w} {
     use $ch $net $x
 }
 
-# place a transistor with its origin at (x, y); pins: gate down to channel gch, the rest up to sch.
-# Each device has its own guard ring (its body: VSS tap or VDD n-well tap), metal on its left side
-# (viagl 100); the gate is contacted below only (topc 0) so the drain and source stubs rise clear.
+# a transistor at (x, y), gate down to channel gch, the rest up to sch; own guard ring, gate
+# contacted below only (topc 0)
 proc fet {name kind x y d g s b gch sch} {
     global kinds
     lassign [dict get $kinds $kind] dev par bx by gb sdx sdt bdx bdt gh
@@ -94,7 +73,7 @@ proc fet {name kind x y d g s b gch sch} {
     stub $sch $b [expr {$x + $bdx}] [expr {$y + $bdt - 0.1}] 0.23
 }
 
-# ---- logic row: PD inverter, then NAND2(ctl, pdb) + inverter per control -----------------------
+# logic row
 set x 4.0
 fet Xpdin n42 $x $yL pdb PD VSS VSS G M; set x [expr {$x + 4}]
 fet Xpdip p84 $x $yL pdb PD VDD VDD G M; set x [expr {$x + 4}]
@@ -107,14 +86,13 @@ foreach c $ctls p $ports {
     fet X${c}ip p84 $x $yL ${c}_on ${c}_b VDD VDD G M; set x [expr {$x + 4}]
 }
 
-# ---- switch row: TGs (N then P); per pair isolation, shunt, sample; then read, precharge --------
+# switch row
 proc tg {name a z c} {
     global x yS
     fet ${name}n nL $x $yS $a ${c}_on $z VSS M H; set x [expr {$x + 4}]
     fet ${name}p pL $x $yS $a ${c}_b $z VDD M H; set x [expr {$x + 4}]
 }
-# the two pairs drawn alike at a 36 um step: vcf -> vcfk gate, the vcfk -> VREF shunt (0.42 x 8,
-# centred in three slots), then the pair's two sample gates on vcfk
+# per pair, at a 36 um step: isolation TG, shunt 0.42 x 8 in three slots, sample TGs
 set x 26.0
 foreach k {1 2} {
     tg Xpi$k vcf vcf$k sh${k}s
@@ -127,11 +105,11 @@ set sw {
     Xpr VREF BINR pre   Xps VREF BINS pre
 }
 foreach {name a z c} $sw { tg $name $a $z $c }
-# vcf below and VREF above run over both pairs' vcfk spans alike
+# vcf and VREF span both pairs
 dict set span {H vcf} [list [lindex [dict get $span {H vcf}] 0] [lindex [dict get $span {H vcf2}] 1]]
 dict set span {H VREF} [list [lindex [dict get $span {H vcf1}] 0] [lindex [dict get $span {H VREF}] 1]]
 
-# ---- jumpers: metal1 columns joining a net's tracks in two channels -----------------------------
+# jumpers
 proc jumper {net ch1 ch2 x} {
     global trk
     set y1 [dict get $trk $ch1 $net]
@@ -140,14 +118,14 @@ proc jumper {net ch1 ch2 x} {
     v1 $x $y1; v1 $x $y2
     use $ch1 $net $x; use $ch2 $net $x
 }
-# switch-row supplies down to the logic's, in free slots at 2 mod 4 right of the switch row
+# switch-row supplies down to the logic's
 jumper VSS M H 150.0
 jumper VDD M H 154.0
-# NAND outputs and pdb from channel M (drains) to channel G (gates), right of the logic row
+# NAND outputs and pdb, channel M to G
 set x 179.0
 foreach n [concat pdb [lmap c $ctls {string cat $c _b}]] { jumper $n G M $x; set x [expr {$x + 0.8}] }
 
-# ---- tracking resistor: upright, left of the array; bottom end to vcf, top end is VC -----------
+# tracking resistor: bottom end vcf, top end VC
 set xr 2.0
 set yr 100.4
 box [g5 [expr {$xr - 0.91}]]um [g5 [expr {$yr - 54.145}]]um [g5 [expr {$xr - 0.91}]]um [g5 [expr {$yr - 54.145}]]um
@@ -158,30 +136,28 @@ rect metal1 [expr {$xr - 0.295}] [expr {$yr + 51.445}] [expr {$xr + 0.295}] [exp
 box [g5 [expr {$xr - 0.2}]]um [g5 [expr {$yr + 52.0}]]um [g5 [expr {$xr + 0.2}]]um [g5 [expr {$yr + 53.0}]]um
 label VC c metal1
 
-# ---- hold array: rows ABCD, CDAB, BADC, DCBA (top to bottom); A CR1, B CS1, C CR2, D CS2 --------
+# hold array: rows ABCD, CDAB, BADC, DCBA top to bottom; A CR1, B CS1, C CR2, D CS2
 set nets {cr1 cs1 cr2 cs2}
 set rows {{0 1 2 3} {2 3 0 1} {1 0 3 2} {3 2 1 0}}
 set ax 4.5
-set ay 46.8 ;# 1.05 um of metal3 clear above the top hold track's via pads
+set ay 46.8 ;# 1.05 um clear above the hold tracks' via pads
 proc xcol {ci} { global ax; return [expr {$ax + 8.76 + 27.8 * $ci}] }
 proc yrow {q}  { global ay; return [expr {$ay + 8.03 + 16.6 * $q}] }
-# line of net k in the channel left of array column ci (1..4)
-# (from the top plate leftwards: gap, VSS shield 0.5, gap, line 1.2, gap, shield, ...; gaps 0.42,
-# the spacing to a wide plate)
+# line of net k left of array column ci: gaps 0.42, VSS shield 0.5, line 1.2
 proc xline {ci k} { return [expr {[xcol $ci] - 8.365 - 0.42 - 0.5 - 0.42 - 0.6 - 2.54 * $k}] }
 proc mim {name ci q} {
     box [g5 [expr {[xcol $ci] - 8.76}]]um [g5 [expr {[yrow $q] - 8.03}]]um [g5 [expr {[xcol $ci] - 8.76}]]um [g5 [expr {[yrow $q] - 8.03}]]um
-    # contacts on the east 85% of the plate: the west strip takes the metal5 via (no via4 on mimcc)
+    # contacts on the east 85%: the west strip takes the metal5 via
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 15.66 l 15.66 ccov -85
     rect metal4 [expr {[xcol $ci] - 8.365}] [expr {[yrow $q] - 7.635}] [expr {[xcol $ci] - 5.5}] [expr {[yrow $q] + 7.635}]
 }
-# the bottom plates: one metal3 sheet on VSS under the whole array
+# bottom plates: one metal3 sheet on VSS
 rect metal3 $ax $ay [expr {[xcol 5] + 8.76}] [expr {[yrow 5] + 8.03}]
 set nd 0
 for {set q 0} {$q < 6} {incr q} {
     for {set ci 0} {$ci < 6} {incr ci} {
         if {$q == 0 || $q == 5 || $ci == 0 || $ci == 5} {
-            # dummy: top plate tied to its own bottom-plate strip (VSS)
+            # dummy: top plate to VSS
             mim Xdum$nd $ci $q; incr nd
             rect metal4 [expr {[xcol $ci] + 6.8}] [expr {[yrow $q] - 7.6}] [expr {[xcol $ci] + 8.4}] [expr {[yrow $q] + 7.6}]
             continue
@@ -189,7 +165,7 @@ for {set q 0} {$q < 6} {incr q} {
         set k [lindex $rows [expr {4 - $q}] [expr {$ci - 1}]]
         set net [lindex $nets $k]
         mim Xc${net}_c[expr {$ci - 1}] $ci $q
-        # metal5 stub from the unit's top plate to its net's line in the channel on its left
+        # metal5 stub to the net's line on the left
         set xv [expr {[xcol $ci] - 7.4}]
         set xl [xline $ci $k]
         set y [yrow $q]
@@ -198,7 +174,7 @@ for {set q 0} {$q < 6} {incr q} {
         rect metal5 [expr {$xl - 0.8}] [expr {$y - 0.8}] [expr {$xv + 0.8}] [expr {$y + 0.8}]
     }
 }
-# the lines: metal4 down each channel to the hold net's track in channel H (via3 + via2 there)
+# hold lines: metal4 down to channel H
 for {set ci 1} {$ci <= 4} {incr ci} {
     foreach net $nets k {0 1 2 3} {
         set xl [xline $ci $k]
@@ -208,9 +184,7 @@ for {set ci 1} {$ci <= 4} {incr ci} {
         use H $net $xl
     }
 }
-# VSS shields: a metal4 line right of each hold line (the last beside the next column's VSS strip),
-# tied to the bottom-plate sheet by via3 in every row and run down to the tracks, so no hold line
-# couples to another net
+# VSS shields beside each hold line, tied to the sheet in every row
 for {set ci 1} {$ci <= 4} {incr ci} {
     foreach k {0 1 2 3} {
         set xs [expr {[xline $ci $k] + 0.6 + 0.42 + 0.25}]
@@ -218,8 +192,7 @@ for {set ci 1} {$ci <= 4} {incr ci} {
         foreach q {0 1 2 3 4} { sq via3 $xs [expr {[yrow $q] - 4.0}] 0.17 }
     }
 }
-# VSS shields between vertically adjacent plates (different nets in every column), from the column's
-# first shield to its units' VSS strip
+# VSS shields between vertically adjacent plates
 for {set ci 1} {$ci <= 4} {incr ci} {
     for {set q 1} {$q <= 4} {incr q} {
         set y [expr {[yrow $q] - 8.3}]
@@ -235,16 +208,16 @@ set lo 1e9; set hi -1e9
 foreach net $nets { lassign [dict get $span [list H $net]] a b; set lo [expr {min($lo, $a)}]; set hi [expr {max($hi, $b)}] }
 foreach net $nets { dict set span [list H $net] [list $lo $hi] }
 foreach sh {sh0 sh1 sh2 sh3} { dict set span [list H $sh] [list [expr {[xcol 0] - 0.8}] $hi] }
-# VSS from the bottom-plate sheet down to channel H's VSS track, under the left dummy column
+# VSS from the sheet to channel H, under the left dummy column
 set xt [xcol 0]
 rect metal3 [expr {$xt - 1.0}] [expr {[dict get $trk H VSS] - 0.25}] [expr {$xt + 1.0}] [expr {$ay + 1.0}]
 foreach n {VSS sh0 sh1 sh2 sh3} { sq metal2 $xt [dict get $trk H $n] 0.25; sq via2 $xt [dict get $trk H $n] 0.15 }
 use H VSS $xt
 
-# ---- ports: control inputs and PD reach the left edge -------------------------------------------
+# ports at the left edge
 foreach p [concat $ports PD] { use G $p 0.5 }
 
-# ---- the metal2 tracks ----------------------------------------------------------------------------
+# metal2 tracks
 dict for {k v} $span {
     lassign $k ch net
     lassign $v a b

@@ -1,13 +1,3 @@
-// frames_tb: the sequencer (rtl/sequencer.sv) driving the real-number model (model/clear_frame.sv)
-// through a list of frames, one photocurrent each; the model bench (benches/model.py) runs it.
-//   +iph=FILE   one photocurrent a line, in nA, frame by frame
-// The bench follows the channel decks' timing: rst_n rises at 0.2 us, the sequencer is enabled at
-// 1.01 us, and each frame's photocurrent is set 0.5 us after RST rises (the wake-up state's rising
-// edge for frame 1, each frame's start for the others), inside the reset. It prints one line a read,
-//   read K PAIR CDS_V
-// at each falling edge of ST (frame K, counted from 1, was read from pair PAIR), and stops after the
-// read of the last frame. The model's parameters come from the include file model_params.svh (the
-// model bench writes it; +incdir to its folder).
 `timescale 1ns / 1ps
 
 module frames_tb;
@@ -57,7 +47,7 @@ module frames_tb;
         end
         #200 rst_n = 1'b1;
         #810 en = 1'b1;
-        // every frame and its read, with 30 us to spare
+        // watchdog: every frame, its read and 30 us
         #((count + 1) * 100000 + 30000);
         $display("error: %0d reads of %0d frames by the end", reads, count);
         $fatal(1);

@@ -1,6 +1,3 @@
-"""Short tests of tools/datasheet_plots.py's data extraction (no matplotlib needed): known answers on
-small made-up waveforms and spectra, and missing or garbled input failing."""
-
 import contextlib
 import io
 import math
@@ -17,8 +14,7 @@ VDIG = 1.8
 
 
 def channel(readings, outr=0.5):
-    """A made-up channel waveform: frame k (10 us each) is read on pair 1 + k % 2, ST high from 2.1 to
-    6.0 us into the frame, with OUTS - OUTR = readings[k] from 1 us into the frame on."""
+    """A made-up channel: 10 us frames, frame k read on pair 1 + k % 2 with OUTS - OUTR = readings[k]."""
     rows = []
     for k, value in enumerate(readings):
         base = 10e-6 * k
@@ -55,8 +51,7 @@ def run(root, bench, data=None, files=None):
 
 class Linearity(unittest.TestCase):
     def test_line_plus_one_bump(self):
-        # 0.1 V + 0.6 V/nA, and +2 mV on the fourth frame (0.6 nA). The least-squares residual of a bump d
-        # at x_k is d (1 - h_kk), h_kk = 1/8 + (x_k - mean)^2 / Sxx; every other point sits below the line.
+        # 0.1 V + 0.6 V/nA, +2 mV on frame 4: residual d (1 - h_kk), h_kk = 1/8 + (x_k - mean)^2 / Sxx
         na = [0.15 * k for k in range(1, 9)]
         readings = [0.1 + 0.6 * x + (2e-3 if k == 3 else 0.0) for k, x in enumerate(na)]
         curve = dp.linearity_curve(channel(readings), VDIG)
@@ -76,8 +71,7 @@ class Linearity(unittest.TestCase):
 
 class Read(unittest.TestCase):
     def test_exponential_settling(self):
-        # ST rises through 0.9 V at 1.001 us; OUTS - OUTR = 0.72 V (1 - exp(-t / 100 ns)) from then on:
-        # it enters the 1 mV band at 100 ns x ln(720) = 657.9 ns.
+        # 0.72 V (1 - exp(-t / 100 ns)) from 1.001 us: in the 1 mV band at 100 ns x ln(720)
         step, start, tau = 2e-9, 1.001e-6, 100e-9
         t = [step * i for i in range(2501)]
         st = [VDIG * min(1, max(0, (x - 1e-6) / 2e-9)) if x < 4e-6 else VDIG * max(0, 1 - (x - 4e-6) / 2e-9) for x in t]

@@ -1,6 +1,3 @@
-"""Short tests of flow/figures.py: known answers from made-up report excerpts, the worst picked
-whatever the order, and missing or garbled reports failing."""
-
 import contextlib
 import io
 import os
@@ -57,8 +54,7 @@ class Slack(unittest.TestCase):
         self.assertAlmostEqual(figures.worst_slack(log), 0.3548)
 
     def test_worst_in_either_order(self):
-        # Hold worse than setup, and setup worse than hold; each with the sections in both orders
-        # and the worst row neither first nor in the first group.
+        # either side worse, sections in both orders, the worst row not first
         hold = group("min_delay/hold", "asynchronous", 0.47, 0.40) + group("min_delay/hold", "clk", 0.5, 0.12, 0.3)
         setup = group("max_delay/setup", "asynchronous", 37.7) + group("max_delay/setup", "clk", 26.7, 0.9)
         self.assertAlmostEqual(figures.worst_slack(hold + setup), 0.12)
@@ -74,7 +70,7 @@ class Slack(unittest.TestCase):
             figures.worst_slack("")
 
     def test_garbled_fails(self):
-        # A row that can't be read fails even beside readable ones (it might be the worst).
+        # an unreadable row fails beside readable ones
         setup = group("max_delay/setup", "clk", 26.7)
         for bad in ("abc", "0.1.2", "-"):
             garbled = group("min_delay/hold", "clk", 0.3, 0.5).replace("0.3000 (MET)", f"{bad} (MET)")
@@ -114,12 +110,12 @@ class Main(unittest.TestCase):
             for corner in ("slow", "fast"):
                 with open(os.path.join(build, f"sta_{corner}.log"), "w") as handle:
                     handle.write(sta)
-            # No route log nor DRC report: a failure, never a zero.
+            # no route log nor DRC report: a failure, never a zero
             out, err = io.StringIO(), io.StringIO()
             with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
                 self.assertEqual(figures.main(["figures.py", build]), 1)
             self.assertEqual(out.getvalue(), "")
-            # With them, every figure.
+            # with them, every figure
             for folder, name, text in (("reports", "5_route_drc.rpt", ""),
                                        ("logs", "5_2_route.log", ROUTE_LOG.replace("= 2.", "= 0."))):
                 os.makedirs(os.path.join(build, folder, figures.STAGE))

@@ -1,12 +1,9 @@
-"""Short tests of the logic bench's parsing (tests/logic/run.py): a known answer, and missing, repeated
-or garbled lines failing, never read as 0."""
-
 import importlib.util
 import os
 import sys
 import unittest
 
-# Loaded by path under its own name: 'run' would be tests/run.py.
+# by path: 'run' would be tests/run.py
 _spec = importlib.util.spec_from_file_location(
     "logic_run", os.path.join(os.path.dirname(os.path.abspath(__file__)), "logic", "run.py"))
 logic_run = importlib.util.module_from_spec(_spec)

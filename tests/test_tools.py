@@ -1,6 +1,3 @@
-"""Short tests of tools/frames_simulated.py and tools/sweep_record.py: a known answer, and missing or
-garbled input failing."""
-
 import os
 import sys
 import tempfile
@@ -25,7 +22,7 @@ class FramesSimulated(unittest.TestCase):
             run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n0 0\n3.5e-4 0\n")
             run_folder(root, "clear_frame", "frames", "ss_cold", "time v(outr)\n0 0\n2.5e-4 0\n")
             run_folder(root, "clear_frame", "bufdc", "tt", "v-sweep v(inr)\n0 0\n1 1\n")
-            # kstep_full writes kstep.dat: any .dat file of the run counts.
+            # kstep_full writes kstep.dat: any .dat file counts
             folder = os.path.join(root, "clear_frame", "spec", "kstep_full", "tt")
             os.makedirs(folder)
             with open(os.path.join(folder, "kstep.dat"), "w") as handle:

@@ -1,26 +1,3 @@
-"""The datasheet's main curves, drawn from one typical-corner run: python3 tools/datasheet_plots.py RUN DOC
-
-RUN is the folder that `make datasheet-plots` fills with `signoff sim signoff/clear_frame.toml
-linearity read overload wake noise --corner tt --out RUN`: each bench's run folder RUN/spec/BENCH/tt/
-holds the data its deck wrote (BENCH.dat, columns named by wrdata; the noise bench's spectra
-ctia_low.dat, ctia_high.dat and followers.dat), the deck (run.sp, or header.spice for the command
-bench) and the blocks it simulated (cells.spice). RUN/stamp, written by the make target, names the
-commit the run was made at and its command line. Five PNGs go to DOC:
-
-  ds_cds_linearity.png  CDS output against photocurrent, and its deviation from the least-squares line
-  ds_read_settling.png  OUTS - OUTR from ST rising, with the 1 mV band and the settling time
-  ds_noise.png          the read-noise spectral density by block (an estimate: .noise plus kT/C)
-  ds_wake.png           OUTR, OUTS, OUTS - OUTR and VC from PD falling, with the 5 us wake-up limit
-  ds_overload.png       each overload-bench frame's reading against its photocurrent, and full scale
-
-Every figure is measured with the benches' own functions (benches/measure.py, post.py, noise.py),
-imported, so a curve and the sign-off's figure come from one definition. The data are all read and
-checked before anything is drawn: a missing run folder, data file or column, or a garbled file,
-stops the script with a message and exit status 1, and no PNG is written. Only the drawing needs
-matplotlib (Debian's python3-matplotlib, Agg backend); the extraction functions need the standard
-library alone, so the unit tests run without it.
-"""
-
 import math
 import os
 import re
@@ -45,7 +22,7 @@ class PlotError(MeasureError):
     """A curve cannot be drawn: its run folder, data file or a column is missing or garbled."""
 
 
-# ---- the run ------------------------------------------------------------------------------------
+# the run
 
 def run_folder(root, bench, corner=CORNER):
     """RUN/spec/BENCH/CORNER, which signoff sim writes for each bench run; it must exist."""
@@ -77,8 +54,7 @@ def vdig(folder):
 
 
 def netlists(folder):
-    """What the run simulated: 'core extracted, other blocks schematic' and the like, from the
-    'CELL, extracted by Magic' banners signoff writes in the run's cells.spice."""
+    """What the run simulated, from the 'CELL, extracted by Magic' banners in its cells.spice."""
     path = os.path.join(folder, "cells.spice")
     try:
         with open(path) as handle:
@@ -127,18 +103,16 @@ def bench_data(root, bench, needs):
     return folder, data, vdig(folder)
 
 
-# ---- the curves ---------------------------------------------------------------------------------
+# the curves
 
 def line_deviation(x, y):
-    """(offset, slope, deviations): the least-squares line through the points and each point's
-    signed distance above it, in y's unit (measure.line_fit)."""
+    """(offset, slope, deviations) about the least-squares line, in y's unit."""
     offset, slope = line_fit(x, y)
     return offset, slope, [b - offset - slope * a for a, b in zip(x, y)]
 
 
 def linearity_curve(data, vd):
-    """The linearity bench's eight readings (OUTS - OUTR at the end of each ST, measure.reads) against
-    post.LINEARITY_NA, their line and deviations (mV), and the INL, the largest deviation (mV)."""
+    """The linearity bench's readings against post.LINEARITY_NA, their line, deviations and INL (mV)."""
     currents = post.LINEARITY_NA
     found = post.need_reads(reads(data, vd), len(currents), "linearity")[: len(currents)]
     cds = [r[2] for r in found]
@@ -149,9 +123,7 @@ def linearity_curve(data, vd):
 
 
 def read_curve(data, vd):
-    """OUTS - OUTR during the read bench's read, from ST rising (50% at the pin) to ST falling: times
-    (ns from ST rising), values (V), the final value (at the end of ST, measure.reads) and the
-    settling time to 1 mV (post.read's figure)."""
+    """OUTS - OUTR from ST rising to ST falling, its final value and its 1 mV settling time."""
     t = column(data, "time")
     edge, pair, final, _, _ = post.need_reads(reads(data, vd), 1, "read")[0]
     rises = [x for x in crossings(t, column(data, f"v(st{pair})"), vd / 2, "rise") if x < edge]
@@ -168,14 +140,12 @@ def read_curve(data, vd):
 
 
 def wake_curve(data, vd):
-    """OUTR, OUTS, OUTS - OUTR and VC (when the data has it) over 30 us from PD's last fall, and the
-    time each output takes to stay within 1 mV of its value at 30 us (the wake bench's wake_us is
-    the largest)."""
+    """OUTR, OUTS, OUTS - OUTR and VC over 30 us from PD's last fall, and each output's settling."""
     t = column(data, "time")
     falls = crossings(t, column(data, "v(pd)"), vd / 2, "fall")
     if not falls:
         raise PlotError("wake: PD never falls")
-    t0 = falls[-1]  # the release; a blip at time zero is not the wake-up (post.wake)
+    t0 = falls[-1]  # the release, not a blip at time zero
     end = t0 + WAKE_WINDOW_S
     traces = {"OUTR": column(data, "v(outr)"), "OUTS": column(data, "v(outs)")}
     traces["OUTS - OUTR"] = [s - r for r, s in zip(traces["OUTR"], traces["OUTS"])]
@@ -191,8 +161,7 @@ def wake_curve(data, vd):
 
 
 def overload_curve(data, vd):
-    """The overload bench's readings, frame by frame, against post.OVERLOAD_NA; the 1.2 nA frame's
-    reading (full scale) and the least overload reading less it (post.overload's over_margin_mv)."""
+    """The overload bench's readings against post.OVERLOAD_NA, with full scale and the margin."""
     figures = post.overload(data, vd)  # checks the count and the pairs read
     currents = post.OVERLOAD_NA
     cds = [r[2] for r in reads(data, vd)[: len(currents)]]
@@ -202,9 +171,7 @@ def overload_curve(data, vd):
 
 
 def noise_curve(folder):
-    """The noise bench's spectra as densities at the read (V/sqrt(Hz)): the CTIA at the hold cap, alone
-    and with the CDS weight 2 (1 - cos 2 pi f T) (its mean, 2, above noise.F_SPLIT, as noise.estimate
-    integrates it), and the followers' OUTS - OUTR; with noise.estimate's integrated terms (V rms)."""
+    """The noise bench's spectra as densities at the read, with noise.estimate's terms (V rms)."""
     low, high, followers = (noise.spectrum(folder, name) for name in ("ctia_low.dat", "ctia_high.dat", "followers.dat"))
     kelvin = deck_value(os.path.join(folder, "header.spice"), r"^\.temp\s+(\S+)") + 273.15
     ctia_v, followers_v, ktc_v, total_v = noise.estimate(low, high, followers, kelvin)
@@ -233,7 +200,7 @@ def gather(root):
     return found
 
 
-# ---- drawing (matplotlib, Agg) ------------------------------------------------------------------
+# drawing
 
 def figure(plt, rows=1, sharex=True, ratios=None):
     fig, axes = plt.subplots(rows, 1, figsize=FIGSIZE, dpi=DPI, sharex=sharex,

@@ -1,4 +1,3 @@
-# A small PNG of a drawn block for the docs: klayout -zz -r tools/layout_png.py -rd gds=GDS -rd png=PNG
 import pya
 
 view = pya.LayoutView()

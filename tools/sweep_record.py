@@ -1,20 +1,6 @@
-"""Writes the record of a sweep run outside CI (make crossings, make mismatch) as Markdown.
+"""Record of a sweep run outside CI, in Markdown.
 
 Usage: python3 tools/sweep_record.py TITLE OUT_FOLDER LOG > doc/RECORD.md
-       python3 tools/sweep_record.py --runs TITLE BENCH:FIGURE:BOUNDS OUT_FOLDER [OUT_FOLDER ...] > doc/RECORD.md
-         (BOUNDS: max=X, min=X, or min=X,max=Y)
-
-SWEEP_COMMIT, where set, names the commit the sweep ran on (else HEAD, marked where the tree differs).
-OUT_FOLDER is the folder that `signoff sim --out` wrote (its spec/values.csv holds one line per row,
-place and value); LOG is what that `signoff sim` printed. The record gives, for each row, a table of
-its values by place (corner or sample), and then every line of the log that judges a row (signoff's
-own words: met or missed, and the worst), so a failure is recorded as plainly as a pass. It fails,
-writing nothing, where either input is missing, empty or not of that form.
-
-With --runs, the record is built from the project's own measurements instead: the post.log that
-benches/post.py wrote in each run folder OUT_FOLDER/spec/BENCH/WHERE/ (a sweep split over several
-signoff sim runs, or stopped before signoff wrote its table). It gives each run's FIGURE values, the
-largest against a max and the smallest against a min, and lists the runs that have no post.log.
 """
 
 import csv
@@ -116,8 +102,7 @@ def parse_bounds(text):
 
 
 def runs_record(title, bench, figure, bounds, folders, commit):
-    """Each run's FIGURE values; the largest against a max, the smallest against a min; runs without
-    a post.log are listed."""
+    """Each run's FIGURE values, the worst against the bounds, and the runs without a post.log."""
     found, missing = [], []
     for folder in folders:
         spec = os.path.join(folder, "spec", bench)
@@ -153,7 +138,7 @@ def runs_record(title, bench, figure, bounds, folders, commit):
 
 
 def commit_of_run():
-    # The commit the sweep ran on: SWEEP_COMMIT where the record is written later than the run.
+    # SWEEP_COMMIT, else HEAD
     commit = os.environ.get("SWEEP_COMMIT")
     if not commit:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"

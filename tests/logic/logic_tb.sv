@@ -1,43 +1,3 @@
-// logic_tb: self-checking bench of the sequencer (rtl/sequencer.sv) driving the real-number model
-// (model/clear_frame.sv, its tt defaults, no noise); tests/logic/run.py runs it.
-//   +seed=N   the seed of the photocurrents (default 7)
-//
-// The run: rst_n rises at 0.21 us and en at 1.01 us (the wake-up); frames 1 to 6, en falls in
-// frame 6 at cycle 1500 (after frame 5's read), stays low 20 us (power-down), rises again (a second
-// wake-up), frames 1 to 8, and the run ends in frame 8 at cycle 1500. Fourteen frames start, one
-// photocurrent each, set 0.5 us after RST rises (the wake-up's RST for frame 1), as
-// model/frames_tb.sv does: the first two 0 and 1.2 nA (calibration), the others uniform from 0 to
-// 1.2 nA, seeded, each redrawn until it lies at least 20 pA from the two frames before it.
-//
-// Readings. Each reading OUTS - OUTR, taken as ST falls, must be that of the last whole frame: the
-// frame written on the pair read, and that frame the one before the frame being written. The
-// calibration frames' readings give the gain and the dark offset (their gain is checked within 1%
-// against the model's G0_S * A1_S * 90 us / C_INT); every other reading must lie within 1 mV of
-// offset + gain * I of its own frame. At the tt gain (0.59 V/nA) 20 pA is 11.8 mV, so a reading of
-// a neighbouring frame, or of the pair being written, misses by more than 10 mV.
-//
-// Rules, checked each cycle at the clock's falling edge (outputs settle after the rising one):
-//   unknown        no output is X or Z
-//   power_down     PD high: every other output low
-//   pre_with_st    never PRE with ST1 or ST2 high, nor PRE and ST switching on the same edge
-//   st_written     never ST of the pair being written (STk while SHkR or SHkS is high, or in a frame
-//                  that writes pair k)
-//   st_first       no ST in the wake-up nor in frame 1 after it (nothing whole is held)
-//   wake           PD falls with RST, PRE and the four SH lines rising; its end drops SH2R and SH2S
-//                  together and frame 1 starts on pair 1
-//   sh_order       each frame: RST, SHkR and SHkS rise together (one pair), RST falls, then SHkR,
-//                  then SHkS, each at a later cycle; no SH line rises or falls otherwise
-//   alternation    the pair written alternates frame to frame
-//   timing         every output against the architecture's cycles, counted by the bench from the
-//                  edge that sampled en high: wake-up 100 cycles, then frames of 2000 cycles (RST
-//                  0 to 39, SHkR 0 to 99, SHkS 0 to 1899, PRE low 999 to 1020, ST 1000 to 1019 from
-//                  frame 2 on); PD high from the edge that samples en low
-//   read_count     a frame that starts after a whole frame (frame 2 on) holds one read, no frame
-//                  two; at the end, twelve reads in all
-//   reading        the readings above; calibration: the calibration's gain
-// Each failure is printed with its time and rule; the run ends with 'reads_checked = N' (readings
-// compared with their frame, the calibration frames aside) and 'failures = N'. No reading checked is
-// a failure.
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -78,7 +38,7 @@ module logic_tb;
         $display("FAIL t=%0.3f us %s: %s", $realtime / 1000.0, rule, what);
     endtask
 
-    // ---- photocurrents, one a frame, in the order the frames start --------------------------------
+    // photocurrents
     real cur [0:NFRAMES];
     integer seed = 7;
     integer started = 0;                         // frames started (RST rising), all parts together
@@ -105,7 +65,7 @@ module logic_tb;
         #500 iph = (k <= NFRAMES) ? cur[k] : 0.0;
     end
 
-    // ---- the bench's own count of cycles: the reference for 'timing' ------------------------------
+    // the bench's own cycle count, the reference for 'timing'
     logic en_seen = 1'b0, rst_n_seen = 1'b0;     // en and rst_n at the last rising clock edge
     always @(posedge clk) begin
         en_seen = en;
@@ -132,7 +92,7 @@ module logic_tb;
         return {1'b0, r, 1'b0, 1'b0, shr, shs, st, 1'b0, !rd};
     endfunction
 
-    // ---- the tracker: the frame and pair as the outputs show them ---------------------------------
+    // the tracker
     localparam int P_OFF = 0, P_WAKE = 1, P_RUN = 2;
     integer phase = P_OFF;
     integer wpair = 0;                           // the pair being written (0: none)
@@ -232,7 +192,7 @@ module logic_tb;
                 end
             end else begin
                 if (rst && !p_rst) begin
-                    // a frame's start: RST with both SH lines of one pair, the other pair low
+                    // a frame's start
                     j = (sh1r && !p_shr[1]) ? 1 : (sh2r && !p_shr[2]) ? 2 : 0;
                     if (j == 0 || p_shs[j] || !n_shs[j] || n_shr[3 - j] || n_shs[3 - j])
                         fail("sh_order", $sformatf("RST rose with SH lines %b, not one pair's SHkR and SHkS", now[6:3]));
@@ -280,7 +240,7 @@ module logic_tb;
         prev = now;
     end
 
-    // ---- readings, at ST's falling edge -------------------------------------------------------------
+    // readings, at ST's falling edge
     real gain = 0.0, offset = 0.0, read_dark = 0.0, read_full = 0.0;
     logic have_dark = 1'b0, have_full = 1'b0, calibrated = 1'b0;
 
@@ -289,7 +249,7 @@ module logic_tb;
         integer f, last;
         logic whole;
         v = outs - outr;
-        if (pd || phase != P_RUN) return;        // not a read (power-down, or X to 0 at time zero)
+        if (pd || phase != P_RUN) return;        // not a read
         reads_seen = reads_seen + 1;
         if (read_done)
             fail("read_count", $sformatf("a second read in frame %0d after the wake-up", seg_frame));
@@ -298,7 +258,7 @@ module logic_tb;
         last = wframe - 1;                       // the last whole frame: the one to read
         if (f < 0) $display("# read %0d: pair %0d, holding no whole frame, %.6f V", reads_seen, j, v);
         else $display("# read %0d: pair %0d, frame %0d of the run, %.6f V", reads_seen, j, f + 1, v);
-        // the pair read must hold the last whole frame, and must not be the pair being written
+        // the last whole frame, not the pair being written
         whole = (j != wpair) && (f >= 0) && (f == last);
         if (j == wpair)
             fail("reading", $sformatf("pair %0d read while it is written", j));
@@ -308,7 +268,7 @@ module logic_tb;
         else if (f != last)
             fail("reading", $sformatf("pair %0d holds frame %0d of the run, not the last whole frame %0d",
                                       j, f + 1, last + 1));
-        // the calibration frames, read as they should be
+        // calibration frames
         if (last <= 1) begin
             if (!whole) return;
             if (last == 0) begin
@@ -331,7 +291,7 @@ module logic_tb;
             end
             return;
         end
-        // every other reading against the photocurrent of the last whole frame
+        // every other reading
         if (!calibrated) begin
             fail("reading", $sformatf("frame %0d of the run read with no calibration (its frames were not read)",
                                       last + 1));
@@ -349,7 +309,7 @@ module logic_tb;
     always @(negedge st1) reading(1);
     always @(negedge st2) reading(2);
 
-    // ---- the run ----------------------------------------------------------------------------------
+    // the run
     task automatic finish_run;
         if (reads_seen != READS_PLANNED)
             fail("read_count", $sformatf("%0d reads, %0d planned", reads_seen, READS_PLANNED));

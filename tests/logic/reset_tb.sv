@@ -1,25 +1,8 @@
-// reset_tb: the Icarus reset test of the sequencer (rtl/sequencer.sv); tests/logic/run.py runs it.
-//
-// rst_n is low from time zero by its declaration's initialiser (no initial block races to set it),
-// with en low and the clock's first rising edge at 25 ns. Every output bit is checked for X or Z:
-//   - at time zero, once at #0 (after the time-zero active events) and once in the postponed region
-//     ($strobe of the count of unknown bits, printed as 'reset_strobe_t0 = N');
-//   - on every change of the output vector (the value after the change);
-//   - at every clock edge, rising and falling (the value before the edge's updates);
-// rst_n rises after 10 cycles, en 5 cycles later, and the run goes on for 4500 cycles (the wake-up,
-// two frames and a read); then rst_n falls again between two edges, mid-frame, and the run ends 20
-// cycles later. It prints 'reset_unknowns = N', N the number of output bits (0 to 9) that were ever
-// X or Z, and 'reset_checks = N'. The outputs must have left the power-down state after en rose (PD
-// low and a read): if not, the test ran nothing and says so as an error.
-//
-// With the RTL before commit 7f12208 (no rst_n gate on the outputs: they are flip-flops whose
-// asynchronous reset acts only on an edge of rst_n, and none comes at time zero), this test printed
-// reset_unknowns = 9: every output X from time zero to the first rising clock edge at 25 ns.
 `timescale 1ns / 1ps
 
 module reset_tb;
     logic clk = 1'b0;
-    logic rst_n = 1'b0;                          // asserted from time zero by the initialiser
+    logic rst_n = 1'b0;                          // low from time zero
     logic en = 1'b0;
     logic pd, rst, sh1r, sh1s, sh2r, sh2s, st1, st2, pre;
     wire [8:0] outputs = {pd, rst, sh1r, sh1s, sh2r, sh2s, st1, st2, pre};
@@ -30,7 +13,7 @@ module reset_tb;
 
     always #25 clk = ~clk;                       // 20 MHz, first rising edge at 25 ns
 
-    logic [8:0] ever_unknown = '0;               // output bits that were X or Z at some check
+    logic [8:0] ever_unknown = '0;               // bits ever X or Z
     integer checks = 0;
 
     function automatic string name_of(input integer i);      // bit i of the output vector

@@ -1,21 +1,3 @@
-"""logic bench (a command bench): the sequencer's self-checking bench around the model and its
-Icarus reset test.
-
-    SIGNOFF_DIR=build/logic python3 tests/logic/run.py
-
-From the project's root (signoff starts it there), it compiles tests/logic/logic_tb.sv (with
-rtl/sequencer.sv and model/clear_frame.sv) and tests/logic/reset_tb.sv (with rtl/sequencer.sv) with
-iverilog -g2012 into $SIGNOFF_DIR, runs each with vvp there (its output in logic_tb.log and
-reset_tb.log), and prints
-
-    failures = N          the logic bench's failures (rows logic_bench)
-    reads_checked = N     its readings compared with their own frame
-    reset_unknowns = N    output bits ever X or Z in the reset test (row logic_reset)
-
-It exits non-zero, saying why, on a compile error, a run that crashes, says SORRY or error, or does
-not finish in time, or a missing, repeated or garbled figure line: a figure is never made up.
-"""
-
 import os
 import re
 import subprocess
