@@ -1,32 +1,3 @@
-# clear-frame: build, tests and sign-off.
-#
-#   make rtl       the sequencer, compiled for ngspice's d_cosim (Icarus): build/rtl/sequencer.vvp
-#   make unit      short tests of the project's own measurements (benches/measure.py, post.py, noise.py,
-#                  flow/figures.py)
-#   make frames    the main bench: the whole channel at typical (signoff sim ... frames --corner tt)
-#   make flow      the sequencer through ORFS's stock flow on sky130hd and OpenSTA at the slow and fast
-#                  corners (flow/run.sh; about 3 minutes, outputs in build/flow/)
-#   make headroom  the README's headroom table: benches/headroom.sp at ss_cold on the schematic (it reads
-#                  device currents by instance name, which extraction renumbers)
-#   make layout    the drawn blocks: each layout/CELL.tcl run in Magic (the kit's device generators) into
-#                  build/layout/CELL.gds; no GDS is committed
-#   make layout-png  a PNG of each drawn block in doc/ (KLayout, tools/layout_png.py), committed
-#   make bank-mismatch  bank_hold with 20 mismatch samples at tt on the extracted bank (outside CI);
-#                  its record, notes/bank_mismatch.txt, is committed with the run that made it
-#   make bufdc-mismatch  bufdc with 30 mismatch samples at tt, at 1.71 V (its rows' supply) and 1.8 V
-#                  (kstep's), on the extracted followers (outside CI); record notes/bufdc_mismatch.txt
-#   make datasheet-plots  the datasheet's main curves, doc/ds_*.png (tools/datasheet_plots.py, committed):
-#                  linearity, read, overload, wake and noise at tt (signoff sim, -j 4, into build/datasheet/,
-#                  about half an hour of wall time), then drawn with Debian's matplotlib, installed if missing
-#   make signoff   signoff run on every configuration in signoff/, side by side (the sign-off; minutes)
-#   make crossings the crossings outside CI: each block's shortest bench at four crossings (sweeps/)
-#   make mismatch  linearity and kstep with 30 fixed-seed mismatch samples at tt, outside CI (sweeps/)
-#   make test      all of it, as CI runs it: unit tests, then sign-off, the pending list and the
-#                  frames each bench simulated
-#
-# signoff is the machine's sign-off command (signoff help); only a last line of SIGNOFF PASS is
-# signed off.
-
 PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIGS := $(wildcard signoff/*.toml)
@@ -48,7 +19,6 @@ build/rtl/sequencer.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $(RTL)
 
-# Each script is run from build/layout/ and writes CELL.gds there; a Magic error fails the target.
 layout: $(GDS)
 
 build/layout/%.gds: layout/%.tcl
@@ -62,10 +32,8 @@ layout-png: $(PNGS)
 doc/%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
-# Sweeps too long for CI. Each runs signoff sim on its configuration in sweeps/ and writes its record
-# in doc/ (tools/sweep_record.py), a miss as plainly as a pass; a missed row fails the target after
-# the record is written.
-CROSSING_BENCHES := ctia_loop eclipse_trip readgain buffer_loop bufdc frames linearity overload
+# sweeps outside CI
+CROSSING_BENCHES := ctia_loop eclipse_trip readgain buffer_loop bufdc frames model overload
 CROSSINGS := x_ss_cold_low,x_ff_hot_1v71,x_tt_low,x_tt_high
 SWEEP_JOBS ?= 4
 
@@ -80,7 +48,7 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	mkdir -p build/sweeps
-	status=0; signoff sim sweeps/mismatch.toml linearity kstep --corner tt --samples 30 -j $(SWEEP_JOBS) \
+	status=0; signoff sim sweeps/mismatch.toml linearity kstep_mid --corner tt --samples 30 -j $(SWEEP_JOBS) \
 	  --out build/sweeps/mismatch > build/sweeps/mismatch.log 2>&1 || status=$$?; \
 	cat build/sweeps/mismatch.log; \
 	$(PYTHON) tools/sweep_record.py "Mismatch: linearity and kstep with 30 fixed-seed samples at tt" \
@@ -110,9 +78,7 @@ bufdc-mismatch: layout
 	  --out build/sweeps/bufdc_mismatch 2>&1; } > notes/bufdc_mismatch.txt; \
 	  status=$$?; cat notes/bufdc_mismatch.txt; exit $$status
 
-# The datasheet's curves: the benches at tt into build/datasheet/, then tools/datasheet_plots.py draws
-# doc/ds_*.png from the data they wrote. build/datasheet/stamp names the commit the benches ran at
-# (+changes on a dirty tree) and their command, for each PNG's caption. A failed run draws nothing.
+# datasheet curves
 DATASHEET_BENCHES := linearity read overload wake noise
 PLOT_PYTHON ?= /usr/bin/python3
 
@@ -121,14 +87,12 @@ datasheet-plots: rtl layout
 	  || { apt-get update && apt-get install -y --no-install-recommends python3-matplotlib; }; }
 	@$(PLOT_PYTHON) -c 'import matplotlib' || { echo "datasheet-plots: $(PLOT_PYTHON) has no matplotlib"; exit 1; }
 	@commit=$$(git rev-parse --short HEAD) || exit 1; [ -z "$$(git status --porcelain)" ] || commit=$$commit+changes; \
-	command="signoff sim signoff/clear_frame.toml $(DATASHEET_BENCHES) --corner tt -j $(SWEEP_JOBS) --out build/datasheet"; \
+	command="signoff sim sweeps/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j $(SWEEP_JOBS) --out build/datasheet"; \
 	echo "$$command (at $$commit)"; \
 	nice -n 19 $$command || { echo "datasheet-plots: the run failed; nothing drawn"; exit 1; }; \
 	printf 'commit %s\ncommand %s\n' "$$commit" "$$command" > build/datasheet/stamp
 	$(PLOT_PYTHON) tools/datasheet_plots.py build/datasheet doc
 
-# Every configuration is run whole, side by side (design review R14); each one's log is printed
-# after all have run, and a failing one fails the target.
 signoff: rtl layout
 	@mkdir -p build/logs; rm -f build/logs/*.rc; start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
@@ -141,7 +105,7 @@ signoff: rtl layout
 	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "== signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== frames simulated"; $(PYTHON) tools/frames_simulated.py build/signoff || status=1; \
+	echo "== runs, frames and accepted time points"; $(PYTHON) tools/frames_simulated.py build/signoff || status=1; \
 	echo "== the sign-off runs took $$(( ($$(date +%s) - start + 59) / 60 )) minutes side by side"; \
 	exit $$status
 

@@ -27,22 +27,33 @@ def need_reads(found, count, bench):
     return found
 
 
-def frames(data, vdig):
-    """Dark frame, 1.2 nA frame, dark frame (frames 1 to 3, each read in the next frame)."""
-    dark1, bright, dark3 = (r[2] for r in need_reads(reads(data, vdig), 3, "frames")[:3])
+def frames(data, vdig, vdd):
+    """Dark, 1.2 nA and dark frames: full scale, first frame, the 1.2 nA read's settling, its frame's power."""
+    found = need_reads(reads(data, vdig), 3, "frames")[:3]
+    dark1, bright, dark3 = (r[2] for r in found)
     return {"fullscale_v": bright - (dark1 + dark3) / 2, "dark_mv": 1e3 * dark3,
-            "first_frame_mv": 1e3 * abs(dark1 - dark3)}
+            "first_frame_mv": 1e3 * abs(dark1 - dark3), "settle_ns": settling(data, vdig, found[1]),
+            "active_mw": frame_power(data, vdig, vdd, 1)}
 
 
-def kstep(data, vdig):
-    """Six equal frames, the reset level stepped +20 mV in frames 3 and 4: each frame against the
-    one two before it, on the same pair (up in 3 and 4, down in 5 and 6)."""
-    found = need_reads(reads(data, vdig), 6, "kstep")[:6]
+def step_shifts(found):
+    """Each frame against the one two before it on the same pair: up, up, down, down."""
     pairs = [r[1] for r in found]
     if pairs != [1, 2, 1, 2, 1, 2]:
         raise MeasureError(f"kstep: frames were read from pairs {pairs}, not 1, 2, 1, 2, 1, 2")
-    shifts = [1e3 * abs(found[i + 2][2] - found[i][2]) for i in range(4)]
-    step = 1e3 * (found[2][3] - found[0][3])
+    return [1e3 * abs(found[i + 2][2] - found[i][2]) for i in range(4)], 1e3 * (found[2][3] - found[0][3])
+
+
+def kstep(data, vdig):
+    """Six mid-scale frames, then six at full scale, the reset level stepped in the third and fourth of each."""
+    found = need_reads(reads(data, vdig), 12, "kstep")[:12]
+    shifts, step = step_shifts(found[:6])
+    shifts_full, step_full = step_shifts(found[6:])
+    return {"shift_mv": shifts, "step_mv": step, "shift_full_mv": shifts_full, "step_full_mv": step_full}
+
+
+def kstep_mid(data, vdig):
+    shifts, step = step_shifts(need_reads(reads(data, vdig), 6, "kstep_mid")[:6])
     return {"shift_mv": shifts, "step_mv": step}
 
 
@@ -62,18 +73,22 @@ def overload(data, vdig):
             "in_min_v": min(column(data, "v(in)")), "over_v": over}
 
 
-def read(data, vdig):
-    """One 1.2 nA frame, read: settling of OUTS - OUTR to 1 mV from ST rising (50% at the pin)."""
+def settling(data, vdig, reading):
+    """ns from ST rising (50% at the pin) until OUTS - OUTR stays within 1 mV of the reading."""
     t = column(data, "time")
-    edge, pair, final, _, _ = need_reads(reads(data, vdig), 1, "read")[0]
+    edge, pair, final, _, _ = reading
     st = column(data, f"v(st{pair})")
     rises = [x for x in crossings(t, st, vdig / 2, "rise") if x < edge]
     if not rises:
         raise MeasureError("read: no rising edge of ST before its falling edge")
     cds = [s - r for r, s in zip(column(data, "v(outr)"), column(data, "v(outs)"))]
     end = [i for i, x in enumerate(t) if x <= edge - 10e-9]
-    settle = settle_time(t[: end[-1] + 1], cds[: end[-1] + 1], rises[-1], final, 1e-3)
-    return {"settle_ns": 1e9 * settle, "cds_v": final}
+    return 1e9 * settle_time(t[: end[-1] + 1], cds[: end[-1] + 1], rises[-1], final, 1e-3)
+
+
+def read(data, vdig):
+    reading = need_reads(reads(data, vdig), 1, "read")[0]
+    return {"settle_ns": settling(data, vdig, reading), "cds_v": reading[2]}
 
 
 def linearity(data, vdig):
@@ -92,14 +107,13 @@ def darkpair(data, vdig):
     return {"diff_mv": 1e3 * (first[2] - second[2]), "offset_mv": 1e3 * (first[2] + second[2]) / 2}
 
 
-def power(data, vdig, vdd):
-    """Mean VDD power over frame 2 (which holds the read of frame 1), frames bounded by RST rising."""
+def frame_power(data, vdig, vdd, frame):
+    """Mean VDD power (mW) over a frame bounded by RST's rises; rise 0 starts the wake-up state."""
     t = column(data, "time")
     rises = crossings(t, column(data, "v(rst)"), vdig / 2, "rise")
-    if len(rises) < 3:
-        raise MeasureError(f"power: {len(rises)} rising edges of RST, 3 needed (wake-up, frame 2, frame 3)")
-    current = mean_between(t, column(data, "i(vdd)"), rises[1], rises[2])
-    return {"active_mw": -1e3 * vdd * current}
+    if len(rises) < frame + 2:
+        raise MeasureError(f"power: {len(rises)} rising edges of RST, {frame + 2} needed")
+    return -1e3 * vdd * mean_between(t, column(data, "i(vdd)"), rises[frame], rises[frame + 1])
 
 
 def pdown(data, vdig):
@@ -148,38 +162,47 @@ def bufdc(data, vdig):
 
 
 def readgain(data, vdig, hold_pf=2.0):
-    """Read gain g = (BINS - VREF) / (VC - VREF): VC when SH1S samples, BINS at the end of ST1."""
+    """Read gain g = (BIN - VREF) / (VC - VREF) of each hold cap: VC as its SH falls, BIN as its ST ends."""
     t = column(data, "time")
-    samples = crossings(t, column(data, "v(sh1s)"), vdig / 2, "fall")
-    ends = crossings(t, column(data, "v(st1)"), vdig / 2, "fall")
-    if len(samples) < 5 or len(ends) < 5:
-        raise MeasureError(f"readgain: {len(samples)} samples and {len(ends)} reads found, 5 of each needed")
-    vc, vref, bins = column(data, "v(vc)"), column(data, "v(vref)"), column(data, "v(bins)")
-    gains = []
-    for sample, end in zip(samples[:5], ends[:5]):
-        if not sample < end:
-            raise MeasureError("readgain: a read ends before its sample")
-        held = value_at(t, vc, sample) - value_at(t, vref, sample)
-        if abs(held) < 0.05:
-            continue  # the level at VREF has no gain to measure; it checks only that nothing fails
-        gains.append((value_at(t, bins, end - 10e-9) - value_at(t, vref, end - 10e-9)) / held)
-    if len(gains) < 4:
-        raise MeasureError(f"readgain: {len(gains)} levels above VREF, 4 needed")
-    worst = min(gains)
-    if not 0 < worst <= max(gains) < 1.5:
-        raise MeasureError(f"readgain: gains {gains} are not a read gain")
-    return {"g_min": worst, "g_span_pct": 100 * (max(gains) - worst) / max(gains),
-            "cin_ff": 1e3 * hold_pf * (1 / worst - 1)}
+    vc, vref = column(data, "v(vc)"), column(data, "v(vref)")
+    found, every = {}, []
+    for cap, sh, st, pin in (("cr1", "sh1r", "st1", "binr"), ("cs1", "sh1s", "st1", "bins"),
+                             ("cr2", "sh2r", "st2", "binr"), ("cs2", "sh2s", "st2", "bins")):
+        samples = crossings(t, column(data, f"v({sh})"), vdig / 2, "fall")
+        ends = crossings(t, column(data, f"v({st})"), vdig / 2, "fall")
+        if len(samples) < 4 or len(ends) < 4:
+            raise MeasureError(f"readgain: {cap}: {len(samples)} samples and {len(ends)} reads found, 4 of each needed")
+        vbin, gains = column(data, f"v({pin})"), []
+        for sample, after in zip(samples, samples[1:] + [t[-1]]):
+            end = next((stop for stop in ends if stop > sample), None)
+            if end is None or end > after:
+                raise MeasureError(f"readgain: {cap}'s sample at {sample:g} s is not read before the next one")
+            held = value_at(t, vc, sample) - value_at(t, vref, sample)
+            if abs(held) < 0.05:
+                continue  # a level at VREF has no gain to measure
+            g = (value_at(t, vbin, end - 10e-9) - value_at(t, vref, end - 10e-9)) / held
+            if not abs(g) < float("inf"):
+                raise MeasureError(f"readgain: {cap}'s gain at {sample:g} s is {g}, not a number")
+            gains.append(g)
+        if len(gains) < 4:
+            raise MeasureError(f"readgain: {cap} read at {len(gains)} levels above VREF, 4 needed")
+        found[f"g_{cap}"] = min(gains)
+        every += gains
+    worst, top = min(every), max(every)
+    figures = {"g_min": worst, "g_span_pct": 100 * (top - worst) / max(abs(top), abs(worst)) if top > worst else 0.0}
+    if worst > 0:
+        figures["cin_ff"] = 1e3 * hold_pf * (1 / worst - 1)
+    return figures | found
 
 
-BENCHES = {"frames": frames, "overload": overload, "kstep": kstep, "kstep_full": kstep, "read": read, "linearity": linearity, "darkpair": darkpair,
-           "power": power, "pdown": pdown, "wake": wake, "bufdc": bufdc, "readgain": readgain}
+BENCHES = {"frames": frames, "overload": overload, "kstep": kstep, "kstep_mid": kstep_mid, "read": read, "linearity": linearity, "darkpair": darkpair,
+           "pdown": pdown, "wake": wake, "bufdc": bufdc, "readgain": readgain}
 
 
 def figures(bench, folder, vdig, vdd):
     data = load(os.path.join(folder, "kstep.dat" if bench.startswith("kstep") else f"{bench}.dat"))
-    if bench == "power":
-        return power(data, vdig, vdd)
+    if bench == "frames":
+        return BENCHES[bench](data, vdig, vdd)
     return BENCHES[bench](data, vdig)
 
 

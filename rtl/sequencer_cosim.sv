@@ -1,25 +1,33 @@
-// The sequencer as ngspice's d_cosim sees it: one input vector and one output vector (the
-// Verilator wrapper reorders single ports, so both co-simulators get the same two vectors).
-//   din  = {en, rst_n, clk}
-//   dout = {pre, st2, st1, sh2s, sh2r, sh1s, sh1r, rst, pd}
 `timescale 1ns / 1ps
 
-module sequencer_cosim (
+module sequencer_cosim #(
+    parameter int LEAD = 10
+) (
     input  logic [2:0] din,
-    output logic [8:0] dout
+    output logic [9:0] dout
 );
+    logic clk, rst_n, en;
+    assign {en, rst_n, clk} = din;
+
+    // lead copy: the bench's en and rst_n; the channel's copy sees them LEAD cycles later
+    logic [LEAD-1:0] en_d = '0, rst_n_d = '0;
+    always_ff @(posedge clk) begin
+        en_d <= {en_d[LEAD-2:0], en};
+        rst_n_d <= {rst_n_d[LEAD-2:0], rst_n};
+    end
+
+    logic [8:0] now, ahead;
     sequencer u_seq (
-        .clk  (din[0]),
-        .rst_n(din[1]),
-        .en   (din[2]),
-        .pd   (dout[0]),
-        .rst  (dout[1]),
-        .sh1r (dout[2]),
-        .sh1s (dout[3]),
-        .sh2r (dout[4]),
-        .sh2s (dout[5]),
-        .st1  (dout[6]),
-        .st2  (dout[7]),
-        .pre  (dout[8])
+        .clk(clk), .rst_n(rst_n_d[LEAD-1]), .en(en_d[LEAD-1]),
+        .pd(now[0]), .rst(now[1]), .sh1r(now[2]), .sh1s(now[3]), .sh2r(now[4]), .sh2s(now[5]),
+        .st1(now[6]), .st2(now[7]), .pre(now[8])
     );
+    sequencer u_lead (
+        .clk(clk), .rst_n(rst_n), .en(en),
+        .pd(ahead[0]), .rst(ahead[1]), .sh1r(ahead[2]), .sh1s(ahead[3]), .sh2r(ahead[4]),
+        .sh2s(ahead[5]), .st1(ahead[6]), .st2(ahead[7]), .pre(ahead[8])
+    );
+
+    // high from LEAD cycles before each change of the channel's outputs until that change
+    assign dout = {ahead != now, now};
 endmodule

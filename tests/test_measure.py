@@ -133,36 +133,82 @@ class Files(unittest.TestCase):
 
     def test_missing_column_fails(self):
         with self.assertRaises(MeasureError):
-            post.frames({"time": [0, 1], "v(outr)": [0, 0]}, VDIG)
+            post.frames({"time": [0, 1], "v(outr)": [0, 0]}, VDIG, 1.8)
 
 
 class Benches(unittest.TestCase):
-    def test_frames_fullscale_and_first_frame(self):
-        data = channel([60e-6, 160e-6, 260e-6], [1, 2, 1], [0.010, 0.730, 0.012])
-        got = post.frames(data, VDIG)
-        self.assertAlmostEqual(got["fullscale_v"], 0.719, places=6)
-        self.assertAlmostEqual(got["first_frame_mv"], 2.0, places=4)
-        # Swapping the dark frames keeps the figure positive: it is a distance.
-        data = channel([60e-6, 160e-6, 260e-6], [1, 2, 1], [0.012, 0.730, 0.010])
-        self.assertAlmostEqual(post.frames(data, VDIG)["first_frame_mv"], 2.0, places=4)
+    def frames_data(self, cds, tau=(5e-9, 25e-9, 5e-9), idd=(-300e-6, -400e-6, -350e-6)):
+        """Wake-up at 5 us, frames from 10, 110 and 210 us, each read 50 us into the next frame."""
+        step = 1e-9
+        t = [i * step for i in range(int(320e-6 / step) + 1)]
+        edges = [160e-6, 260e-6, 310e-6]
+        st = {1: pulse_train(t, [(e - 1e-6, e) for e in edges[0::2]]), 2: pulse_train(t, [(edges[1] - 1e-6, edges[1])])}
+        outr, outs, current = [], [], []
+        for x in t:
+            s = 0.3
+            for e, c, k in zip(edges, cds, tau):
+                if e - 1e-6 <= x <= e + 0.1e-6:
+                    s = 0.3 + c * (1 - math.exp(-(x - e + 1e-6) / k))
+            outr.append(0.3)
+            outs.append(s)
+            frame = 0 if x < 110e-6 else 1 if x < 210e-6 else 2
+            current.append(idd[frame])
+        rst = pulse_train(t, [(5e-6, 12e-6), (110e-6, 112e-6), (210e-6, 212e-6)])
+        return {"time": t, "v(outr)": outr, "v(outs)": outs, "v(st1)": st[1], "v(st2)": st[2],
+                "v(rst)": rst, "i(vdd)": current}
 
-    def test_frames_too_few_reads_fails(self):
+    def test_frames_fullscale_and_first_frame(self):
+        got = post.frames(self.frames_data([0.010, 0.730, 0.012]), VDIG, 1.8)
+        self.assertAlmostEqual(got["fullscale_v"], 0.719, places=5)
+        self.assertAlmostEqual(got["first_frame_mv"], 2.0, places=3)
+        # swapped dark frames: still a distance
+        got = post.frames(self.frames_data([0.012, 0.730, 0.010]), VDIG, 1.8)
+        self.assertAlmostEqual(got["first_frame_mv"], 2.0, places=3)
+
+    def test_frames_settling_is_the_bright_read(self):
+        got = post.frames(self.frames_data([0.010, 0.730, 0.012]), VDIG, 1.8)
+        # ST crosses vdig/2 0.5 ns before the output starts; 0.72 V to 1 mV is ln(720) taus
+        self.assertAlmostEqual(got["settle_ns"], 25 * math.log(720) + 0.5, delta=1.5)
+        got = post.frames(self.frames_data([0.010, 0.730, 0.012], tau=(25e-9, 5e-9, 25e-9)), VDIG, 1.8)
+        self.assertAlmostEqual(got["settle_ns"], 5 * math.log(720) + 0.5, delta=1.5)
+
+    def test_frames_power_is_the_bright_frame(self):
+        got = post.frames(self.frames_data([0.010, 0.730, 0.012]), VDIG, 1.8)
+        self.assertAlmostEqual(got["active_mw"], 0.72, places=3)
+        got = post.frames(self.frames_data([0.010, 0.730, 0.012], idd=(-400e-6, -300e-6, -500e-6)), VDIG, 1.89)
+        self.assertAlmostEqual(got["active_mw"], 0.567, places=3)
+
+    def test_frames_fail_without_rst_or_reads(self):
+        data = self.frames_data([0.010, 0.730, 0.012])
+        del data["v(rst)"]
         with self.assertRaises(MeasureError):
-            post.frames(channel([60e-6, 160e-6], [1, 2], [0.0, 0.7]), VDIG)
+            post.frames(data, VDIG, 1.8)
+        with self.assertRaises(MeasureError):
+            post.frames(channel([60e-6, 160e-6], [1, 2], [0.0, 0.7]), VDIG, 1.8)
 
     def test_kstep_shifts_are_magnitudes_in_order(self):
-        times = [60e-6 + 100e-6 * k for k in range(6)]
-        cds = [0.360, 0.360, 0.3604, 0.3597, 0.360, 0.360]
-        outr = [0.30, 0.30, 0.32, 0.32, 0.30, 0.30]
-        got = post.kstep(channel(times, [1, 2, 1, 2, 1, 2], cds, outr), VDIG)
+        times = [60e-6 + 100e-6 * k for k in range(12)]
+        cds = [0.360, 0.360, 0.3604, 0.3597, 0.360, 0.360, 0.720, 0.720, 0.7201, 0.7192, 0.720, 0.720]
+        outr = [0.30, 0.30, 0.32, 0.32, 0.30, 0.30, 0.30, 0.30, 0.33, 0.33, 0.30, 0.30]
+        got = post.kstep(channel(times, [1, 2] * 6, cds, outr), VDIG)
         for value, want in zip(got["shift_mv"], [0.4, 0.3, 0.4, 0.3]):
             self.assertAlmostEqual(value, want, places=4)
+        for value, want in zip(got["shift_full_mv"], [0.1, 0.8, 0.1, 0.8]):
+            self.assertAlmostEqual(value, want, places=4)
         self.assertAlmostEqual(got["step_mv"], 20.0, places=4)
+        self.assertAlmostEqual(got["step_full_mv"], 30.0, places=4)
+        got = post.kstep_mid(channel(times[:6], [1, 2] * 3, cds[:6], outr[:6]), VDIG)
+        for value, want in zip(got["shift_mv"], [0.4, 0.3, 0.4, 0.3]):
+            self.assertAlmostEqual(value, want, places=4)
 
-    def test_kstep_wrong_pairs_fail(self):
-        times = [60e-6 + 100e-6 * k for k in range(6)]
+    def test_kstep_wrong_pairs_or_too_few_reads_fail(self):
+        times = [60e-6 + 100e-6 * k for k in range(12)]
         with self.assertRaises(MeasureError):
-            post.kstep(channel(times, [1, 1, 2, 2, 1, 2], [0.36] * 6), VDIG)
+            post.kstep(channel(times, [1, 2] * 3 + [2, 1] * 3, [0.36] * 12), VDIG)
+        with self.assertRaises(MeasureError):
+            post.kstep(channel(times[:6], [1, 2] * 3, [0.36] * 6), VDIG)
+        with self.assertRaises(MeasureError):
+            post.kstep_mid(channel(times[:6], [1, 1, 2, 2, 1, 2], [0.36] * 6), VDIG)
 
     def overload_data(self, cds, pairs=None, in_low=-0.32):
         times = [60e-6 + 100e-6 * k for k in range(len(cds))]
@@ -229,13 +275,6 @@ class Benches(unittest.TestCase):
         # ST crosses vdig/2 0.5 ns before 1000 ns; the output starts at 1000 ns.
         self.assertAlmostEqual(got["settle_ns"], 25 * math.log(720) + 0.5, delta=1.5)
 
-    def test_power_sign_and_window(self):
-        t = [i * 1e-7 for i in range(3001)]
-        rst = pulse_train(t, [(1e-6, 3e-6), (100e-6, 102e-6), (200e-6, 202e-6)])
-        idd = [-300e-6 if x < 100e-6 else -400e-6 for x in t]
-        got = post.power({"time": t, "v(rst)": rst, "i(vdd)": idd}, VDIG, 1.8)
-        self.assertAlmostEqual(got["active_mw"], 0.72, places=3)
-
     def test_pdown_window(self):
         t = [i * 1e-7 for i in range(400)]
         pd = [VDIG if x > 5e-6 else 0.0 for x in t]
@@ -256,23 +295,91 @@ class Benches(unittest.TestCase):
             data = {"time": t, "v(outr)": wave["r"], "v(outs)": wave["s"], "v(pd)": pd, "v(rst)": rst, "v(xdut.vc)": vc}
             self.assertAlmostEqual(post.wake(data, VDIG)["wake_us"], 4.0, delta=0.02)
 
+    def readgain_data(self, gains, wired=None):
+        """The readgain deck's schedule; a read gives VREF + g (cap - VREF) of the cap its switch is wired to."""
+        half, vref, wired = 6.3e-6, 0.3, wired or {}
+        levels = [0.18, 0.72, 0.54, 0.36, 0.72, 0.54, 0.36, 0.18, 0.54, 0.36, 0.18, 0.72, 0.36, 0.18, 0.72, 0.54]
+        t = [i * 1e-8 for i in range(5261)]
+        sh = {cap: [] for cap in ("cr1", "cs1", "cr2", "cs2")}
+        st = {1: [], 2: []}
+        for h in range(8):
+            p, t0 = 1 + h % 2, h * half
+            sh[f"cr{p}"].append((t0 - 0.05e-6, t0 + 4e-6))
+            sh[f"cs{p}"].append((t0 - 0.05e-6, t0 + 6.2e-6))
+            st[p].append((t0 + half + 1.05e-6, t0 + half + 1.95e-6))
+        vc, binr, bins = [], [], []
+        held = {"cr1": 0.48, "cs1": 0.48, "cr2": 0.855, "cs2": 0.855}
+        for x in t:
+            h = min(int(x / half), 7)
+            vc.append(vref + levels[2 * h + (x - h * half >= 4.05e-6)])
+            for cap, windows in sh.items():
+                if any(a < x < b for a, b in windows):
+                    held[cap] = vc[-1]
+            r, s = vref, vref
+            for p in (1, 2):
+                for k, (a, b) in enumerate(st[p]):
+                    if a < x < b + 0.05e-6:
+                        r = vref + gains[f"cr{p}"][k] * (held[wired.get(f"cr{p}", f"cr{p}")] - vref)
+                        s = vref + gains[f"cs{p}"][k] * (held[wired.get(f"cs{p}", f"cs{p}")] - vref)
+            binr.append(r)
+            bins.append(s)
+        data = {"time": t, "v(vc)": vc, "v(vref)": [vref] * len(t), "v(binr)": binr, "v(bins)": bins}
+        data |= {f"v(sh{cap[2]}{cap[1]})": pulse_train(t, windows) for cap, windows in sh.items()}
+        return data | {f"v(st{p})": pulse_train(t, windows) for p, windows in st.items()}
+
     def test_readgain_takes_the_smallest_gain_both_orders(self):
-        for gains in ([0.99, 0.98, 0.975, 0.985], [0.985, 0.975, 0.98, 0.99]):
-            t = [i * 1e-8 for i in range(2001)]
-            sh = pulse_train(t, [(0.2e-6 + k * 4e-6, 2e-6 + k * 4e-6) for k in range(5)])
-            st = pulse_train(t, [(2.55e-6 + k * 4e-6, 3.45e-6 + k * 4e-6) for k in range(5)])
-            levels = [0, 0.18, 0.36, 0.54, 0.72]
-            vc, bins = [], []
-            for x in t:
-                k = min(int(x / 4e-6), 4)
-                vc.append(0.3 + levels[k])
-                g = 1.0 if k == 0 else gains[k - 1]
-                bins.append(0.3 + g * levels[k] if 2.55e-6 <= x - k * 4e-6 <= 3.46e-6 else 0.3)
-            data = {"time": t, "v(vc)": vc, "v(vref)": [0.3] * len(t), "v(bins)": bins, "v(st1)": st, "v(sh1s)": sh}
-            got = post.readgain(data, VDIG)
-            self.assertAlmostEqual(got["g_min"], 0.975, places=4)
-            self.assertAlmostEqual(got["cin_ff"], 2000 * (1 / 0.975 - 1), places=2)
-            self.assertAlmostEqual(got["g_span_pct"], 100 * 0.015 / 0.99, places=3)
+        gains = {"cr1": [0.975, 0.98, 0.985, 0.99], "cs1": [0.99, 0.988, 0.984, 0.982],
+                 "cr2": [0.983, 0.986, 0.989, 0.992], "cs2": [0.991, 0.987, 0.985, 0.981]}
+        mirror = {"cr1": "cs2", "cs1": "cr2", "cr2": "cs1", "cs2": "cr1"}
+        for case in (gains, {cap: gains[mirror[cap]][::-1] for cap in gains}):
+            got = post.readgain(self.readgain_data(case), VDIG)
+            for cap, values in case.items():
+                self.assertAlmostEqual(got[f"g_{cap}"], min(values), places=9)
+            self.assertAlmostEqual(got["g_min"], 0.975, places=9)
+            self.assertAlmostEqual(got["cin_ff"], 2000 * (1 / 0.975 - 1), places=6)
+            self.assertAlmostEqual(got["g_span_pct"], 100 * (0.992 - 0.975) / 0.992, places=6)
+
+    def test_readgain_wrong_cap_is_a_failing_gain_not_an_error(self):
+        gains = {cap: [0.98] * 4 for cap in ("cr1", "cs1", "cr2", "cs2")}
+        # the planted fault: CR2's read switch on CR1
+        got = post.readgain(self.readgain_data(gains, {"cr2": "cr1"}), VDIG)
+        self.assertAlmostEqual(got["g_cr2"], 0.98 * 0.36 / 0.72, places=9)
+        self.assertAlmostEqual(got["g_min"], 0.98 * 0.5, places=9)
+        for cap in ("cr1", "cs1", "cs2"):
+            self.assertAlmostEqual(got[f"g_{cap}"], 0.98, places=9)
+        # CS1 read from CS2, low and high
+        got = post.readgain(self.readgain_data(gains, {"cs1": "cs2"}), VDIG)
+        self.assertAlmostEqual(got["g_cs1"], 0.98 * 0.18 / 0.36, places=9)
+        self.assertAlmostEqual(got["g_span_pct"], 100 * (4 - 0.5) / 4, places=6)
+        # reads at VREF
+        got = post.readgain(self.readgain_data(gains) | {"v(binr)": [0.3] * 5261}, VDIG)
+        self.assertEqual(got["g_min"], 0.0)
+        self.assertNotIn("cin_ff", got)
+
+    def test_readgain_fails_without_its_samples_or_reads(self):
+        gains = {cap: [0.98] * 4 for cap in ("cr1", "cs1", "cr2", "cs2")}
+        data = self.readgain_data(gains)
+        for stop in (4000, 5150):  # three samples; the last read cut
+            with self.assertRaises(MeasureError):
+                post.readgain({name: values[:stop] for name, values in data.items()}, VDIG)
+        with self.assertRaises(MeasureError):
+            post.readgain({name: values for name, values in data.items() if name != "v(st2)"}, VDIG)
+        with self.assertRaises(MeasureError):  # pair 1's second read late
+            late = pulse_train(data["time"], [(50e-6, 51e-6)])
+            st1 = [0.0 if 19.9e-6 < x < 21e-6 else v + w for x, v, w in zip(data["time"], data["v(st1)"], late)]
+            post.readgain(data | {"v(st1)": st1}, VDIG)
+        with self.assertRaises(MeasureError):
+            post.readgain(data | {"v(bins)": [math.nan] * len(data["time"])}, VDIG)
+        with tempfile.TemporaryDirectory() as folder:
+            os.environ.update(SIGNOFF_DIR=folder, SIGNOFF_VDIG="1.8", SIGNOFF_VDD="1.8")
+            self.assertEqual(post.main(["post.py", "readgain"]), 1)
+            path = write(folder, "readgain.dat", data)
+            with open(path) as handle:
+                lines = handle.readlines()
+            lines[3000] = lines[3000].replace("e", "x", 2)
+            with open(path, "w") as handle:
+                handle.writelines(lines)
+            self.assertEqual(post.main(["post.py", "readgain"]), 1)
 
     def test_bufdc_both_followers(self):
         vin = [0.3 + 0.01 * k for k in range(73)]

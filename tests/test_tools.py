@@ -8,34 +8,50 @@ import frames_simulated  # noqa: E402
 import sweep_record  # noqa: E402
 
 
-def run_folder(root, config, bench, point, text):
+def run_folder(root, config, bench, point, text, log="Accepted timepoints = 100\n"):
     folder = os.path.join(root, config, "spec", bench, point)
     os.makedirs(folder)
     if text is not None:
         with open(os.path.join(folder, f"{bench}.dat"), "w") as handle:
             handle.write(text)
+    if log is not None:
+        with open(os.path.join(folder, "run.log"), "w") as handle:
+            handle.write(log)
+    return folder
 
 
 class FramesSimulated(unittest.TestCase):
     def test_known_count(self):
         with tempfile.TemporaryDirectory() as root:
-            run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n0 0\n3.5e-4 0\n")
-            run_folder(root, "clear_frame", "frames", "ss_cold", "time v(outr)\n0 0\n2.5e-4 0\n")
-            run_folder(root, "clear_frame", "bufdc", "tt", "v-sweep v(inr)\n0 0\n1 1\n")
-            # kstep_full writes kstep.dat: any .dat file counts
-            folder = os.path.join(root, "clear_frame", "spec", "kstep_full", "tt")
-            os.makedirs(folder)
-            with open(os.path.join(folder, "kstep.dat"), "w") as handle:
-                handle.write("time v(outr)\n0 0\n6.5e-4 0\n")
+            run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n0 0\n3.5e-4 0\n", "Accepted timepoints = 3341\n")
+            run_folder(root, "clear_frame", "frames", "ss_cold", "time v(outr)\n0 0\n2.5e-4 0\n", "Accepted timepoints = 1200\n")
+            run_folder(root, "clear_frame", "bufdc", "tt", "v-sweep v(inr)\n0 0\n1 1\n", None)
+            # a command bench: its decks' logs add up; kstep writes kstep.dat under another name
+            folder = run_folder(root, "clear_frame", "model", "tt", None, "Accepted timepoints = 10\n")
+            with open(os.path.join(folder, "linearity.dat"), "w") as handle:
+                handle.write("time v(outr)\n0 0\n8.5e-4 0\n")
+            with open(os.path.join(folder, "ramp.log"), "w") as handle:
+                handle.write("Total iterations = 9\nAccepted timepoints = 25\n")
             run_folder(root, "clear_frame.sim.frames", "frames", "tt", "time v(outr)\n0 0\n9e-3 0\n")
             with open(os.path.join(root, "clear_frame", "spec", "table.md"), "w") as handle:
                 handle.write("| Row | Limit |\n")
-            found = frames_simulated.count(root)
+            found, missing = frames_simulated.count(root)
             self.assertEqual(found[("clear_frame", "frames")][0], 2)
             self.assertAlmostEqual(found[("clear_frame", "frames")][1], 6.0)
-            self.assertEqual(found[("clear_frame", "bufdc")], (1, 0.0))
-            self.assertAlmostEqual(found[("clear_frame", "kstep_full")][1], 6.5)
+            self.assertEqual(found[("clear_frame", "frames")][2], 4541)
+            self.assertEqual(found[("clear_frame", "bufdc")], (1, 0.0, 0))
+            self.assertAlmostEqual(found[("clear_frame", "model")][1], 8.5)
+            self.assertEqual(found[("clear_frame", "model")][2], 35)
             self.assertNotIn(("clear_frame.sim.frames", "frames"), found)
+            self.assertEqual(missing, [])
+            self.assertEqual(frames_simulated.main(["x", root]), 0)
+
+    def test_time_series_without_points_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            run_folder(root, "clear_frame", "frames", "tt", "time v(outr)\n0 0\n3.5e-4 0\n", "Total iterations = 9\n")
+            found, missing = frames_simulated.count(root)
+            self.assertEqual(len(missing), 1)
+            self.assertEqual(frames_simulated.main(["x", root]), 1)
 
     def test_empty_data_fails(self):
         with tempfile.TemporaryDirectory() as root:

@@ -300,3 +300,30 @@ at tt with the extracted pair.
   injection. Fix (benches/model.py, commit 9ef740e): a warm-up level is sampled and read on each
   pair first and not used; the floor term was taken out of the model, and the logic bench's 1 mV
   tolerance stands.
+
+## Sign-off time
+
+- **Most of a channel frame's time points came from the deck's 20 ns maximum step and the guard's
+  2 ns breakpoints.** One frames run at tt made 37,436 accepted time points on the extracted core
+  (37,257 on the schematic), about 10,400 a frame, where the circuit is quiet for 90 of each
+  100 us. A longer maximum step was not possible as the bench stood: d_cosim runs Icarus forward
+  once ngspice has accepted a step; an output that Icarus makes inside a long step cuts the step
+  back to that output, and a rejected retry then lands before Icarus's time (a time reversal).
+- **With d_cosim's output delay longer than the maximum step, sequencer edges were lost.** The
+  delay (401 ns against a 400 ns maximum step) lets d_cosim post each output directly and never cut
+  a step, but a step that spans two output edges of different clock cycles posts only the later
+  one: PRE fell at cycle 999 and ST rose at 1000 inside one 250 ns step, and PRE never fell (a
+  bench deck with the sequencer alone, 250 us, seen at every read). Fix (benches/channel.inc,
+  rtl/sequencer_cosim.sv, bench only): the co-simulated wrapper runs a second copy of the sequencer
+  10 cycles ahead of the channel's copy and outputs one more bit, high from 10 cycles before each
+  change of the channel's outputs until that change; through the same delay it starts a 40 ns
+  breakpoint oscillator about 2 cycles before each edge in analog time, so no step spans two
+  clock edges where an output changes, and the steps elsewhere are limited only by the 400 ns
+  maximum step and the truncation error. The enable reaches the bench 900 ns early, so every edge
+  keeps its time. The same frames run at tt then made 3,341 accepted points (19 s of analysis
+  against 176 s), with fullscale 0.70931 V against 0.70930, the dark readings 0.04 mV lower and
+  first_frame 0.0155 mV against 0.0141; read settling 110.0 ns (the read bench before: 111.8),
+  kstep's largest shift 0.025 mV (0.045 before), the model's inl 0.288 mV (the linearity bench
+  before: 0.285), overload over_margin 378.01 mV (378.01), recover at most 0.025 mV (0.056); the
+  1200 nA frame reads 9.8 mV lower (1.164 V), where VC slews at 8 V/us and a nanosecond in the
+  guard's latch moves the reset sample by 8 mV. No run has stopped with a time reversal since.
