@@ -1,39 +1,18 @@
-bank_hold: sample_bank alone: both pairs sampled, held 150 us, read through ST
-* A source stands in for the CTIA on VC through 500 Ohm with 0.2 us edges; VREF = 0.30 V (its level
-* at typical). A pair samples the reset level, VREF (the CTIA's output in reset), on CR and a
-* full-scale signal level, VREF + 0.72 V, on CS; it holds for 150 us (from 1 us after the signal
-* sample), then PRE is released and ST reads it onto BINR / BINS. Pair 1 first, then pair 2 exactly
-* alike, 159.5 us later (the other pair idle throughout, so the difference is the pairs' own).
-* Each follower input is loaded with 26 fF, the followers' measured input capacitance (readgain's
-* cin_ff at tt, doc/review.md R2).
-* Figures:
-*   droop_mv     the larger change, over its 150 us hold, of a pair's held CDS difference
-*                v(cs) - v(cr) at the hold nodes (absolute, mV)
-*   inj_diff_mv  pair 1's injection error less pair 2's, absolute, mV: each error is the read CDS
-*                output v(bins) - v(binr) at the end of its ST pulse less the 0.72 V applied on VC,
-*                so the read gain, common to both pairs, cancels
-*   cds1_mv, cds2_mv  the read CDS outputs; droop1_mv, droop2_mv the signed droops, inj_signed_mv
-*                the signed pair difference (information; mismatch runs take its sigma)
-* ngspice puts gmin (default 1 pS) across every junction: at a held 0.30 V that is about 1.6 pA into
-* the node from each PMOS switch's well and 0.3 pA out through each NMOS, against the kit's own
-* junction and channel leakage of under 0.5 pA at ff_hot (one op run each way, both switch kinds).
-* Left at 1 pS it alone would droop the CDS difference by 0.22 mV in 150 us at every corner, so the
-* deck sets gmin to 1 fS: the figures are the kit models' leakage. reltol 1e-5: at the default 1e-3
-* inj_diff_mv read 0.23 mV at tt, at 1e-4 0.087 and at 1e-5 0.100 (same layout, one run each).
+bank_hold: sample_bank hold droop and pair injection mismatch
+* gmin below the kit's leakage; reltol for inj_diff_mv
 .option gmin=1e-15 reltol=1e-5
 xbank vc vref sh1r sh1s sh2r sh2s st1 st2 pre binr bins pd vdd 0 sample_bank
 vdd vdd 0 {vdd}
 vvref vref 0 0.30
-* followers' inputs
+* followers' input capacitance
 cinr binr 0 26f
 cins bins 0 26f
-* VC: reset level vrst, signal level vsig, 0.2 us edges, through 500 Ohm; pair 2's sequence is
-* pair 1's moved by t2
+* vc levels, pair 2 shifted by t2
 .param vrst=0.30 vsig=1.02 t2=159.5u
 vvc vcs 0 pwl(0 {vrst} 2.8u {vrst} 3.0u {vsig} {t2-0.2u} {vsig} {t2} {vrst} {t2+2.8u} {vrst}
 + {t2+3.0u} {vsig})
 rvc vcs vc 500
-* Controls at vdig through 1 kOhm, 0.2 ns edges. PRE high except during the reads.
+* controls
 vpd pd_s 0 0
 rpd pd_s pd 1k
 vsh1r sh1r_s 0 pwl(0 0 0.5u 0 0.5002u {vdig} 2.5u {vdig} 2.5002u 0)
@@ -68,7 +47,6 @@ meas tran h2b find v(xbank.cs2) at=316.5u
 meas tran r2b find v(xbank.cr2) at=316.5u
 meas tran os2 find v(bins) at=318.4u
 meas tran or2 find v(binr) at=318.4u
-* a measure that found nothing leaves its vector undefined, and the lines below then fail the run
 let droop1_mv = 1000 * ((h1b - r1b) - (h1a - r1a))
 let droop2_mv = 1000 * ((h2b - r2b) - (h2a - r2a))
 let droop_mv = max(abs(droop1_mv), abs(droop2_mv))
@@ -77,5 +55,6 @@ let cds2_mv = 1000 * (os2 - or2)
 let inj_signed_mv = (cds1_mv - 720) - (cds2_mv - 720)
 let inj_diff_mv = abs(inj_signed_mv)
 print droop1_mv droop2_mv droop_mv cds1_mv cds2_mv inj_signed_mv inj_diff_mv
+rusage all
 .endc
 .end

@@ -1,10 +1,4 @@
-buffer_loop: loop gain of each buffer_pair follower (Tian / Middlebrook, two AC runs per loop)
-* Each follower's feedback wire OUT -> FB is broken by a series voltage probe VZ (x = FB side,
-* y = OUT side) with a shunt current probe IZ into x. Run 1 (VZ ac 1): Tv = -v(y)/v(x).
-* Run 2 (IZ ac 1): Ti = -iy/ix with iy = i(VZ), ix = 1 - iy. T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* The loading of the closed loop is kept: FB stays wired to OUT through the 0 V probe, OUT drives
-* its 3 pF column line, the input is the 2 pF hold cap fed from VIN through 5 kOhm.
-* Levels: VREF, VREF + 0.36 V, VREF + 0.72 V; both followers, six pm_deg lines.
+buffer_loop: buffer_pair follower loop gain (Tian)
 .param vref=0.30
 .param lev=0
 * supplies and control
@@ -12,18 +6,17 @@ vdd vdd 0 {vdd}
 vbr rail 0 {vdd}
 vpdsrc pdsrc 0 0
 rpd pdsrc pd 1k
-* bias: bench-side kit NMOS mirror sinking 10 uA from BIASB, fed from the bench rail
+* biasb mirror, 10 uA
 ibr rail nbd 10u
 xmbd nbd nbd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbo biasb nbd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* the buffer_pair cell as signoff supplies it (schematic or extracted): each follower's inverting
-* input is a port (FBR, FBS), so the loop is broken outside the cell, between OUT and FB
 xdut inr ins fbr fbs outr outs biasb pd vdd 0 buffer_pair
+* loop probes, out to fb
 vzr fbr outr dc 0 ac 0
 izr 0 fbr dc 0 ac 0
 vzs fbs outs dc 0 ac 0
 izs 0 fbs dc 0 ac 0
-* the hold caps and the sources
+* hold caps and sources
 vinr vinr 0 {vref+lev}
 vins vins 0 {vref+lev}
 rsr vinr inr 5k

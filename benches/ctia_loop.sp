@@ -1,29 +1,10 @@
-ctia_loop: CTIA OTA loop gain by Tian's method in the three feedback states the sequencer uses
-* State 1: reset, 4 pF on VC (frame start: the pair's two hold caps track VC).
-* State 2: reset, 8 pF on VC (wake-up: all four hold caps track VC).
-* State 3: integrating, 2 pF on VC (the signal hold cap tracking), RST low.
-* Each state is its own copy of the circuit: the ctia cell as signoff supplies it (schematic or
-* extracted), its loop broken between its ports IN (Cint's top plate, the detector node: the return
-* side, y = IN*) and INN (the OTA's inverting input: the loop's input, x = ING*), which the top level
-* wires together (design review R16); the real reset_switch, the detector's 0.3 pF and 1 GOhm from IN to VREF, the hold caps through the sample bank's switch
-* resistance (1 kOhm, below its few kOhm, so the load is the more capacitive), and its own BIASC
-* from a kit NMOS mirror sinking 5 uA. Two AC runs: a 1 V series source in the break (Tv), then a
-* 1 A shunt current into x (Ti); T = (Tv*Ti - 1)/(Tv + Ti + 2) (Tian; Middlebrook's combination),
-* exact for any loading on either side of the break.
-* A fourth copy is the ctia block wired as in the top level (IN to INN), closed in reset with 4 pF:
-* its operating point gives the static reset level vos_mv = VC - VREF.
-* Figures: pm_deg (states 1, 2, 3, in that order), int_bw_mhz (state 3's unity-loop-gain
-* frequency), plus vc_op_mv (state 3's operating point, VC - VREF, must be within 50 mV or both
-* state-3 figures are voided), t0_db, gbw_mhz (state 1) and idd_ua (state 3, one CTIA from VDD).
-
-* ---- rails and reference ------------------------------------------------------------------
-* one VDD source per state, so each copy's current can be read
+ctia_loop: CTIA loop gain in its three feedback states (Tian)
+* one vdd per copy
 VDD1 vdd1 0 {vdd}
 VDD2 vdd2 0 {vdd}
 VDD3 vdd3 0 {vdd}
 VDD4 vdd4 0 {vdd}
-* VREF from the bias block: a resistor node bypassed by 20 pF (tau 0.38 us); no DC load on it.
-* One per copy: a shared node would couple the copies' injections through the detectors' 1 GOhm.
+* vref filter, one per copy
 VREFS vrefs 0 0.3
 RREF1 vrefs vref1 19k
 CREF1 vref1 0 20p
@@ -33,10 +14,10 @@ RREF3 vrefs vref3 19k
 CREF3 vref3 0 20p
 RREF4 vrefs vref4 19k
 CREF4 vref4 0 20p
-* bench rail for the BIASC reference current, apart from VDD
+* bench rail
 VBR vbr 0 {vdd}
 
-* ---- BIASC: kit NMOS mirror, 5 uA sunk from each state's BIASC --------------------------------
+* biasc mirror, 5 uA each
 IBC vbr nbg 5u
 XNBD nbg nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB1 bc1 nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,7 +25,7 @@ XNB2 bc2 nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB3 bc3 nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB4 bc4 nbg 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- control inputs at vdig through 1 kOhm ------------------------------------------------
+* controls
 VPD pds 0 0
 RPD1 pds pd1 1k
 RPD2 pds pd2 1k
@@ -57,7 +38,7 @@ RRST4 rsth rst4 1k
 VRSTL rstl 0 0
 RRST3 rstl rst3 1k
 
-* ---- state 1: reset, 4 pF -----------------------------------------------------------------
+* state 1: reset, 4 pF
 XCTIA1 in1 ing1 vref1 vc1 bc1 pd1 vdd1 0 ctia
 VI1 ing1 in1 DC 0 AC 1
 II1 0 ing1 DC 0 AC 0
@@ -69,7 +50,7 @@ CH1A h1a 0 2p
 RH1B vc1 h1b 1k
 CH1B h1b 0 2p
 
-* ---- state 2: reset, 8 pF (wake-up) -----------------------------------------------------------
+* state 2: wake-up, 8 pF
 XCTIA2 in2 ing2 vref2 vc2 bc2 pd2 vdd2 0 ctia
 VI2 ing2 in2 DC 0 AC 1
 II2 0 ing2 DC 0 AC 0
@@ -85,19 +66,19 @@ CH2C h2c 0 2p
 RH2D vc2 h2d 1k
 CH2D h2d 0 2p
 
-* ---- state 3: integrating, 2 pF ---------------------------------------------------------------
+* state 3: integrating, 2 pF
 XCTIA3 in3 ing3 vref3 vc3 bc3 pd3 vdd3 0 ctia
 VI3 ing3 in3 DC 0 AC 1
 II3 0 ing3 DC 0 AC 0
 XRS3 in3 vc3 rst3 vdd3 0 reset_switch
-* bench-only DC path across Cint so that the operating point exists
+* dc path across cint
 RDC3 in3 vc3 10G
 CDET3 in3 vref3 0.3p
 RDET3 in3 vref3 1G
 RH3A vc3 h3a 1k
 CH3A h3a 0 2p
 
-* ---- whole block, closed in reset with 4 pF: static reset level -----------------------------
+* closed in reset: reset level
 XCTIA4 in4 in4 vref4 vc4 bc4 pd4 vdd4 0 ctia
 XRS4 in4 vc4 rst4 vdd4 0 reset_switch
 CDET4 in4 vref4 0.3p
@@ -130,7 +111,7 @@ alter @ii2[acmag]=1
 alter @ii3[acmag]=1
 ac dec 40 1 1e9
 
-* Tv = -v(y)/v(x) from run 1; Ti = i_y/i_x from run 2 (i_y = i(VI), i_x = 1 - i(VI))
+* loop gain
 let tv1 = -ac1.v(in1)/ac1.v(ing1)
 let tv2 = -ac1.v(in2)/ac1.v(ing2)
 let tv3 = -ac1.v(in3)/ac1.v(ing3)
@@ -147,7 +128,7 @@ let t1ph = 180/pi*cph(t1)
 let t2ph = 180/pi*cph(t2)
 let t3ph = 180/pi*cph(t3)
 
-* a failed meas keeps its old value: start every result at a sentinel
+* sentinels
 let fu1 = -1
 let fu2 = -1
 let fu3 = -1
@@ -172,7 +153,7 @@ let pm1 = 180 + ph1
 let pm2 = 180 + ph2
 let pm3 = 180 + ph3
 let int_bw_mhz = fu3/1e6
-* void state 3 if its operating point is not at VREF (the 10 GOhm would not be a fair DC path)
+* state 3 off vref
 if abs(op1.vc_op_mv) > 50
   echo "vc_op_mv out of range: state 3 voided"
   let pm3 = -999

@@ -1,30 +1,23 @@
-eclipse_trip: the anti-eclipse guard's threshold and delay (cells/eclipse.spice)
-* The guard's block bench. The bias block (from the bench reference) gives VREF and sinks BIASC
-* through a diode-connected PMOS of the CTIA's mirror size, as in the channel. RST is high for 2 us
-* and falls (the frame's reset ends); SH1R and SH2R stay high, so SH1RG and SH2RG show the latch.
-*  - slow ramp: VC rises from VREF at 10 mV/us through 1 kOhm (the CTIA's output side); trip_mv is
-*    VC - VREF when SH1RG falls (the comparator's threshold, its delay adding under 1 mV);
-*  - RST rises again at 30 us: the latch must clear (sh_back_v, SH1RG at 31 us, must be near VDD);
-*  - fast step: RST falls at 33 us and VC steps 1 V above VREF in 0.1 us (an overload of about
-*    1.5 uA); delay_ns from VC crossing VREF + 0.1 V to SH2RG's 50% fall.
-* Controls at vdig through 1 kOhm with 0.2 ns edges.
+eclipse_trip: anti-eclipse guard threshold and delay
 vdd vdd 0 {vdd}
+* bench reference
 vbench vbench 0 1.8
 iref nref 0 10u
 xpref nref nref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpout ibias nref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias ibias pd vref biasc biasb vdd 0 bias
-* the CTIA's diode-connected BIASC load (its mirror unit, 10/4 lvt) and the followers' BIASB diode
+* ctia's biasc load, its mirror unit; followers' biasb diode
 xbc biasc biasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbb biasb biasb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 ad=5.438 as=5.438 pd=38.08 ps=38.08
 xdut vc vref rst sh1r sh2r sh1rg sh2rg biasc pd vdd 0 eclipse
-* the bank's gate inputs as loads (about 5 fF of NAND input each)
+* bank gate loads, a nand input each
 cg1 sh1rg 0 5f
 cg2 sh2rg 0 5f
-* VC = VREF + ramp (0 to 0.2 V from 4 us to 24 us), back to VREF at 29 us, then a 1 V step at 34 us
+* vc: slow ramp, then a 1 V step
 evc vcs vref lvl 0 1
 vlvl lvl 0 pwl(0 0 4u 0 24u 0.2 29u 0.2 29.2u 0 34u 0 34.1u 1)
 rvc vcs vc 1k
+* controls
 vpd pd_s 0 0
 rpd pd_s pd 1k
 vrst rst_s 0 pwl(0 {vdig} 2u {vdig} 2.0002u 0 30u 0 30.0002u {vdig} 33u {vdig} 33.0002u 0)
@@ -61,5 +54,6 @@ if tfast > 0
 else
   echo "eclipse_trip: SH2RG never fell after the fast step"
 end
+rusage all
 .endc
 .end

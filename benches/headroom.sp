@@ -1,33 +1,24 @@
-headroom: where each input pair and switch conducts (design review R1), from operating points
-* Run at ss_cold (1.71 V, -40 C) with --schematic, for the README's headroom table:
-*   signoff sim signoff/clear_frame.toml headroom --corner ss_cold --schematic
-* No row judges it. Each sweep prints a table (ngspice print) that is read by eye.
-*  - follower S: its input swept 0 to 1.4 V in unity gain; the PMOS (lvt) pair's and the native
-*    NMOS pair's drain currents;
-*  - CTIA: in reset (unity feedback through the reset switch), its input common mode (the VREF pin)
-*    swept 0 to 1.2 V; VC - VREF and the input pair's current;
-*  - the bank's switches (all one lvt transmission-gate size): the precharge gate, VREF pin to BINS,
-*    with PRE high, its on-resistance from a 1 uA load, at 0 to 1.5 V.
-* Bias from bench-side kit NMOS mirrors (10 uA from BIASB, 5 uA from BIASC), fed from the bench rail.
+headroom: where each input pair and switch conducts
 vdd vdd 0 {vdd}
 vbench vbench 0 1.8
+* bias mirrors: 10 uA biasb, half size for 5 uA biasc
 ib1 vbench nb1 10u
 xnb1 nb1 nb1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbo biasb nb1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbc biasc nb1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 0
-* follower S (R held at 0.3 V)
+* follower s swept, r held
 vr inr 0 0.3
 vfs ins 0 0.3
 xbuf inr ins outr outs outr outs biasb pd vdd 0 buffer_pair
 cr outr 0 3p
 cs outs 0 3p
-* CTIA in reset
+* ctia in reset
 vcm cm 0 0.3
 xctia in in cm vc biasc pd vdd 0 ctia
 xrst in vc rsthi vdd 0 reset_switch
 vrsthi rsthi 0 {vdd}
-* the precharge switch of a bank, PRE high, 1 uA out of BINS
+* precharge switch, 1 uA load
 vpre prehi 0 {vdd}
 vsw swin 0 0.3
 xbank vc2 swin 0 0 0 0 0 0 prehi binr2 bins2 pd vdd 0 sample_bank

@@ -1,14 +1,8 @@
-"""Measurements of clear-frame's benches: waveform arithmetic on what ngspice's wrdata wrote.
-
-Standard library only. Every function fails (raises MeasureError) where its input is missing,
-garbled or does not hold what it needs; it never returns a zero or a default in place of a figure.
-"""
-
 import math
 
 
 class MeasureError(Exception):
-    """A figure could not be measured: the input is missing, garbled or lacks the event sought."""
+    """A figure could not be measured."""
 
 
 def load(path):
@@ -107,10 +101,7 @@ def max_line_deviation(x, y):
 
 
 def settle_time(t, v, start, final, band):
-    """Time from start until v stays within band of final to the run's end.
-
-    Measured to the last moment v was outside the band (interpolated); 0 if it never left it.
-    """
+    """Time from start until v stays within band of final to the run's end; 0 if it never left."""
     if band <= 0:
         raise MeasureError("the settling band must be positive")
     if not t[0] <= start <= t[-1]:
@@ -129,8 +120,7 @@ def settle_time(t, v, start, final, band):
 
 
 def reads(data, vdig, before=10e-9):
-    """The channel's readings: for each falling edge of ST1 or ST2 at the macro pin, in time order,
-    (time of the edge, pair read, OUTS - OUTR taken `before` that edge, OUTR then, OUTS then)."""
+    """(edge, pair, OUTS - OUTR, OUTR, OUTS) just before each fall of ST1 or ST2, in time order."""
     t = column(data, "time")
     outr, outs = column(data, "v(outr)"), column(data, "v(outs)")
     found = []
@@ -143,8 +133,7 @@ def reads(data, vdig, before=10e-9):
 
 
 def band_power(freq, density, low, high, weight=None):
-    """Integral of density(f)^2 * weight(f) df from low to high (density in V/sqrt(Hz), as ngspice's
-    onoise_spectrum), by trapezoids on the given points; weight defaults to 1."""
+    """Integral of density^2 * weight df from low to high, by trapezoids."""
     if len(freq) != len(density) or len(freq) < 2:
         raise MeasureError("a noise spectrum needs at least two points, as many frequencies as densities")
     if any(b <= a for a, b in zip(freq, freq[1:])):
@@ -173,13 +162,11 @@ def interpolate(x, y, at):
 
 
 def step_error(vin_r, out_r, vin_s, out_s, step):
-    """The change of OUTS - OUTR when both held samples move up by `step`: the reset sample at the
-    start of follower R's sweep (the reset level) and the signal sample at each level of follower
-    S's sweep. Returns (largest magnitude, the S level above the sweep's start where it occurs)."""
+    """(largest change of OUTS - OUTR when both samples move up by step, the S level where it occurs)."""
     if step <= 0:
         raise MeasureError("the step must be positive")
     base = interpolate(vin_r, out_r, vin_r[0] + step) - out_r[0]
-    interpolate(vin_s, out_s, vin_s[0])  # checks once that S's input rises
+    interpolate(vin_s, out_s, vin_s[0])  # S's input must rise
     worst = None
     for v, out in zip(vin_s, out_s):
         if v + step > vin_s[-1]:
@@ -193,8 +180,7 @@ def step_error(vin_r, out_r, vin_s, out_s, step):
 
 
 def poly_fit(x, y, order):
-    """Least-squares polynomial coefficients [c0, c1, ...] of y = c0 + c1 x + ... + c_order x^order,
-    from the normal equations (orders up to 3 over inputs of about a volt are well conditioned)."""
+    """Least-squares coefficients [c0, c1, ...] of y = c0 + c1 x + ... + c_order x^order."""
     if order < 0 or len(x) != len(y) or len(x) < order + 2:
         raise MeasureError(f"a fit of order {order} needs at least {order + 2} points, as many x as y")
     size = order + 1

@@ -1,28 +1,3 @@
-"""model and model_fs benches (command benches): the real-number model (model/clear_frame.sv) with
-its parameters from block runs at the corner (architecture, "Model and logic").
-
-    python3 benches/model.py agreement   the model bench: block runs -> parameters; the model in
-                                         Icarus and the channel on transistors at the linearity
-                                         bench's eight photocurrents; prints err_mv and dr_db
-    python3 benches/model.py fullscale   model_fs: the same block runs -> parameters; the model alone
-                                         on a dark, a 1.2 nA and a dark frame; prints fullscale_v
-
-Block runs, each a deck written into $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-  ramp      bias, CTIA, reset switch, anti-eclipse guard and the bank (pair 1 tracking) on the
-            detector model, frames at 0, 1.2 and 20 nA with the sequencer's timing from sources:
-            VREF, V_OFF (VC - VREF at the dark reset sample), C_INT (the 1.2 nA frame's signal less
-            reset sample, less the dark frame's), I_LEAK (the dark frame's ramp), T_LAG (the ramp's
-            delay after RST falls, from the 1.2 nA reset sample) and VC_MAX (the 20 nA frame's top)
-  readpath  bias, bank and followers with a source on VC: ten levels, each sampled on pair 1 and on
-            pair 2 and read through ST; INJ, G0, G1 of each side from a quadratic fit of the follower
-            input against the level, A0 to A3 of each follower from a cubic fit of its output against
-            its input (the precharge points included)
-  eclipse   benches/eclipse_trip.sp: V_TRIP
-  noise     benches/noise.py's decks: READ_NOISE
-Nothing is cached: each run makes every block run again. Both modes share this code, never results.
-It exits non-zero, saying why, when a run fails or a figure cannot be measured.
-"""
-
 import math
 import os
 import subprocess
@@ -31,18 +6,15 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, column, crossings, load, poly_fit, poly_value, reads, value_at  # noqa: E402
 import noise  # noqa: E402
-from post import LINEARITY_NA  # noqa: E402
+from post import LINEARITY_NA, linearity  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FULLSCALE_NA = 1.2          # architecture: 1.2 nA for 90 us on 0.15 pF reads 0.72 V
+FULLSCALE_NA = 1.2          # 0.72 V in 90 us on 0.15 pF
 WINDOW = 90e-6              # SHkS falls 90 us after SHkR
 RESET_SAMPLE = 3e-6         # SHkR falls 3 us after RST
-# Levels above VREF for the read path: dense near VREF, where the reset samples lie (up to the
-# guard's 0.1 V), then up past full scale. A warm-up level is sampled and read on each pair first
-# and not used: the first read after the run's start reads about 4 mV high whatever its level (the
-# bank and followers still settling from the operating point).
+# read path levels above vref
 READPATH_LEVELS = [0.0, 0.005, 0.015, 0.03, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8]
-WARMUP_LEVEL = 0.05
+WARMUP_LEVEL = 0.05         # first read on each pair, dropped
 
 BENCH_REFERENCE = """vdd vdd 0 {vdd}
 vbench vbench 0 1.8
@@ -51,8 +23,7 @@ xpref nref nref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 xpout ibias nref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """
 
-# Frames of the ramp run start at F0 + k * 100 us: RST high for 2 us, SH1R for 5 us, SH1S for 95 us
-# (the sequencer's cycles 0 to 40, 100 and 1900), each frame's photocurrent set 0.5 us into it.
+# ramp run frames
 F0 = 10e-6
 FRAME = 100e-6
 RAMP_NA = [0.0, FULLSCALE_NA, 20.0]
@@ -66,12 +37,9 @@ xctia in in vref vc biasc 0 vdd 0 ctia
 xrst in vc rst vdd 0 reset_switch
 xecl vc vref rst sh1r sh2r sh1rg sh2rg biasc 0 vdd 0 eclipse
 xbank vc vref sh1rg sh1s sh2rg 0 0 0 pre binr bins 0 vdd 0 sample_bank
-* the top level's estimated wire loads on VC and IN (cells/clear_frame.spice)
 cwvc vc 0 30f
 cwin in 0 10f
-* the followers' BIASB diode (the bias block sinks it), as in the eclipse and noise decks
 xbb biasb biasb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=1 ad=5.438 as=5.438 pd=38.08 ps=38.08
-* the detector model of the channel decks (benches/channel.inc)
 cdet in vref 0.3p
 rdet in vref 1g
 ddet vref in dphoto
@@ -91,6 +59,7 @@ save v(vc) v(vref)
 tran 20n {stop} 0 20n
 let dv = v(vc) - v(vref)
 {measures}
+rusage all
 .endc
 .end
 """
@@ -105,7 +74,6 @@ xbank vc vref sh1r sh1s sh2r sh2s st1 st2 pre binr bins 0 vdd 0 sample_bank
 xbuf binr bins outr outs outr outs biasb 0 vdd 0 buffer_pair
 cline_r outr 0 3p
 cline_s outs 0 3p
-* VC = VREF + level through 1 kOhm (the CTIA's output side)
 elevel vcs vref lvl 0 1
 vlvl lvl 0 pwl({level})
 rvc vcs vc 1k
@@ -117,6 +85,7 @@ tran 10n {stop} 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata readpath.dat v(vc) v(vref) v(binr) v(bins) v(outr) v(outs) v(sh1s) v(sh2s) v(st1) v(st2) v(pre)
+rusage all
 .endc
 .end
 """
@@ -151,7 +120,7 @@ def ramp_deck(files, vdig):
     starts = [F0 + k * FRAME for k in range(len(RAMP_NA))]
     stop = starts[-1] + 96e-6
     iph = [(0.0, 0.0)] + [(s + 0.5e-6, f"{na}n") for s, na in zip(starts, RAMP_NA)] + [(stop, f"{RAMP_NA[-1]}n")]
-    # RST, SH1R and SH1S are high from time zero to the end of frame 0's reset (the wake-up state)
+    # wake-up until frame 0's reset ends
     rst = pulses(vdig, [(0.0, starts[0] + 2e-6)] + [(s, s + 2e-6) for s in starts[1:]], stop)
     shr = pulses(vdig, [(0.0, starts[0] + 5e-6)] + [(s, s + 5e-6) for s in starts[1:]], stop)
     shs = pulses(vdig, [(0.0, starts[0] + 95e-6)] + [(s, s + 95e-6) for s in starts[1:]], stop)
@@ -223,8 +192,7 @@ def readpath_deck(files, vdig):
 
 
 def fit_gain(levels, inputs):
-    """(INJ, G0, G1) of one side from the levels u sampled and the follower inputs w read:
-    w = (G0 + G1 h) h with h = u + INJ, matched to a quadratic fit w = c0 + c1 u + c2 u^2."""
+    """(INJ, G0, G1) of one side: w = (G0 + G1 h) h, h = u + INJ, against w = c0 + c1 u + c2 u^2."""
     c0, c1, c2 = poly_fit(levels, inputs, 2)
     if not 0.5 < c1 < 1.5:
         raise MeasureError(f"the read path's gain {c1:.3f} is not a follower's read gain")
@@ -251,12 +219,12 @@ def readpath_parameters(data, vdig):
         ends = crossings(t, column(data, f"v(st{pair})"), vdig / 2, "fall")
         if len(samples) != len(READPATH_LEVELS) + 1 or len(ends) != len(READPATH_LEVELS) + 1:
             raise MeasureError(f"readpath: pair {pair}: {len(samples)} samples and {len(ends)} reads, {len(READPATH_LEVELS) + 1} expected")
-        for sample, end in zip(samples[1:], ends[1:]):    # the warm-up level's read is not used
+        for sample, end in zip(samples[1:], ends[1:]):    # warm-up read dropped
             if not sample < end:
                 raise MeasureError("readpath: a read ends before its sample")
             level = value_at(t, vc, sample - 20e-9) - value_at(t, vref, sample - 20e-9)
             at = end - 10e-9
-            pre_at = sample + 0.4e-6      # PRE high, ST low: the follower inputs at VREF
+            pre_at = sample + 0.4e-6      # inputs precharged to VREF
             for side in ("r", "s"):
                 levels, inputs, fin, fout = found[side]
                 base = value_at(t, vref, at)
@@ -336,8 +304,7 @@ def model_reads(text, count):
 
 
 def channel_deck(files):
-    """benches/linearity.sp around the whole channel, with the run's header and netlist and the
-    bench's include files in place (the sequencer's path written out, as signoff does for $ROOT)."""
+    """benches/linearity.sp around the channel, with the run's header, netlist and includes."""
     with open(os.path.join(ROOT, "benches", "linearity.sp")) as handle:
         title, *rest = handle.read().split("\n")
     with open(os.path.join(ROOT, "benches", "channel.inc")) as handle:
@@ -354,8 +321,7 @@ def channel_deck(files):
 
 
 def agreement(model, transistors):
-    """The largest difference (V) between the model's readings and the transistors', frame by frame;
-    both read the same pairs in the same order."""
+    """The largest difference (V) between the model's readings and the transistors', frame by frame."""
     if len(model) != len(transistors) or not model:
         raise MeasureError(f"{len(model)} model readings against {len(transistors)} on transistors")
     for (pair_m, _), (pair_t, _) in zip(model, transistors):
@@ -395,13 +361,15 @@ def main():
             return 0
         model = model_frames(folder, params, LINEARITY_NA)
         noise.run(folder, "linearity", channel_deck(files))
-        found = reads(load(os.path.join(folder, "linearity.dat")), vdig)
+        data = load(os.path.join(folder, "linearity.dat"))
+        found = reads(data, vdig)
         if len(found) < len(LINEARITY_NA):
             raise MeasureError(f"the channel read {len(found)} frames, {len(LINEARITY_NA)} needed")
         transistors = [(pair, cds) for _, pair, cds, _, _ in found[: len(LINEARITY_NA)]]
         for na, (_, m), (_, t) in zip(LINEARITY_NA, model, transistors):
             print(f"# {na:.2f} nA: model {m:.6f} V, transistors {t:.6f} V")
         print(f"err_mv = {1e3 * agreement(model, transistors):.4g}")
+        print(f"inl_mv = {linearity(data, vdig)['inl_mv']:.6g}")
         print(f"dr_db = {dynamic_range_db(params['READ_NOISE']):.4g}")
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)

@@ -1,27 +1,3 @@
-"""noise bench (a command bench): the channel's read noise, an estimate (design review R7).
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the read noise
-of this clocked circuit is estimated from .noise plus the sampled kT/C terms:
-
-  CTIA   .noise of the CTIA while integrating, seen at a 2 pF hold cap through the sample bank's
-         own tracking switch, with the real bias block (VREF and BIASC noise included). A bench-only
-         noiseless 10 GOhm across Cint gives the operating point; the run fails unless VC is within
-         50 mV of VREF there. Weighted by the CDS transfer 2 (1 - cos 2 pi f T), T = 90 us, over
-         10 Hz to 1 GHz. The detector's shunt (1 GOhm) and shot noise are excluded (noiseless).
-  followers  .noise of OUTS - OUTR with both inputs held at VREF through the precharge switches,
-         each output on its 3 pF line, unweighted from F_LOW_FOLLOWERS (below it, the follower
-         offsets drift slower than ten frames: the dark level, not read noise) to 1 GHz.
-  kT/C   the signal and reset samples on their 2 pF hold caps, sqrt(2 kT / 2 pF): the thermal noise
-         of the tracking path (filter resistor and switch) integrates to exactly this on the hold
-         cap, and the CDS weight is 2 above 1/T, so the CTIA term above already holds it; ktc_uv is
-         printed for reference and not added again. The CTIA's own reset kT/C on Cint cancels in
-         CDS. The read's own sampled terms (PRE releasing a follower input, about kT/30 fF shared
-         onto 2 pF: under 10 uV) are inside the followers' term through the precharge switches.
-
-read_noise_uv = sqrt(CTIA^2 + followers^2). Run by signoff with $SIGNOFF_HEADER (models,
-corner) and $SIGNOFF_NETLIST (the blocks); it works in $SIGNOFF_DIR and exits non-zero on failure.
-"""
-
 import math
 import os
 import subprocess
@@ -30,8 +6,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, band_power, cds_weight, load  # noqa: E402
 
-T_CDS = 90e-6           # signal sample less reset sample (architecture, "Frame timing")
-F_SPLIT = 20 / T_CDS    # below: linear points dense enough for the weight's ripple; above: its mean, 2
+T_CDS = 90e-6           # signal less reset sample
+F_SPLIT = 20 / T_CDS    # linear below, for the weight's ripple; its mean, 2, above
 F_LOW_CTIA = 10.0
 F_LOW_FOLLOWERS = 1e3
 F_HIGH = 1e9
@@ -45,7 +21,6 @@ iref nref 0 10u
 xpref nref nref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpout ibias nref vbench vbench sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias ibias 0 vref biasc biasb vdd 0 bias
-* .noise needs an input source with an AC value; this one drives only a noiseless load
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k noisy=0
 """
@@ -58,11 +33,9 @@ CTIA_DECK = """* noise: the CTIA while integrating, at the tracking hold cap
 xctia in in vref vc biasc 0 vdd 0 ctia
 xrst in vc 0 vdd 0 reset_switch
 xbank vc vref 0 vdd 0 0 0 0 0 binr bins 0 vdd 0 sample_bank
-* tracking: SH1S high; every other control low; followers as the next stage
 xbuf binr bins outr outs outr outs biasb 0 vdd 0 buffer_pair
 cline_r outr 0 3p
 cline_s outs 0 3p
-* bench only: the DC path across Cint, and the detector's capacitance and shunt, all noiseless
 rdc in vc 10g noisy=0
 cdet in vref 0.3p
 rdet in vref 1g noisy=0
@@ -147,8 +120,7 @@ def top(spectrum_):
 
 
 def estimate(ctia_low, ctia_high, followers, kelvin):
-    """(CTIA, followers, kT/C for reference, total) in V rms from the three spectra, as the module's
-    text says: the total is the CTIA and follower terms alone, since the first holds the kT/C."""
+    """(CTIA, followers, kT/C for reference, total) in V rms from the three spectra."""
     weight = cds_weight(T_CDS)
     ctia = band_power(*ctia_low, F_LOW_CTIA, F_SPLIT, weight) + band_power(*ctia_high, F_SPLIT, top(ctia_high), lambda f: 2.0)
     buf = band_power(*followers, F_LOW_FOLLOWERS, top(followers))
@@ -157,9 +129,7 @@ def estimate(ctia_low, ctia_high, followers, kelvin):
 
 
 def read_noise(folder, files, kelvin):
-    """Runs the two noise decks in folder with files (header, netlist) and returns (VC at the
-    operating point in mV, and (CTIA, followers, kT/C, total) in V rms). Shared with the model bench
-    (benches/model.py), which runs the same decks for its read-noise parameter."""
+    """(VC at the operating point in mV, estimate()) from the two noise decks run in folder."""
     log = run(folder, "ctia", CTIA_DECK.format(common=COMMON, f_low=F_LOW_CTIA, f_split=F_SPLIT, f_high=F_HIGH, **files))
     vc_op = op_value(log, "vc_op_mv")
     if abs(vc_op) > 50:

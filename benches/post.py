@@ -1,10 +1,3 @@
-"""Figures of clear-frame's benches from the data their decks wrote: python3 benches/post.py BENCH.
-
-signoff runs this after each run of a deck, in the project's root, with SIGNOFF_DIR (the run's
-folder) and the corner's parameters (SIGNOFF_VDD, SIGNOFF_VDIG) set. It prints 'name = number' for
-each figure and exits non-zero, printing why, when a figure cannot be measured.
-"""
-
 import os
 import sys
 
@@ -12,12 +5,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, column, crossings, load, max_line_deviation, mean_between,  # noqa: E402
                      reads, settle_time, step_error, value_at)
 
-# Photocurrents of the linearity bench, frame by frame (0.15 to 1.2 nA in equal steps): the deck's
-# PWL source steps through the same list.
+# the decks' photocurrents, frame by frame
 LINEARITY_NA = [0.15 * k for k in range(1, 9)]
-# Photocurrents of the overload bench, frame by frame (nA); the deck's PWL source steps through them.
 OVERLOAD_NA = [0.6, 1.2, 0.6, 1200, 0.6, 2.4, 5, 120, 0.6]
-# The reset-level step of kstep: 3 fC on the 0.15 pF Cint.
+# kstep: 3 fC on 0.15 pF
 KSTEP_V = 0.020
 
 
@@ -58,8 +49,7 @@ def kstep_mid(data, vdig):
 
 
 def overload(data, vdig):
-    """Frames at OVERLOAD_NA, each read in the next frame: the least overload reading less the full-scale
-    (1.2 nA) reading; each later 0.6 nA reading against the first; IN's lowest voltage."""
+    """Least overload reading less full scale; each later 0.6 nA reading against the first; IN's lowest."""
     found = need_reads(reads(data, vdig), len(OVERLOAD_NA), "overload")[: len(OVERLOAD_NA)]
     pairs = [r[1] for r in found]
     if pairs != [1 + i % 2 for i in range(len(OVERLOAD_NA))]:
@@ -99,8 +89,7 @@ def linearity(data, vdig):
 
 
 def darkpair(data, vdig):
-    """A dark frame on pair 1, then one on pair 2: the signed difference of their readings, and their
-    mean, the column's dark CDS level (the offset that fixed-pattern correction removes)."""
+    """Pair 1's dark reading less pair 2's, and their mean (the column offset)."""
     first, second = need_reads(reads(data, vdig), 2, "darkpair")[:2]
     if (first[1], second[1]) != (1, 2):
         raise MeasureError(f"darkpair: read pairs {first[1]}, {second[1]}, not 1, 2")
@@ -126,15 +115,12 @@ def pdown(data, vdig):
 
 
 def wake(data, vdig):
-    """From PD falling (its last fall, the release): until OUTR, OUTS and OUTS - OUTR each stay within
-    1 mV of their values 30 us after release; and VC at 5 us against VC at the end of frame 1's reset
-    (RST's first fall after the release)."""
+    """Settling of OUTR, OUTS and OUTS - OUTR from PD's release; VC at 5 us against its reset level."""
     t = column(data, "time")
     falls = crossings(t, column(data, "v(pd)"), vdig / 2, "fall")
     if not falls:
         raise MeasureError("wake: PD never falls")
-    # The release is PD's last fall: at time zero PD may blip low for a clock period until the
-    # sequencer's reset takes hold, and that blip is not the wake-up being measured.
+    # the release: PD's last fall
     t0 = falls[-1]
     outr, outs = column(data, "v(outr)"), column(data, "v(outs)")
     cds = [s - r for r, s in zip(outr, outs)]
@@ -149,9 +135,7 @@ def wake(data, vdig):
 
 
 def bufdc(data, vdig):
-    """Each follower's largest deviation from its least-squares line over the swept input; and the
-    reset-step error that the two transfers predict at every signal level (second review, case 2):
-    a 20 mV step of both samples, R's at the reset level and S's at each level of its sweep."""
+    """Each follower's deviation from its line, and the reset-step error its transfers predict."""
     found = {}
     for side in ("r", "s"):
         found.setdefault("track_mv", []).append(1e3 * max_line_deviation(column(data, f"v(in{side})"), column(data, f"v(out{side})")))

@@ -1,19 +1,3 @@
-// clear-frame sequencer: drives the readout channel's switches for integration-while-read CDS.
-//
-// Clock 20 MHz, one frame = 2000 cycles = 100 us. Frame F writes pair k (1, 2, 1, ...), and pair k
-// is read during frame F + 1 (architecture, "Frame timing"):
-//   cycle 0        RST, SHkR and SHkS rise: pair k tracks VC, which sits at VREF in reset
-//   cycle 40       RST falls: the reset level (with its kT/C charge) is frozen on Cint
-//   cycle 100      SHkR falls: reset sample, 3 us after RST falls
-//   cycle 1900     SHkS falls: signal sample; integration window 90.0 us
-//   cycle 999      PRE falls; ST of the other pair high for cycles 1000 to 1019; PRE rises at 1021
-// Wake-up: when en rises, PD falls, and RST, PRE and all four SH lines stay high for 100 cycles
-// (5 us) so every hold cap tracks the reset level; frame 1 then starts on pair 1. Frame 1 has no
-// read (nothing valid is held yet). In power-down PD is high and every other output is low.
-// Every output is a flip-flop, so no output glitches in run. While rst_n is low the outputs are
-// forced to the power-down state by one gate each, so they are known from time zero, before any
-// clock edge (a flip-flop's asynchronous reset acts only on an edge of rst_n, and none may come
-// at time zero).
 `timescale 1ns / 1ps
 
 module sequencer #(
@@ -28,8 +12,8 @@ module sequencer #(
     parameter int PRE_RISE = 1021
 ) (
     input  logic clk,
-    input  logic rst_n,     // asynchronous reset, low = reset (power-down state)
-    input  logic en,        // channel enable; low = power-down
+    input  logic rst_n,     // async reset, active low
+    input  logic en,        // channel enable
     output logic pd,
     output logic rst,
     output logic sh1r,
@@ -40,17 +24,17 @@ module sequencer #(
     output logic st2,
     output logic pre
 );
-    // Registered outputs; the ports are these, gated by rst_n (see the end of the module).
+    // registered outputs
     logic pd_q, rst_q, sh1r_q, sh1s_q, sh2r_q, sh2s_q, st1_q, st2_q, pre_q;
 
     typedef enum logic [1:0] {S_OFF, S_WAKE, S_RUN} state_t;
 
     state_t state;
-    logic [10:0] cycle;     // cycle within the wake-up state or the frame
-    logic pair2;            // the frame being written uses pair 2 (else pair 1)
-    logic have_frame;       // a whole frame is held on the other pair, so it may be read
+    logic [10:0] cycle;     // cycle of wake-up or frame
+    logic pair2;            // writing pair 2
+    logic have_frame;       // other pair holds a frame
 
-    // The state of the coming cycle; the outputs below are decoded from it and registered.
+    // next state
     state_t n_state;
     logic [10:0] n_cycle;
     logic n_pair2, n_have;
@@ -78,6 +62,7 @@ module sequencer #(
         end
     end
 
+    // next outputs
     logic n_rst, n_shr, n_shs, n_read, n_st, n_wake, n_run;
     always_comb begin
         n_wake = (n_state == S_WAKE);
@@ -107,15 +92,14 @@ module sequencer #(
             sh1s_q <= n_wake || (n_shs && !n_pair2);
             sh2r_q <= n_wake || (n_shr && n_pair2);
             sh2s_q <= n_wake || (n_shs && n_pair2);
-            // The pair read is the one not being written: it holds the last whole frame.
+            // read the other pair
             st1_q <= n_st && n_pair2;
             st2_q <= n_st && !n_pair2;
             pre_q <= n_wake || (n_run && !n_read);
         end
     end
 
-    // Reset asserted: the power-down state at once (PD high, every switch open), known from time
-    // zero whatever the flip-flops hold.
+    // power-down from time zero while rst_n is low
     assign pd = pd_q | ~rst_n;
     assign {rst, sh1r, sh1s, sh2r, sh2s, st1, st2, pre} =
         {rst_q, sh1r_q, sh1s_q, sh2r_q, sh2s_q, st1_q, st2_q, pre_q} & {8{rst_n}};

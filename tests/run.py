@@ -1,5 +1,3 @@
-"""Runs every test_*.py in tests/ and closes with one line: 'N passed, N failed'."""
-
 import os
 import sys
 import unittest

@@ -1,9 +1,3 @@
-"""Short tests of the benches' measurements (benches/measure.py, benches/post.py).
-
-Known answers tight enough to catch a factor of 2 or a swapped edge or sign; a worst picked from
-unequal values in both orders; missing or garbled input, which must fail.
-"""
-
 import math
 import os
 import sys
@@ -41,8 +35,7 @@ def pulse_train(t, windows):
 
 
 def channel(reads_at, pairs, cds, outr=None, step=5e-9, stop=None):
-    """A channel's waveforms: ST of the given pair high for 1 us ending at each read time, with
-    OUTS - OUTR equal to that read's CDS value from 100 ns after ST rises."""
+    """ST high for 1 us ending at each read; OUTS - OUTR at the read's value from 100 ns after ST rises."""
     stop = stop or reads_at[-1] + 0.5e-6
     t = [i * step for i in range(int(stop / step) + 1)]
     outr = outr or [0.3] * len(reads_at)
@@ -88,7 +81,7 @@ class Basics(unittest.TestCase):
         self.assertAlmostEqual(measure.max_line_deviation(x, line), 0.0, places=12)
         bent = line[:]
         bent[2] += 0.010
-        # One point 10 mV off: the fit takes 1/5 of it at that x (the mean) and the point stays 8 mV off.
+        # one point 10 mV off stays 8 mV off the fit
         self.assertAlmostEqual(measure.max_line_deviation(x, bent), 0.008, places=9)
         self.assertAlmostEqual(measure.max_line_deviation(x[::-1], bent[::-1]), 0.008, places=9)
         with self.assertRaises(MeasureError):
@@ -100,7 +93,7 @@ class Basics(unittest.TestCase):
         v = [0.0 if x < 100e-9 else 0.7 * (1 - math.exp(-(x - 100e-9) / tau)) for x in t]
         got = measure.settle_time(t, v, 100e-9, 0.7, 1e-3)
         self.assertAlmostEqual(got, tau * math.log(700), delta=1.5e-9)
-        # A later excursion outside the band is what counts, not the first entry into it.
+        # the last excursion counts
         v2 = v[:]
         v2[600] = 0.69
         self.assertAlmostEqual(measure.settle_time(t, v2, 100e-9, 0.7, 1e-3), 500e-9, delta=1.5e-9)
@@ -252,7 +245,7 @@ class Benches(unittest.TestCase):
         got = post.darkpair(channel([60e-6, 160e-6], [1, 2], [0.001, 0.004]), VDIG)
         self.assertAlmostEqual(got["diff_mv"], -3.0, places=4)
         self.assertAlmostEqual(got["offset_mv"], 2.5, places=4)
-        # A negative dark level keeps its sign.
+        # a negative dark level
         got = post.darkpair(channel([60e-6, 160e-6], [1, 2], [-0.004, -0.002]), VDIG)
         self.assertAlmostEqual(got["offset_mv"], -3.0, places=4)
 
@@ -272,7 +265,7 @@ class Benches(unittest.TestCase):
         outs = [0.3 if x < 1000e-9 else 0.3 + 0.72 * (1 - math.exp(-(x - 1000e-9) / tau)) for x in t]
         data = {"time": t, "v(outr)": [0.3] * len(t), "v(outs)": outs, "v(st1)": st, "v(st2)": [0.0] * len(t)}
         got = post.read(data, VDIG)
-        # ST crosses vdig/2 0.5 ns before 1000 ns; the output starts at 1000 ns.
+        # ST at vdig/2 0.5 ns before the output starts
         self.assertAlmostEqual(got["settle_ns"], 25 * math.log(720) + 0.5, delta=1.5)
 
     def test_pdown_window(self):
@@ -284,7 +277,7 @@ class Benches(unittest.TestCase):
 
     def test_wake_takes_the_slowest_output(self):
         t = [i * 1e-8 for i in range(4001)]
-        # PD blips low for 50 ns at time zero (before the sequencer's reset), then is released at 5 us.
+        # a 50 ns blip at time zero, the release at 5 us
         pd = [VDIG if (x < 5e-6 and not 1e-8 < x < 6e-8) else 0.0 for x in t]
         rst = pulse_train(t, [(5e-6, 12e-6)])
         vc = [0.3] * len(t)
@@ -388,20 +381,19 @@ class Benches(unittest.TestCase):
         got = post.bufdc({"v(inr)": vin, "v(outr)": outr, "v(ins)": vin, "v(outs)": outs}, VDIG)
         self.assertAlmostEqual(got["track_mv"][0], 0.0, places=6)
         self.assertAlmostEqual(got["track_mv"][1], 3.0 * (1 - 1 / 73), delta=0.05)
-        # The one bent point moves a 20 mV step that starts or ends on it by its full 3 mV.
+        # a bent point moves a step on it by its 3 mV
         self.assertAlmostEqual(got["kstep_pred_mv"], 3.0, places=6)
 
     def test_step_error_finds_the_kink_in_either_follower(self):
         vin = [0.3 + 0.001 * k for k in range(721)]
-        # S's offset changes by 1.2 mV over 40 mV of input from 0.60 V above VREF: a 3% slope there.
+        # a 3% slope in S from 0.60 V above VREF
         def kinked(v):
             return v + 0.0012 * min(max((v - 0.9) / 0.04, 0.0), 1.0)
         got, level = measure.step_error(vin, list(vin), vin, [kinked(v) for v in vin], 0.020)
         self.assertAlmostEqual(got, 0.0006, places=9)
         self.assertGreaterEqual(level, 0.58 - 1e-9)
         self.assertLessEqual(level, 0.62 + 1e-9)
-        # The same slope error in R at the reset level, with S straight, has the other sign and
-        # the same size: a worst taken by magnitude, in both orders.
+        # the same error in R: the other sign, the same size
         def kinked_r(v):
             return v + 0.0012 * min(max((v - 0.3) / 0.04, 0.0), 1.0)
         got, _ = measure.step_error(vin, [kinked_r(v) for v in vin], vin, list(vin), 0.020)

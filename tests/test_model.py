@@ -1,10 +1,3 @@
-"""Short tests of the model bench's measurements (benches/model.py) and of the fit it uses
-(benches/measure.py poly_fit).
-
-Known answers tight enough to catch a factor of 2 or a swapped sign; a worst picked from unequal
-values in both orders; missing or garbled input, which must fail.
-"""
-
 import math
 import os
 import sys
@@ -38,8 +31,7 @@ class PolyFit(unittest.TestCase):
 
 class Ramp(unittest.TestCase):
     def test_known_answer(self):
-        # 1.2 nA for 90 us on 150 fF is 0.72 V; a dark ramp of 0.3 mV (0.5 pA); the 1.2 nA reset
-        # sample 2.8 us of ramp after RST falls (a 0.2 us lag), on a -0.1 mV offset.
+        # 150 fF, 0.5 pA dark, 0.2 us lag, -0.1 mV offset
         c, i = 150e-15, 1.2e-9
         leak = 0.5e-12
         vr1 = -1e-4 + (i + leak) * 2.8e-6 / c

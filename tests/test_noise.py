@@ -1,5 +1,3 @@
-"""Short tests of the noise estimate's arithmetic (benches/noise.py, measure.band_power, cds_weight)."""
-
 import math
 import os
 import sys
@@ -19,7 +17,7 @@ class Weighting(unittest.TestCase):
         self.assertAlmostEqual(w(0.0), 0.0, places=12)
 
     def test_white_band_power(self):
-        # 10 nV/rtHz from 1 to 101 kHz: (1e-8)^2 x 1e5 = 1e-11 V^2.
+        # 10 nV/rtHz over 100 kHz: 1e-11 V^2
         f = [1e3 + 1e3 * k for k in range(101)]
         self.assertAlmostEqual(band_power(f, [1e-8] * len(f), 1e3, 101e3), 1e-11, delta=1e-16)
         with self.assertRaises(MeasureError):
@@ -28,7 +26,7 @@ class Weighting(unittest.TestCase):
             band_power(f[::-1], [1e-8] * len(f), 1e3, 101e3)
 
     def test_cds_weighted_white_noise_is_twice_the_band(self):
-        # Over a whole number of the weight's periods its mean is 2: a factor 2 wrong would show.
+        # the weight's mean is 2
         T = 90e-6
         top = 20 / T
         f = [top * k / 20000 for k in range(20001)]
@@ -45,14 +43,14 @@ class Estimate(unittest.TestCase):
 
     def test_total_is_the_root_sum_of_the_two_terms(self):
         low, high, buf = self.spectra(0.0, 0.0)
-        # Only the followers: a white density of 10 nV/rtHz from 1 kHz up to 10 MHz.
+        # followers only, 10 nV/rtHz to 10 MHz
         buf = (buf[0], [1e-8 if f <= 1e7 else 0.0 for f in buf[0]])
         ctia, followers, ktc, total = noise.estimate(low, high, buf, 300.0)
         self.assertAlmostEqual(ctia, 0.0)
         self.assertAlmostEqual(followers, 1e-8 * math.sqrt(1e7 - 1e3), delta=2e-6)
         self.assertAlmostEqual(total, followers)
         self.assertAlmostEqual(ktc, math.sqrt(2 * 1.380649e-23 * 300 / 2e-12))
-        # Both terms: the total is their root sum of squares, not their sum.
+        # both terms: root sum of squares
         low, high, _ = self.spectra(1e-8, 0.0)
         ctia, followers, _, total = noise.estimate(low, high, buf, 300.0)
         self.assertGreater(ctia, 0)

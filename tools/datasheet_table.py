@@ -1,17 +1,3 @@
-"""The datasheet's table of every row at every corner, from signoff's values.csv files.
-
-    python3 tools/datasheet_table.py LABEL=PATH/values.csv [LABEL=PATH/values.csv ...]
-
-Each argument is a run: a label that names it in the table (e.g. "CI 347550e") and the values.csv
-that `signoff run` or `signoff sim` left in its spec/ folder. The rows, their limits, units and
-order come from signoff/clear_frame.limits.toml and signoff/clear_frame.toml; a row's value at a
-corner is the worst that any run printed there (the largest against a max, the least against a
-min; both ends for a row with both). A row that one run measured is taken from the last run given
-that measured it. Prints the table in Markdown; a row that no run measured reads "not measured".
-It exits non-zero on a missing or garbled file. Its output is pasted into doc/datasheet.md, which
-says so.
-"""
-
 import csv
 import os
 import sys
@@ -24,8 +10,7 @@ except ImportError:  # Python before 3.11
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
-# What each bench simulates (architecture, "Benches and figures"); every run simulates sample_bank
-# and buffer_pair extracted (capacitance only) and the other blocks as schematics.
+# what each bench simulates
 SOURCE = {
     "frames": "channel", "kstep": "channel", "kstep_full": "channel", "read": "channel",
     "linearity": "channel", "darkpair": "channel", "power": "channel", "pdown": "channel",
@@ -35,7 +20,7 @@ SOURCE = {
     "eclipse_trip": "guard (schematic)", "model": "model against the channel", "model_fs": "model",
     "logic": "sequencer and model (Icarus)", "flow": "sequencer, routed",
 }
-# Rows whose bench prints figures of different kinds.
+# rows with a source of their own
 ROW_SOURCE = {"dynamic_range": "model (its read noise: the estimate)"}
 
 
@@ -83,8 +68,7 @@ def values_of(path):
 
 
 def worst(values, low, high):
-    """The value that stands nearest its limit: the largest against a max, the least against a min;
-    with both limits, the one nearer either end of the band."""
+    """The value nearest its limit, or nearest either end of a band."""
     if not values:
         raise TableError("no values")
     if high is not None and low is None:
@@ -135,7 +119,7 @@ def table(rows, runs):
 
 def main(argv):
     if len(argv) < 2:
-        print(__doc__.strip().split("\n")[2].strip(), file=sys.stderr)
+        print("python3 tools/datasheet_table.py LABEL=PATH/values.csv [LABEL=PATH/values.csv ...]", file=sys.stderr)
         return 2
     try:
         runs = []

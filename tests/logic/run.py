@@ -90,6 +90,7 @@ def main():
     if not folder:
         print("logic: SIGNOFF_DIR is not set (the folder to compile and run in)", file=sys.stderr)
         return 2
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     try:
         logic = compile_and_run(folder, "logic_tb")
