@@ -1,6 +1,3 @@
-"""Short tests of the datasheet's table generator (tools/datasheet_table.py): the worst value picked
-in both orders against each kind of limit, a known table line, and missing or garbled input."""
-
 import os
 import sys
 import tempfile
@@ -43,7 +40,7 @@ class Table(unittest.TestCase):
                                                     "settling,ss_cold,190.0,ns,schematic\n"
                                                     "settling,ss_cold,128.8,ns,schematic\n"
                                                     "settling,tt vdd=1.71,100.0,ns,schematic\n"))
-        line = dt.table([("settling", "read.settle_ns", None, 180, "ns", False)], [("CI x", values)]).split("\n")[2]
+        line = dt.table([("settling", "frames.settle_ns", None, 180, "ns", False)], [("CI x", values)]).split("\n")[2]
         self.assertEqual(line, "| settling | <= 180 | 111.8 | 190 (missed) |  |  | ns | channel | CI x |")
 
     def test_not_measured(self):

@@ -12,8 +12,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 # what each bench simulates
 SOURCE = {
-    "frames": "channel", "kstep": "channel", "kstep_full": "channel", "read": "channel",
-    "linearity": "channel", "darkpair": "channel", "power": "channel", "pdown": "channel",
+    "frames": "channel", "kstep": "channel", "darkpair": "channel", "pdown": "channel",
     "wake": "channel", "overload": "channel", "noise": "estimate (.noise)",
     "ctia_loop": "CTIA (schematic)", "buffer_loop": "followers (extracted)",
     "bufdc": "followers (extracted)", "readgain": "bank, followers (extracted)",
@@ -21,7 +20,7 @@ SOURCE = {
     "logic": "sequencer and model (Icarus)", "flow": "sequencer, routed",
 }
 # rows with a source of their own
-ROW_SOURCE = {"dynamic_range": "model (its read noise: the estimate)"}
+ROW_SOURCE = {"dynamic_range": "model (its read noise: the estimate)", "linearity": "channel (the model bench's run)"}
 
 
 class TableError(Exception):

@@ -326,4 +326,9 @@ at tt with the extracted pair.
   kstep's largest shift 0.025 mV (0.045 before), the model's inl 0.288 mV (the linearity bench
   before: 0.285), overload over_margin 378.01 mV (378.01), recover at most 0.025 mV (0.056); the
   1200 nA frame reads 9.8 mV lower (1.164 V), where VC slews at 8 V/us and a nanosecond in the
-  guard's latch moves the reset sample by 8 mV. No run has stopped with a time reversal since.
+  guard's latch moves the reset sample by 8 mV; wake 2.097 us (2.146), pd current at ff_hot
+  1.6695 uA (1.6698). kstep's full-scale frames, now the seventh to twelfth of one run, shift by
+  at most 0.130 mV (0.136 as kstep_full before; 0.130 from a full-scale-only copy of the new deck),
+  and OUTR's step reads 19.53 mV there against 19.24 mV from the full-scale-only copy: the merged
+  run's baseline frames follow six mid-scale frames instead of the wake-up. One run of each bench
+  at tt, extracted core, against the same benches at the previous commit.
