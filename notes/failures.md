@@ -331,4 +331,6 @@ at tt with the extracted pair.
   at most 0.130 mV (0.136 as kstep_full before; 0.130 from a full-scale-only copy of the new deck),
   and OUTR's step reads 19.53 mV there against 19.24 mV from the full-scale-only copy: the merged
   run's baseline frames follow six mid-scale frames instead of the wake-up. One run of each bench
-  at tt, extracted core, against the same benches at the previous commit.
+  at tt, extracted core, against the same benches at the previous commit. No run has stopped with
+  a time reversal since: frames, kstep, overload, wake and pdown at the four crossings in a check
+  run, then every bench of `make crossings` (doc/crossings.md, commit 5b4ff1e).
