@@ -29,5 +29,6 @@ let offr = (v(outr)[0] - v(inr)[0])*1000
 let offs = (v(outs)[0] - v(ins)[0])*1000
 echo "offset_r_mv = $&offr"
 echo "offset_s_mv = $&offs"
+rusage all
 .endc
 .end
