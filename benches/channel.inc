@@ -48,12 +48,17 @@ rst1 b_st1 st1 1k
 rst2 b_st2 st2 1k
 rpre b_pre pre 1k
 
-* step guard: a breakpoint every 40 ns around each sequencer edge
+* step guard: a breakpoint every 40 ns around each sequencer edge,
+* every 5 ns for about 290 ns after ST rises (the read's settling)
 aguardon [d_guard] [guard_on] guardon
 .model guardon dac_bridge(out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n)
 rguardon guard_on 0 1meg
-aguard guard_on guard_d guardclock
-.model guardclock d_osc(cntl_array=[0 0.3 0.6 1] freq_array=[1e3 1e3 12.5e6 12.5e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+bgst gst 0 v=v(b_st1)+v(b_st2)
+rgst gst gstlp 1k
+cgst gstlp 0 100p
+bgctl gctl 0 v=(v(gst)-v(gstlp) > 0.1) ? 2 : v(guard_on)
+aguard gctl guard_d guardclock
+.model guardclock d_osc(cntl_array=[0 0.3 0.6 1.3 1.6 2.5] freq_array=[1e3 1e3 12.5e6 12.5e6 100e6 100e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 aguardout [guard_d] [guard_a] guardbridge
 .model guardbridge dac_bridge(out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n)
 rguard guard_a 0 1meg
