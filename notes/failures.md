@@ -321,16 +321,22 @@ at tt with the extracted pair.
   clock edges where an output changes, and the steps elsewhere are limited only by the 400 ns
   maximum step and the truncation error. The enable reaches the bench 900 ns early, so every edge
   keeps its time. The same frames run at tt then made 3,341 accepted points (19 s of analysis
-  against 176 s), with fullscale 0.70931 V against 0.70930, the dark readings 0.04 mV lower and
-  first_frame 0.0155 mV against 0.0141; read settling 110.0 ns (the read bench before: 111.8),
-  kstep's largest shift 0.025 mV (0.045 before), the model's inl 0.288 mV (the linearity bench
-  before: 0.285), overload over_margin 378.01 mV (378.01), recover at most 0.025 mV (0.056); the
-  1200 nA frame reads 9.8 mV lower (1.164 V), where VC slews at 8 V/us and a nanosecond in the
-  guard's latch moves the reset sample by 8 mV; wake 2.097 us (2.146), pd current at ff_hot
-  1.6695 uA (1.6698). kstep's full-scale frames, now the seventh to twelfth of one run, shift by
-  at most 0.130 mV (0.136 as kstep_full before; 0.130 from a full-scale-only copy of the new deck),
-  and OUTR's step reads 19.53 mV there against 19.24 mV from the full-scale-only copy: the merged
-  run's baseline frames follow six mid-scale frames instead of the wake-up. One run of each bench
-  at tt, extracted core, against the same benches at the previous commit. No run has stopped with
-  a time reversal since: frames, kstep, overload, wake and pdown at the four crossings in a check
-  run, then every bench of `make crossings` (doc/crossings.md, commit 5b4ff1e).
+  against 176 s).
+- **With steps set by the truncation error, the read's settling read late at ff_hot:** 120.2 ns in
+  the CI run of e5c2c26 against 97.5 in the release run of 8904677. The steps in the read's first
+  200 ns were 15 to 22 ns, and the integration showed a 1.2 mV overshoot at 113 ns that the 2 ns
+  guard's run did not show. Fix: the guard also puts a breakpoint every 5 ns for about 290 ns after
+  ST rises (from a bench-only low-pass copy of ST): ff_hot 97.47 ns and tt 111.72 ns, the same as
+  with 2 ns (97.49 and 111.73), at 4,036 accepted points for the frames run at tt against 5,115.
+- **The figures before and after, at tt** (extracted core, one run of each bench, against the same
+  benches at b890683): fullscale 0.70933 V (0.70930), first_frame 0.0156 mV (0.0141), settle_ns
+  111.72 (the read bench: 111.84), active_mw 0.6755 (the frames run's 1.2 nA frame; the power
+  bench's 0.6 nA frame was 0.6755 too in the release run), kstep's largest shift 0.042 mV (0.045)
+  and at full scale 0.131 mV (kstep_full: 0.136), the model's inl 0.289 mV (the linearity bench:
+  0.285), over_margin 378.0 mV (378.0), recover at most 0.025 mV (0.056), wake 2.097 us (2.146),
+  pd current at ff_hot 1.6695 uA (1.6698). The 1200 nA frame reads 6 mV lower (1.168 V), where VC
+  slews at 8 V/us and a nanosecond in the guard's latch moves the reset sample by 8 mV. OUTR's step
+  in kstep's full-scale frames reads 19.53 mV against 19.23 in kstep_full: in the merged run those
+  frames follow six mid-scale frames, not the wake-up (a full-scale-only copy of the new deck gave
+  19.24). No run has stopped with a time reversal since: frames, kstep, overload, wake and pdown
+  at the four crossings in a check run, then every bench of `make crossings` (doc/crossings.md).
