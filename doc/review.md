@@ -1,34 +1,41 @@
 # clear-frame: the design review's findings and what shows each
 
 The design review of the architecture lists findings R1 to R11 (one round, by reading, before any
-circuit) and R12 to R17 (its review of the first channel and of the plan for the core, model and
-logic). This table names, for each, the bench, row or run that shows it now, and where it stands.
-Rows are in signoff/clear_frame.toml (project rows) and its included locked limits; "CI" means the
-sign-off run that CI makes (`make test`), here the run of commit bd2f735 (README, "Results"), and
-for this issue's rows the release run of commit 8904677 (README, "Results").
-Since the core was drawn, the channel's benches simulate sample_bank and buffer_pair from their
-extracted layouts (capacitance only) and the other blocks as schematics; each figure says which.
-Second-review cases are in doc/design_review.rst.
+circuit), R12 to R17 (its review of the first channel and of the plan for the core, model and
+logic) and R18 to R24 (from the CI runs and mismatch records, and one reviewer's reading of the plan
+for the next steps). This table names, for each, the bench, row or run that shows it now, and where
+it stands. Rows are in signoff/clear_frame.toml (project rows) and its included locked limits; "the
+CI run" is the sign-off run that CI makes (`make test`), here the run of commit 4eb0d15 (README,
+"Results") unless another is named. The channel's benches simulate sample_bank and buffer_pair
+from their extracted layouts (capacitance only) and the other blocks as schematics. Second-review
+cases are in doc/design_review.rst.
 
 | finding | what shows it | where it stands |
 |---|---|---|
 | R1 headroom at ss_cold, 1.71 V | lvt input pairs, lvt switches, VREF 0.283 V at tt (0.23 to 0.34 V over the corners and crossings, from the bias block's own runs); bufdc at 1.71 V at every corner (row buffer_follow); readgain and linearity at every corner in CI; the README's headroom table from an operating-point run at ss_cold (`make headroom`, schematic) | met in the CI run, bank and followers extracted: buffer_follow 0.19 to 0.60 mV at 1.71 V; linearity at most 0.30 mV; the headroom table in the README (schematic, ss_cold); at ss_cold the followers hand over near mid-scale (listed in signoff/pending); at the crossing ss, -40 C, res/cap low, buffer_follow 0.14 mV (doc/crossings.md) |
-| R2 read gain depends on the level | readgain (g_min, g_span_pct, cin_ff); project row read_gain (g_min >= 0.97) at every corner; the model fits g(h) of each side from the read path (the model bench's readpath run: bank and followers, levels read through ST), not from bufdc | met in the CI run, extracted: g_min 0.987 to 0.988, cin_ff 25.1 to 26.5 fF |
+| R2 read gain depends on the level | readgain (g_min over all four hold caps, each at four levels and read through its own ST; g_span_pct, cin_ff); project row read_gain (g_min >= 0.97) at every corner; the model fits g(h) of each side from the read path (the model bench's readpath run), not from bufdc | met in the CI run, extracted: g_min 0.984 (ff_hot) to 0.988 (ss_cold); at ff_hot the reset caps' smallest gains (0.9843, 0.9846) sit 0.2% below the signal caps' (0.9868, 0.9866), inside the budget's 1% for g(S) - g(R) |
 | R3 reset sample 3 us after RST | sequencer timing (rtl/sequencer.sv: SHkR falls at cycle 100); kstep compares frames on the same pair, up and down (row reset_step); project row ctia_int_bw (>= 0.6 MHz) | met in the CI run, bank extracted: reset_step at most 0.050 mV (tt); reset_step_full at most 0.137 mV; ctia_int_bw 0.674 MHz at worst (ff_hot) |
-| R4 two-pole follower settling | read at every corner (row settling, stretch 120 ns); power at tt | met in the CI run, followers extracted: settling 97.5 to 128.8 ns; the 120 ns stretch is missed at ss_cold and ss_hot (listed); active power 0.675 mW at tt |
-| R5 linearity budget | linearity at every corner (row linearity); the reset switch's leakage from an ff_hot run | met in the CI run: linearity at most 0.30 mV; the reset switch's 1.6 pA at ff_hot against its 1 pA target stays listed |
+| R4 two-pole follower settling | the frames run's 1.2 nA read at every corner (row settling, stretch 120 ns) and that frame's power at tt | met in the CI run, followers extracted: settling 97.5 to 128.7 ns; the 120 ns stretch is missed at ss_cold and ss_hot (listed); active power 0.676 mW at tt |
+| R5 linearity budget | the model bench's run of the channel at eight photocurrents, at every corner (row linearity); the reset switch's leakage from an ff_hot run | met in the CI run: linearity at most 0.31 mV; the reset switch's 1.6 pA at ff_hot against its 1 pA target stays listed |
 | R6 wake-up and VREF | wake runs the real sequence from power-down to 30 us (row wake); the sequencer's wake-up state holds RST, PRE and all four SH lines high, no ST in frame 1; VREF from a 22.5 uA leg into a poly resistor with 20 pF, its mirror filtered and bypassed for 3.3 us after PD falls; project rows wake_vc and first_frame (second review, case 1) | met in the CI run: wake 1.75 to 2.67 us from a power-down operating point; wake_vc at most 0.027 mV; first_frame at most 0.029 mV |
 | R7 noise operating point | benches/noise.py prints the operating point it used (vc_op_mv) and fails beyond 50 mV; CTIA term CDS-weighted, followers' term unweighted from 1 kHz | met at tt in the CI run, estimate with the core extracted: 202.4 uV (vc_op_mv about 5 mV) |
 | R8 a bright spot reads dark | the bench detector has its forward diode; the anti-eclipse guard (cells/eclipse.spice) stops the reset sample of an overloaded frame; the overload bench at 1200, 2.4, 5 and 120 nA (project row over_margin >= 0 mV at every corner) | met in the CI run at every corner: over_margin 329 mV at worst (ss_hot); the overload frames read 0.95 to 1.24 V; in_min_v -0.45 to -0.22 V (notes/failures.md) |
 | R9 crossover offset under mismatch | `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md; `make bufdc-mismatch`: the followers alone, 30 samples (notes/bufdc_mismatch.txt); a design-time deck with a 5 mV offset on one gate at a time (notes/failures.md) | not met as R9 asks: the handover from the PMOS to the native pair slides across the whole input range rather than overlapping away from the reset level and mid-scale, so each follower's pair-to-pair offset becomes a gain error (about 0.13 % a mV). linearity met in all 30 samples (worst 2.18 mV); reset-step rejection missed in 8 of 30 samples (worst 1.14 mV); three attempts at larger input pairs (schematic) took the predicted spread down by about a third at three times the input capacitance: listed (reset_step_mismatch, handover_midscale, buffer_follow_mismatch) |
 | R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability; on the extracted pair also row buffer_pm of signoff/buffer_pair.toml); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run: buffer_stability at least 65.5 deg (ff_hot, extracted); ctia_stability at least 62.1 deg (ff_hot); at the crossing ss, -40 C, res/cap low, buffer_loop gives 53.5 deg (doc/crossings.md) |
-| R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs and simulated frames (tools/frames_simulated.py) and the minutes the sign-off runs took | the CI run of 347550e: 87 bench runs, 234.5 frames, 82 minutes side by side; this issue's release run of 8904677 (signoff/clear_frame.toml alone, now with the model, logic and flow): 91 bench runs, 272.4 frames and three faults, 93 minutes; past the 30-minute aim (ci_time, listed) |
+| R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs, simulated frames and accepted time points (tools/frames_simulated.py), the minutes the sign-off runs took and the whole run's wall and CPU time | met with R18: the CI run took 9.7 minutes and 52.3 core-minutes (84 bench runs, 228.7 frames, 818,903 accepted time points) |
 | R12 overload corrupts the frame being read | the CTIA limits VC to about VDD - 0.35 V (cells/ctia.spice); each pair's sample switches sit behind a pair isolation gate, held at VREF while the pair is held (cells/sample_bank.spice, drawn); the overload bench reads the 0.6 nA frame read during the 1200 nA frame and the 0.6 nA frames after overloads against the first (project row over_recover <= 1 mV at every corner) | met in the CI run at every corner: over_recover at most 0.093 mV (ff_hot); before pair isolation, with the VC limit alone at VDD - 0.25 V, the reading during the overload was 15.6 mV off at ff_hot (schematic, notes/failures.md) |
 | R13 a clamp behind the tracking filter has no room | not a clamp: the eclipse cell's comparator on VC (threshold about VREF + 0.1 V) stops the reset sample from RST falling until RST rises; eclipse_trip measures the threshold (project row eclipse_threshold, 65 to 160 mV, above the highest normal reset sample of about 58 mV) and that the latch clears (row eclipse_clear); overload's 2.4 and 5 nA frames straddle the threshold; the crossings run eclipse_trip and overload too | met in the CI run: eclipse_threshold 92.7 to 113.5 mV; eclipse_clear at VDD; over_margin at least 329 mV; at the crossings (doc/crossings.md) eclipse_threshold 80.3 to 114.4 mV and over_margin at least 216.7 mV (x_ff_hot_1v71); at x_ss_cold_low, with the guard of commit 8636bdc, over_margin 326 mV and over_recover at most 0.11 mV |
-| R14 CI grows past its aim | the configurations run side by side (Makefile, `make signoff`); one frames run extracted against schematic, compared by ngspice's iteration and time-point counts; CI prints runs and frames per bench and the minutes taken; the model's fault (tests/faults/cint_double.patch) aims at the short model_fs bench (block runs and the model alone, no channel run) | done: one frames run at tt (commit 54ec81b) extracted against schematic, 79,546 against 87,182 transient iterations, 37,391 against 37,213 accepted time points, 1,978 against 1,488 equations; capacitance only (an RC read run did not finish in 30 minutes); the CI run still took 87 minutes (R11) |
-| R15 a schematic-only fault stops reaching a drawn block | the read-switch fault (tests/faults/read_switch_other_pair.patch) patches layout/sample_bank.tcl and cells/sample_bank.spice together, with `make layout` as its build, so the extracted bank carries it and LVS still matches; the layout fault (array_unit_wrong_cap) is a [[fault]] of signoff/sample_bank.toml that LVS must catch | met in the CI run: the read-switch fault fails reset_step at every corner (up to 45.0 mV), the array fault fails sample_bank's LVS; both faults checks passed |
+| R14 CI grows past its aim | the configurations run side by side (Makefile, `make signoff`); one frames run extracted against schematic, compared by ngspice's iteration and time-point counts; CI prints runs, frames and accepted points per bench; the faults aim at short benches (R22) | done (R18): the extracted frames run at tt of commit 54ec81b took 37,391 accepted time points against 37,213 on the schematic (1,978 against 1,488 equations); with the long steps it takes 4,036; capacitance only (an RC read run did not finish in 30 minutes) |
+| R15 a schematic-only fault stops reaching a drawn block | the read-switch fault (tests/faults/read_switch_other_pair.patch) patches layout/sample_bank.tcl and cells/sample_bank.spice together, with `make layout` as its build, so the extracted bank carries it and LVS still matches; the layout fault (array_unit_wrong_cap) is a [[fault]] of signoff/sample_bank.toml that LVS must catch | met in the CI run: the read-switch fault fails read_gain at every corner (0.487 to 0.490; R22), the array fault fails sample_bank's LVS |
 | R16 loop benches must break the loop at a port | buffer_pair's FBR and FBS and ctia's INN are ports, wired in cells/clear_frame.spice; ctia_loop and buffer_loop instantiate the cells as signoff supplies them | met: on the schematic at tt ctia_loop gives 78.49 dB and 0.800 MHz (signoff sim, one run), as before; the CI run judged both loop benches with buffer_pair extracted |
-| R17 overload transients outside the co-simulation guard | benches/channel.inc: the 2 ns breakpoint guard also runs for about 0.8 us after either edge of RST, for about 0.6 us after the anti-eclipse comparator's output starts to move, and while the anti-eclipse latch is set and a reset-sample line is high or fell less than about 0.6 us ago; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run of bd2f735 (overload at all four corners) or at the four crossings. Two guard gaps were found and closed: a first guard after RST's edges alone let a 5 nA frame at ff_hot stop (the comparator firing just before SHkR fell), and at x_ss_cold_low the 5 nA frame stopped where SHkR fell 0.67 us after the latch fired; the guard now also holds while the latch is set and a reset-sample line is high or just fell (commit 8636bdc; notes/failures.md) |
+| R17 overload transients outside the co-simulation guard | benches/channel.inc since R18: d_cosim never cuts an analog step (its output delay, 401 ns, exceeds the 400 ns maximum step), and a lead copy of the sequencer starts the 40 ns breakpoint guard before every output edge, so no retried step can land behind Icarus; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run or at the four crossings (doc/crossings.md, commit 7e23656); the earlier guard's windows after RST's edges, the comparator and the latch are gone with the cause |
+| R18 the sign-off is too slow for the design to grow | the lock's moved figures (settling and active power from frames, linearity from the model bench: read, power and linearity left CI); kstep runs mid and full scale in one deck; the faults on short benches (R22); the channel decks' long steps (R17); CI prints runs, frames, accepted points and the run's time | met: the CI run took 9.7 minutes side by side on 8 cores and 52.3 core-minutes of CPU against the 200 core-minute budget (704 core-minutes and 119 minutes in the re-run of b890683); every row, corner and sample count kept; notes/failures.md compares the channel's figures at tt before and after |
+| R19 the followers turn their offsets into gain errors | bufdc with 30 samples in CI and kstep with 30 samples recorded (make mismatch, make bufdc-mismatch), on a redesigned follower | not yet done: the follower redesign is what will show it; today's records (doc/mismatch.md, notes/bufdc_mismatch.txt) show the miss (listed: reset_step_mismatch, buffer_follow_mismatch, handover_midscale) |
+| R20 a native pair in weak inversion cannot slew | SR = 4 pi GBW / (gm/Id) >= 20 V/us chosen for the new input stage, settling at ss_cold on the schematic | not yet done: the follower redesign is what will show it; today's followers slew at about 16 V/us (buffer_slew, listed) |
+| R21 the range's bottom belongs to the ss -40 C res-low crossing; the read gain caps the native width | the new follower's range from about 0.18 V at that crossing, Cin within its share of 62 fF | not yet done: the follower redesign is what will show it; today read_gain is 0.984 to 0.988 (Cin 24.8 to 31.8 fF) |
+| R22 the read-switch fault cannot fail readgain | readgain samples each hold cap at levels unlike the others' and reads all four through ST1 and ST2 (g_min over all four); the fault fails read_gain | met in the CI run: read_gain 0.984 to 0.988 on the good bank, 0.487 to 0.490 with the fault at every corner; the three faults took 193 seconds in all (28 minutes before) |
+| R23 the CI mismatch gate reads lower than kstep itself | a CI row on bufdc's kstep_pred over 30 samples, and the pending row kept until the recorded 30-sample kstep meets 0.5 mV at its mean plus three sigma | not yet done: the follower redesign is what will show it |
+| R24 Cc stacked in one footprint shorts the nulling node | the m4 MIM flipped in cells/ctia.spice and ctia_loop rerun, then the CTIA drawn | not yet done: the drawn CTIA is what will show it; cells/ctia.spice still has both Cc MIMs with their bottom plates on OUT |
 
 ## The issue "Corners and mismatch closed, overload handled, then the core drawn and extracted"
 
@@ -55,3 +62,16 @@ Second-review cases are in doc/design_review.rst.
 | 6. the two faults | cint_double (Cint at twice its area: model_fullscale must fail); sequencer_reads_written_pair (logic_bench must fail) | done: both caught in the release run of 8904677: logic_bench 743 failures; model_fullscale 0.31 to 0.40 V at every corner (with the read-switch fault, 3 of 3) |
 | 7. the datasheet | doc/datasheet.md with its table (tools/datasheet_table.py) and its curves (`make datasheet-plots`, tools/datasheet_plots.py) | done |
 | 8. docs and CI | README, this table, notes/failures.md, signoff/pending; `signoff run --release` once on signoff/clear_frame.toml, its last line in the README | done: the release run of 8904677 ended SIGNOFF PASS (spec 30 of 30, faults 3 of 3; 93 minutes for this configuration alone); README, "Results" |
+
+## The issue "The sign-off within 200 core-minutes, and the house style"
+
+| part | what was built or run | where it stands |
+|---|---|---|
+| 1. four locked figures moved | the lock copied (settling and settling_stretch read frames.settle_ns, active_power frames.active_mw, linearity model.inl_mv); the frames post measures its 1.2 nA frame's read settling and that frame's power; the model bench prints inl_mv from its channel run with the linearity post's own measure; read, power and linearity left CI (sweeps/datasheet.toml and sweeps/mismatch.toml keep the linearity and read decks) | done: met in the CI run (R4, R5) |
+| 2. faults on short benches | R22 (above) | done: 3 of 3 caught in 193 seconds |
+| 3. long steps where the circuit is quiet | R17, R18 (above); notes/failures.md: 37,436 accepted points for the frames run at tt before, 4,036 after, and each channel figure before and after | done: no reversal at any corner (CI) or crossing (make crossings) |
+| 4. other merges | kstep runs six mid-scale and six full-scale frames in one deck (row reset_step_full on kstep.shift_full_mv); benches/kstep_mid.sp for the mismatch sweep | done |
+| 5. CI prints | tools/frames_simulated.py prints each bench's runs, frames and accepted time points (a time series without its count fails); .ci/run times `make test` | done: README, "Results" |
+| 6. the house style | cells, benches, layout, rtl, model, flow, tools, tests and the configurations: no summarising headers or ruled lines, short labels, size reasons beside the devices; comments only (a checker compared each file with its comments stripped; the drawn blocks' GDS and their LVS unchanged; the fault patches regenerated with the same slips) | done |
+| 7. documents | README opens with the IP, its diagram and its results from the CI run; the datasheet's table and curves again, its modes' figures with their runs; R18 to R24 here | done |
+| 8. CI | `bash .ci/run` in a fresh clone with an empty HOME | done: green, 52.3 core-minutes |
