@@ -76,9 +76,10 @@ The read is 97.7 to 98.0% of the applied difference (charge sharing with the fol
 the BIN wiring, and the sample switches' injection). Before pair isolation (both pairs' sample
 switches on vcf) the same deck gave a pair difference of 0.050 to 0.119 mV; why it fell is not
 traced. The droop and the pair difference are printed in mV (as_printed in
-signoff/sample_bank.toml): signoff otherwise takes a figure this far under its limit for one
-printed in volts. The droop is taken with ngspice's gmin at 1 fS (see the deck): at the default
-1 pS gmin alone droops the held difference by 0.22 mV (schematic 0.25 mV) in 150 us at every corner.
+signoff/sample_bank.toml): signoff otherwise takes a figure this far under its limit for one printed
+in volts. The droop is taken with ngspice's gmin at 1 fS (benches/bank_hold.sp; notes/failures.md):
+at the default 1 pS gmin alone droops the held difference by 0.22 mV (schematic 0.25 mV) in 150 us
+at every corner.
 
 Mismatch, 20 samples at tt (`make bank-mismatch` at 1270432, pair isolation drawn; record in
 notes/bank_mismatch.txt): the signed pair-to-pair injection difference is -0.326 to 0.206 mV, sigma
