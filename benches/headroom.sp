@@ -28,12 +28,12 @@ rbr2 binr2 0 1g
 .control
 set num_threads=1
 set width=200
-save all @m.xbuf.xs.xp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xs.xp2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xbuf.xs.xn1.msky130_fd_pr__nfet_03v3_nvt[id] @m.xbuf.xs.xn2.msky130_fd_pr__nfet_03v3_nvt[id]
+save all @m.xbuf.xs.xp1a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xs.xp1b.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xs.xp2a.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xs.xp2b.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xbuf.xs.xn1a.msky130_fd_pr__nfet_03v3_nvt[id] @m.xbuf.xs.xn1b.msky130_fd_pr__nfet_03v3_nvt[id] @m.xbuf.xs.xn2a.msky130_fd_pr__nfet_03v3_nvt[id] @m.xbuf.xs.xn2b.msky130_fd_pr__nfet_03v3_nvt[id]
 + @m.xctia.xota.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xctia.xota.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
 dc vfs 0 1.4 0.05
-let ip = @m.xbuf.xs.xp1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xs.xp2.msky130_fd_pr__pfet_01v8_lvt[id]
-let in = @m.xbuf.xs.xn1.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xbuf.xs.xn2.msky130_fd_pr__nfet_03v3_nvt[id]
+let ip = @m.xbuf.xs.xp1a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xs.xp1b.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xs.xp2a.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xs.xp2b.msky130_fd_pr__pfet_01v8_lvt[id]
+let in = @m.xbuf.xs.xn1a.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xbuf.xs.xn1b.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xbuf.xs.xn2a.msky130_fd_pr__nfet_03v3_nvt[id] + @m.xbuf.xs.xn2b.msky130_fd_pr__nfet_03v3_nvt[id]
 let err_mv = 1000 * (v(outs) - v(ins))
 print v(ins) ip in err_mv
 dc vcm 0 1.2 0.05

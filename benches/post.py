@@ -139,6 +139,7 @@ def bufdc(data, vdig):
     found = {}
     for side in ("r", "s"):
         found.setdefault("track_mv", []).append(1e3 * max_line_deviation(column(data, f"v(in{side})"), column(data, f"v(out{side})")))
+    found["track_max_mv"] = max(found["track_mv"])
     error, level = step_error(column(data, "v(inr)"), column(data, "v(outr)"), column(data, "v(ins)"), column(data, "v(outs)"), KSTEP_V)
     found["kstep_pred_mv"] = 1e3 * error
     found["kstep_pred_at_v"] = level

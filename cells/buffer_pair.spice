@@ -58,7 +58,7 @@ XANX VABN PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * VBT: top-source gate, their 1/8 replica at 4 uA
 * replica of T1/T2 at 4 uA (their 32 uA density)
 XBT VBT VBT SBT VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XRBT VDD SBT VSS sky130_fd_pr__res_high_po w=0.35 l=76.739
+XRBT VDD SBT VSS sky130_fd_pr__res_high_po w=0.35 l=52
 * 4 uA sink, W trimmed for the L = 1 mirror's drain-voltage error
 XBT2 VBT VNB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.54 l=1 ad=0.447 as=0.447 pd=3.66 ps=3.66
 * pd: VBT to VDD
@@ -67,47 +67,68 @@ XBTX VBT PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 
 * 2 uA leg
 XSW0 VSW BIASB SSW VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
 XRSW0 VDD SSW VSS sky130_fd_pr__res_high_po w=0.35 l=50.156
-* VSW = 2 uA x R, VREF's resistor kind: the handover tracks it
-XRSW VSW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=258.255
+* VSW = 2 uA x R, VREF's resistor kind: the handover tracks it; low enough that the native pair
+* carries half the tail by mid-range
+XRSW VSW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=220
 .ends buffer_pair_bias
 
 .subckt buffer_pair_amp INP INN OUT BIASB VCP VCN VABP VABN VSW VBT PDB PDI VDD VSS
 * input stage
-* tail 34 uA: slew 34 uA / 2 pF, about 16 V/us
-XTP VT BIASB STP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XRTP VDD STP VSS sky130_fd_pr__res_high_po w=0.35 l=1.869
-* pmos pair W 10, body on its tail: gm 165 uS at 17 uA (gm/Id 10) over the summing stage's
-* noise, GBW 11 MHz on 2 pF; low Vsg keeps the current switch off at VREF
-XP1 BL INN VT VT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XP2 BR INP VT VT sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* current switch, two units = the pair: takes the tail as the input passes VSW
-XS1 NSW VSW VT VT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XS2 NSW VSW VT VT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* switch current mirror, 1:1 into the NMOS tail
+* tail 36 uA: slew 36 uA / 1.6 pF, about 22 V/us
+XTP VT BIASB STP VDD sky130_fd_pr__pfet_01v8_lvt w=63.5 l=1 ad=18.415 as=18.415 pd=127.58 ps=127.58
+XRTP VDD STP VSS sky130_fd_pr__res_high_po w=0.35 l=1.71
+* pmos pair, two units a side (WL 18: 3.6 mV pair sigma at the lvt 10.9 mV um); more area costs
+* input capacitance where the switch holds VT
+XP1A BL INN SP1 VW sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP1B BL INN SP1 VW sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP2A BR INP SP2 VW sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XP2B BR INP SP2 VW sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 46 mV on 2.55 kOhm a side: gm/Id 6 at 18 uA for slew, gm 110 uS
+XRP1 VT SP1 VSS sky130_fd_pr__res_high_po w=2.85 l=21.1
+XRP2 VT SP2 VSS sky130_fd_pr__res_high_po w=2.85 l=21.1
+* the pair's well follows INP through a 1/10 replica at 2 uA, so its gate capacitance stays
+* bootstrapped while the switch holds VT
+XW1 VSS INP VW VW sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XWS VW BIASB SWS VDD sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1 ad=1.087 as=1.087 pd=8.08 ps=8.08
+XRWS VDD SWS VSS sky130_fd_pr__res_high_po w=0.35 l=50.156
+* current switch, two units: takes the tail as the input passes VSW
+XS1 NSW VSW SW1 VT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS2 NSW VSW SW2 VT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 10 kOhm a side: VT keeps following over the handover, which slides over the whole range
+XRSW1 VT SW1 VSS sky130_fd_pr__res_high_po w=0.35 l=9
+XRSW2 VT SW2 VSS sky130_fd_pr__res_high_po w=0.35 l=9
+* switch current mirror, 1:1 into the NMOS tail: the native side slews at the same 22 V/us
 XSD NSW NSW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* nmos tail, low Vdsat: works from an input of 0.4 V
+* nmos tail, low Vdsat
 XTN VTN NSW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* native pair W 2 (Vt 0.2 V): gm 105 uS at 13 uA, near the pmos pair's; on down to VSW at ss_cold
-XN1 TL INN VTN VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 TR INP VTN VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* native pair, two units a side (WL 14.4: 3.1 mV pair sigma at 1.37 x 6 mV um); each um of
+* width adds about 0.86 fF at the input: W 8 keeps the extracted read gain above 0.97 at ff_hot
+XN1A TL INN SN1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1B TL INN SN1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2A TR INP SN2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2B TR INP SN2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 kOhm a side: native gm 110 uS at 18 uA, the pmos pair's
+XRN1 SN1 VTN VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
+XRN2 SN2 VTN VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 * folded-cascode summing stage
-* top sources 29 uA, near the nmos tail (little clipping when slewing); 0.27 V on 9.4 kOhm:
-* noise 4kT/R, a third of a plain lvt source's
-XT1 TL VBT ST1 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XT2 TR VBT ST2 VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XRT1 VDD ST1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.411
-XRT2 VDD ST2 VSS sky130_fd_pr__res_high_po w=0.35 l=8.411
+* top sources about 33 uA, so the native side slews at 20 V/us, clipped at their current; 0.2 V
+* on 6 kOhm; poly 1.41 wide: 0.3% matching instead of 2%
+XT1 TL VBT ST1 VDD sky130_fd_pr__pfet_01v8_lvt w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
+XT2 TR VBT ST2 VDD sky130_fd_pr__pfet_01v8_lvt w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
+XRT1 VDD ST1 VSS sky130_fd_pr__res_high_po w=1.41 l=24.85
+XRT2 VDD ST2 VSS sky130_fd_pr__res_high_po w=1.41 l=24.85
 * pmos cascodes
 XC1 DL VCP TL VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XC2 A VCP TR VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * nmos cascodes
 XC3 DL VCN BL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC4 B VCN BR VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* bottom mirror, wide-swing, 20 to 46 uA; W 32 for a low Vdsat; 0.23 V on 5 kOhm: noise 4kT/R
+* bottom mirror, wide-swing; W 32 for a low Vdsat; 4.8 kOhm on poly 2.85 wide (0.2% matching: the
+* 0.35 wide poly's 3% was most of the offset)
 XB1 BL DL SB1 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XB2 BR DL SB2 VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRB1 SB1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.842
-XRB2 SB2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.842
+XRB1 SB1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=40.8
+XRB2 SB2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=40.8
 * class-AB control between the output gates A and B
 * translinear loop with AP1/AP2
 XABP B VABP A VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -118,12 +139,12 @@ XABN A VABN B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 XOP OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * output nmos
 XON OUT B VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* miller caps 2 x 1 pF (noise kT/Cc, GBW 11 MHz with gm1 165 uS); 8 kOhm nulling resistors:
-* PM 65 to 87 deg
-XCC1 A1 OUT sky130_fd_pr__cap_mim_m3_1 w=22.361 l=22.361
-XRZ1 A A1 VSS sky130_fd_pr__res_high_po w=0.35 l=6.957
-XCC2 B1 OUT sky130_fd_pr__cap_mim_m3_1 w=22.361 l=22.361
-XRZ2 B B1 VSS sky130_fd_pr__res_high_po w=0.35 l=6.957
+* miller caps 2 x 0.8 pF (GBW 11 MHz with gm1 110 uS); 8.9 kOhm nulling resistors: PM 52 deg at
+* ss, -40 C, res and cap low, and settling unslowed at ss_cold
+XCC1 A1 OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZ1 A A1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.0
+XCC2 B1 OUT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZ2 B B1 VSS sky130_fd_pr__res_high_po w=0.35 l=8.0
 * power-down
 * pd: output pmos off
 XXA A PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -53,7 +53,7 @@ proc place {name type x0 y0 hw hh params} {
     eval magic::gencell [kit $type] $name $params
 }
 # mos: nf+1 strip nets left to right; gates one net or nf nets
-proc mos {name type w l nf strips gates body} {
+proc mos {name type w l nf strips gates body {gpx 0}} {
     global X ROWY ROWH
     set pitch [expr {$l + 0.29}]
     set hw [expr {$nf*$pitch/2.0 + 0.57}]
@@ -61,11 +61,18 @@ proc mos {name type w l nf strips gates body} {
     } elseif {[string match pfet* $type]} { set hh [expr {$w/2.0 + 0.83}] ; set goff 0.32
     } else { set hh [expr {$w/2.0 + 0.785}] ; set goff 0.275 }
     if {[sizing $hh]} return
-    set x0 $X ; set y0 [expr {$ROWY + $ROWH - 2*$hh}]
-    place $name $type $x0 $y0 $hw $hh [list w $w l $l nf $nf viagt 100]
+    set x0 $X ; set y0 [rowy0 $hh]
+    set vg [expr {$::QUAD eq "a" ? "viagb" : "viagt"}]
+    place $name $type $x0 $y0 $hw $hh [list w $w l $l nf $nf $vg 100]
     set cx [expr {$x0 + $hw}] ; set cy [expr {$y0 + $hh}]
-    set gy [expr {$cy + $w/2.0 + $goff}]
-    set ry [expr {$y0 + 2*$hh}]
+    # quad row b: input gates from the bottom pads
+    set ingate [expr {$::QUAD ne "" && [lsearch {INN INP} [lindex $gates 0]] >= 0}]
+    if {$ingate && $::QUAD eq "b"} {
+        set gy [expr {$cy - $w/2.0 - $goff}]
+    } else {
+        set gy [expr {$cy + $w/2.0 + $goff}]
+    }
+    set ry [expr {$::QUAD eq "a" ? $y0 : $y0 + 2*$hh}]
     set jog [expr {$l < 0.5}]
     if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] ; set bar 1 } else { set bar 0 }
     set ph [expr {max($l/2.0 - 0.02, 0.145)}]
@@ -114,9 +121,13 @@ proc mos {name type w l nf strips gates body} {
             rect metal1 [expr {$gx - $pitch - $ph}] [expr {$gy-0.115}] [expr {$gx + $ph}] [expr {$gy+0.115}]
             continue
         }
-        pin $net $gx $gy 1
+        if {$ingate} {
+            lappend ::GPINS [list $net [gsnap [expr {$gx + $gpx}]] [gsnap $gy] 1 $::QUAD]
+        } else {
+            pin $net $gx $gy 1
+        }
     }
-    # body: via on the guard ring's top side
+    # body: via on the guard ring's top side, in quad row a its bottom side
     if {!$jog && [lindex $strips 0] eq $body} {
         pin $body [expr {$cx - $nf/2.0*$pitch}] $ry 1
     } else {
@@ -125,13 +136,22 @@ proc mos {name type w l nf strips gates body} {
     # n-wells 1.27 apart
     set X [expr {$x0 + 2*$hw + ([string match pfet* $type] ? 1.9 : 1.5)}]
 }
+# abba: two 2-finger units a side, 1 2 2 1, dummies on the body at the ends unless ends is 0
+proc abba {p type w l one two gate body {ends 1}} {
+    if {$ends} { mos D${p}1 $type $w $l 1 [list $body $body] $body $body }
+    foreach {u side} {1a one 2a two 2b two 1b one} {
+        lassign [set $side] src drn
+        mos $p$u $type $w $l 2 [list $src $drn $src] $gate $body
+    }
+    if {$ends} { mos D${p}2 $type $w $l 1 [list $body $body] $body $body }
+}
 # res: one straight 0.35 um poly resistor, bottom end jogged right
 # reschain: the generator's snake of n columns, extracted as n (l + 0.13) - 4.29 um
 proc res {name l netbot nettop} {
     global X ROWY ROWH
     set hw 0.74 ; set hh [expr {$l/2.0 + 2.645}]
     if {[sizing $hh]} return
-    set x0 $X ; set y0 [expr {$ROWY + $ROWH - 2*$hh}]
+    set x0 $X ; set y0 [rowy0 $hh]
     place $name res_high_po_0p35 $x0 $y0 $hw $hh [list l $l viagt 100]
     set cx [expr {$x0 + $hw}] ; set cy [expr {$y0 + $hh}]
     set yt [expr {$cy + $l/2.0 + 1.0}] ; set yb [expr {$cy - $l/2.0 - 1.0}]
@@ -142,20 +162,36 @@ proc res {name l netbot nettop} {
     pin VSS [expr {$x0 + 0.15}] [expr {$y0 + 2*$hh}] 1
     set X [expr {$x0 + 2*$hw + 1.5}]
 }
-proc reschain {name l n neta netb} {
+# reschain: the generator's snake of n columns; extracted 0.35: n (l + 0.13) - 4.29 um,
+# 1.41: n l + 2.13 - 0.93 n, 2.85: n l + 3.57 - 2.37 n (n even: both ends at the bottom)
+proc reschain {name l n neta netb {w 0.35}} {
     global X ROWY ROWH
-    set ls [expr {round(100*(($l + 4.29)/$n - 0.13))/100.0}]
-    set hw [expr {0.74 + ($n-1)*0.415}] ; set hh [expr {$ls/2.0 + 0.565}]
+    if {$w == 0.35} {
+        set ls [expr {round(100*(($l + 4.29)/$n - 0.13))/100.0}]
+        set hw [expr {0.74 + ($n-1)*0.415}] ; set hh [expr {$ls/2.0 + 0.565}]
+        set type res_high_po_0p35
+    } else {
+        set c [expr {$w == 1.41 ? 2.13 - 0.93*$n : 3.57 - 2.37*$n}]
+        set ls [expr {round(100*($l - $c)/$n)/100.0}]
+        set hw [expr {(1.13 + $n*$w + ($n-1)*0.48)/2.0}] ; set hh [expr {$ls/2.0 + 1.905}]
+        set type [expr {$w == 1.41 ? "res_high_po_1p41" : "res_high_po_2p85"}]
+    }
     if {[sizing $hh]} return
-    set x0 $X ; set y0 [expr {$ROWY + $ROWH - 2*$hh}]
-    place $name res_high_po_0p35 $x0 $y0 $hw $hh [list l $ls nx $n snake 1 viagt 100]
+    set x0 $X ; set y0 [rowy0 $hh]
+    place $name $type $x0 $y0 $hw $hh [list l $ls nx $n snake 1 viagt 100]
     set cx [expr {$x0 + $hw}] ; set cy [expr {$y0 + $hh}]
-    set xa [expr {$cx - ($n-1)*0.415}] ; set xb [expr {$cx + ($n-1)*0.415}]
-    set ya [expr {$cy - $ls/2.0 + 1.08}]
-    set yb [expr {$n % 2 ? $cy + $ls/2.0 - 1.08 : $ya}]
+    if {$w == 0.35} {
+        set xa [expr {$cx - ($n-1)*0.415}] ; set xb [expr {$cx + ($n-1)*0.415}]
+        set ya [expr {$cy - $ls/2.0 + 1.08}]
+        set yb [expr {$n % 2 ? $cy + $ls/2.0 - 1.08 : $ya}]
+    } else {
+        set xa [expr {$x0 + 0.565 + $w/2.0}] ; set xb [expr {$xa + ($n-1)*($w + 0.48)}]
+        set ya [expr {$y0 + 1.645}] ; set yb $ya
+    }
+    set d [expr {$w/2.0}]
     foreach {x y net} [list $xa $ya $neta $xb $yb $netb] {
-        rect mcon [expr {$x-0.175}] [expr {$y-0.5}] [expr {$x+0.175}] [expr {$y+0.5}]
-        rect metal1 [expr {$x-0.175}] [expr {$y-0.7}] [expr {$x+0.175}] [expr {$y+0.7}]
+        rect mcon [expr {$x-$d}] [expr {$y-0.5}] [expr {$x+$d}] [expr {$y+0.5}]
+        rect metal1 [expr {$x-$d}] [expr {$y-0.7}] [expr {$x+$d}] [expr {$y+0.7}]
         pin $net $x $y
     }
     pin VSS [expr {$x0 + 0.15}] [expr {$y0 + 2*$hh}] 1
@@ -165,6 +201,13 @@ proc reschain {name l n neta netb} {
 # rows, channels, verticals
 # a row is read twice: its height, then placed top-aligned so that every stub is short
 set SIZING 0
+set QUAD ""
+set ALIGNB 0
+# rows top-aligned, the quad's row b bottom-aligned
+proc rowy0 {hh} {
+    global ROWY ROWH
+    return [expr {$::ALIGNB ? $ROWY : $ROWY + $ROWH - 2*$hh}]
+}
 proc sizing {hh} {
     global SIZING ROWH
     if {$SIZING} {
@@ -198,28 +241,19 @@ proc finish_cell {width} {
         rect metal3 0 [expr {$y-0.17}] $width [expr {$y+0.17}]
     }
 }
-proc devrow {body} {
-    global PINS ROWY ROWH X CH TRACKS NETCH XMARGIN XMAX
-    set PINS {}
-    set ROWH 0
-    set ::SIZING 1
-    uplevel 1 $body
-    set ::SIZING 0
-    set X $XMARGIN
-    uplevel 1 $body
-    if {$X > $XMAX} { set XMAX $X }
+# one track per net in order of use, INN and INP first; stubs up or down to their tracks
+proc channel {pins y {first {}}} {
+    global CH TRACKS NETCH
     incr CH
-    # one track per net in order of use; INN and INP first, side by side (bootstrapped coupling)
-    set y [expr {$ROWY + $ROWH + 1.0}]
     set span [dict create]
-    foreach net {INN INP} {
-        if {[lsearch -index 0 $PINS $net] >= 0} {
+    foreach net [concat {INN INP} $first] {
+        if {[lsearch -index 0 $pins $net] >= 0 || [lsearch $first $net] >= 0} {
             set TRACKS($CH,$net) $y
             lappend NETCH($net) $CH
             set y [expr {$y + 0.7}]
         }
     }
-    foreach p $PINS {
+    foreach p $pins {
         lassign $p net x py horiz
         if {![info exists TRACKS($CH,$net)]} {
             set TRACKS($CH,$net) $y
@@ -228,13 +262,74 @@ proc devrow {body} {
         }
         set ty $TRACKS($CH,$net)
         via1 $x $py $horiz
-        rect metal2 [expr {$x-0.1}] $py [expr {$x+0.1}] $ty
+        rect metal2 [expr {$x-0.1}] [expr {min($py,$ty)}] [expr {$x+0.1}] [expr {max($py,$ty)}]
         via2 $x $ty
         dict lappend span $net $x
     }
     dict for {net xs} $span { set ::SPAN($CH,$net) $xs }
+    return [expr {$y - 0.7}]
+}
+proc devrow {body} {
+    global PINS ROWY ROWH X XMARGIN XMAX
+    set PINS {}
+    set ROWH 0
+    set ::SIZING 1
+    uplevel 1 $body
+    set ::SIZING 0
+    set X $XMARGIN
+    uplevel 1 $body
+    if {$X > $XMAX} { set XMAX $X }
+    set y [channel $PINS [expr {$ROWY + $ROWH + 1.0}]]
     set ROWY [expr {$y + 1.3}]
     return
+}
+# the input quad: two rows with their input gates facing one gap that holds only INN and INP;
+# row a's other pins go down to a channel under it (nets dnets), row b's up
+proc quad {dnets shield rowa rowb} {
+    global PINS ROWY ROWH X XMARGIN XMAX CH TRACKS NETCH
+    set ROWH 0 ; set ::SIZING 1
+    uplevel 1 $rowa
+    set ha $ROWH ; set ROWH 0
+    uplevel 1 $rowb
+    set hb $ROWH ; set ::SIZING 0
+    # channel under row a: tracks drawn first, pins added after the row
+    set yd [expr {$ROWY - 0.6}]
+    set ROWY [expr {$yd + 0.7*[llength $dnets] - 0.7 + 1.3}]
+    set ROWH $ha ; set PINS {} ; set ::GPINS {} ; set X $XMARGIN ; set ::QUAD a
+    uplevel 1 $rowa
+    if {$X > $XMAX} { set XMAX $X }
+    set pa $PINS
+    channel $pa $yd $dnets
+    foreach p $pa { if {[lsearch $dnets [lindex $p 0]] < 0} { error "quad: [lindex $p 0] not in the channel" } }
+    # under the input tracks a metal1 shield on INN (it follows INP), tapped up at x
+    lassign $shield sx sx0 sx1
+    set yt [expr {$ROWY + $ha}]
+    rect metal1 $sx0 [expr {$yt + 0.3}] $sx1 [expr {$yt + 2.4}]
+    via1 $sx [expr {$yt + 0.6}] 1
+    rect metal2 [expr {$sx-0.14}] [expr {$yt + 0.45}] [expr {$sx+0.14}] [expr {$yt + 1.15}]
+    via2 $sx [expr {$yt + 1.0}]
+    # row b, bottom-aligned over the gap
+    set yg [expr {$ROWY + $ha + 1.0}]
+    set ROWY [expr {$yg + 1.7}] ; set ROWH $hb ; set PINS {} ; set X $XMARGIN ; set ::QUAD b ; set ::ALIGNB 1
+    uplevel 1 $rowb
+    if {$X > $XMAX} { set XMAX $X }
+    set ::QUAD "" ; set ::ALIGNB 0
+    # the gap: row a's input stubs up, row b's down; INN under INP, so only an INP stub from a
+    # and an INN stub from b may cross
+    foreach p $::GPINS {
+        lassign $p net x py h r
+        if {$r eq "a" && $net eq "INP"} {
+            foreach q $::GPINS {
+                if {[lindex $q 4] eq "b" && [lindex $q 0] eq "INN" && abs([lindex $q 1] - $x) < 0.45} {
+                    error "quad: INP and INN stubs cross at x $x"
+                }
+            }
+        }
+    }
+    channel $::GPINS $yg
+    set ::GAPCH $CH
+    set y [channel $PINS [expr {$ROWY + $ROWH + 1.0}]]
+    set ROWY [expr {$y + 1.3}]
 }
 # risers: a metal4 vertical for each net on more than one channel or in tops
 proc risers {fixed x0 tops} {
@@ -261,10 +356,6 @@ proc risers {fixed x0 tops} {
             while {1} {
                 set ok 1
                 foreach u $used { if {abs($u - $x) < 0.99} { set ok 0 } }
-                # 2 um clear of the input verticals (input capacitance)
-                foreach n {INN INP} {
-                    if {[dict exists $fixed $n] && abs([dict get $fixed $n] - $x) < 1.99} { set ok 0 }
-                }
                 if {$ok} break
                 set x [expr {$x + 1.0}]
             }
@@ -294,82 +385,97 @@ set XMARGIN 2.0
 set XMAX 0
 start_cell buffer_pair_amp $BUSNETS
 devrow {
-    # bottom mirror XB1/XB2: 2 x 8 um units, ABBA, end dummies
-    mos DB1 nfet_01v8_lvt 8 1 1 {VSS VSS} VSS VSS
-    mos B1a nfet_01v8_lvt 8 1 2 {SB1 BL SB1} DL VSS
-    mos B2a nfet_01v8_lvt 8 1 2 {SB2 BR SB2} DL VSS
-    mos B2b nfet_01v8_lvt 8 1 2 {SB2 BR SB2} DL VSS
-    mos B1b nfet_01v8_lvt 8 1 2 {SB1 BL SB1} DL VSS
-    mos DB2 nfet_01v8_lvt 8 1 1 {VSS VSS} VSS VSS
-    # degeneration resistors
-    res RB1 3.84 VSS SB1
-    res RB2 3.84 VSS SB2
+    # bottom mirror XB1/XB2: 2 x 16 um units, ABBA, end dummies; its resistors side by side
+    abba B nfet_01v8_lvt 8 1 {SB1 BL} {SB2 BR} DL VSS
+    reschain RB1 40.8 4 SB1 VSS 2.85
+    reschain RB2 40.8 4 SB2 VSS 2.85
     # output nmos and power-down pulls
     mos ON nfet_01v8_lvt 6 1 2 {VSS OUT VSS} B VSS
     mos XO nfet_01v8 4 0.15 1 {VSS OUT} PDI VSS
     mos XB nfet_01v8 1 0.15 1 {VSS B} PDI VSS
 }
 devrow {
-    # native pair XN1/XN2: 4 fingers ABBA, shared source, end dummies; under the pmos pair
-    # (x 9.08) for short input wires
-    mos DN1 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
-    mos NP nfet_03v3_nvt 1 0.9 4 {TL VTN TR VTN TL} {INN INP INP INN} VSS
-    mos DN2 nfet_03v3_nvt 1 0.9 1 {VSS VSS} VSS VSS
-    # switch mirror XSD/XTN: 8 fingers AABBBBAA, end dummies
+    # switch mirror XSD/XTN: 8 fingers AABBBBAA, end dummies; native pair's resistors side by side
     mos DS1 nfet_01v8_lvt 2 1 1 {VSS VSS} VSS VSS
     mos SDTN nfet_01v8_lvt 2 1 8 {VSS NSW VSS VTN VSS VTN VSS NSW VSS} NSW VSS
     mos DS2 nfet_01v8_lvt 2 1 1 {VSS VSS} VSS VSS
-    # nmos cascodes XC3/XC4 and class-AB nmos
-    mos C3 nfet_01v8_lvt 8 0.5 2 {BL DL BL} VCN VSS
-    mos C4 nfet_01v8_lvt 8 0.5 2 {BR B BR} VCN VSS
+    reschain RN1 24.8 4 SN1 VTN 1.41
+    reschain RN2 24.8 4 SN2 VTN 1.41
+    # nmos cascodes XC3/XC4: 2 x 8 um units, ABBA; class-AB nmos
+    abba C3 nfet_01v8_lvt 4 0.5 {BL DL} {BR B} VCN VSS 0
     mos ABN nfet_01v8_lvt 4 0.5 1 {B A} VABN VSS
 }
+# input pairs, each 2 x 2 units a side, A B / B A over the gap, end dummies: native 8 um units,
+# pmos 6 um units in wells on VW; the well follower XW1 between them. Where an INP gate of
+# row a faces an INN gate of row b, the two stubs take opposite ends of the pads.
+set PQX 23.0
+quad {VSS SN1 TL SN2 TR VDD SP1 BL SP2 BR VW} {21.6 2.0 40.4} {
+    mos DN1 nfet_03v3_nvt 8 0.9 1 {VSS VSS} VSS VSS
+    mos N1A nfet_03v3_nvt 8 0.9 1 {SN1 TL} INN VSS
+    mos N2A nfet_03v3_nvt 8 0.9 1 {SN2 TR} INP VSS -0.27
+    mos DN2 nfet_03v3_nvt 8 0.9 1 {VSS VSS} VSS VSS
+    set X $PQX
+    mos DP1 pfet_01v8_lvt 6 1.5 1 {VDD VDD} VDD VDD
+    mos P1A pfet_01v8_lvt 6 1.5 1 {SP1 BL} INN VW
+    mos P2A pfet_01v8_lvt 6 1.5 1 {SP2 BR} INP VW -0.45
+    mos DP2 pfet_01v8_lvt 6 1.5 1 {VDD VDD} VDD VDD
+} {
+    mos DN3 nfet_03v3_nvt 8 0.9 1 {VSS VSS} VSS VSS
+    mos N2B nfet_03v3_nvt 8 0.9 1 {SN2 TR} INP VSS
+    mos N1B nfet_03v3_nvt 8 0.9 1 {SN1 TL} INN VSS 0.27
+    mos DN4 nfet_03v3_nvt 8 0.9 1 {VSS VSS} VSS VSS
+    mos W1 pfet_01v8_lvt 1.2 1.5 1 {VW VSS} INP VW
+    set X $PQX
+    mos DP3 pfet_01v8_lvt 6 1.5 1 {VDD VDD} VDD VDD
+    mos P2B pfet_01v8_lvt 6 1.5 1 {SP2 BR} INP VW
+    mos P1B pfet_01v8_lvt 6 1.5 1 {SP1 BL} INN VW 0.45
+    mos DP4 pfet_01v8_lvt 6 1.5 1 {VDD VDD} VDD VDD
+}
+set INNY $TRACKS($GAPCH,INN) ; set INPY $TRACKS($GAPCH,INP)
 devrow {
-    # pmos pair XP1/XP2: 4 fingers ABBA, shared source, body VT, end dummies; at x 9.08
-    set X 3.1
-    mos DP1 pfet_01v8_lvt 5 0.5 1 {VDD VDD} VDD VDD
-    mos PP pfet_01v8_lvt 5 0.5 4 {BL VT BR VT BL} {INN INP INP INN} VT
-    mos DP2 pfet_01v8_lvt 5 0.5 1 {VDD VDD} VDD VDD
-    # tail XTP and its resistor
-    mos TP pfet_01v8_lvt 10 1 6 {STP VT STP VT STP VT STP} BIASB VDD
-    res RTP 1.87 STP VDD
-    # current switch XS1 + XS2, one 2-finger device
-    mos S pfet_01v8_lvt 3 0.5 2 {VT NSW VT} VSW VT
+    # tail XTP and its resistor; well follower's source XWS
+    mos TP pfet_01v8_lvt 6.35 1 10 {STP VT STP VT STP VT STP VT STP VT STP} BIASB VDD
+    res RTP 1.71 STP VDD
+    mos WS pfet_01v8_lvt 3.75 1 1 {SWS VW} BIASB VDD
+    reschain RWS 50.156 6 SWS VDD
+    # current switch XS1 + XS2, one 2-finger device, and their resistors
+    mos S pfet_01v8_lvt 3 0.5 2 {SW1 NSW SW2} VSW VT
+    reschain RSW1 9 2 VT SW1
+    reschain RSW2 9 2 VT SW2
     # class-AB pmos XABP and A's power-down pull
     mos ABP pfet_01v8_lvt 4 0.5 2 {A B A} VABP VDD
     mos XA pfet_01v8_lvt 1 0.35 1 {VDD A} PDB VDD
+    # pmos pair's source resistors side by side
+    reschain RP1 21.1 4 VT SP1 2.85
+    reschain RP2 21.1 4 VT SP2 2.85
 }
 devrow {
-    # top sources XT1/XT2: 2 x 7.5 um units, ABBA, end dummies
-    mos DT1 pfet_01v8_lvt 7.5 1 1 {VDD VDD} VDD VDD
-    mos T1a pfet_01v8_lvt 7.5 1 2 {ST1 TL ST1} VBT VDD
-    mos T2a pfet_01v8_lvt 7.5 1 2 {ST2 TR ST2} VBT VDD
-    mos T2b pfet_01v8_lvt 7.5 1 2 {ST2 TR ST2} VBT VDD
-    mos T1b pfet_01v8_lvt 7.5 1 2 {ST1 TL ST1} VBT VDD
-    mos DT2 pfet_01v8_lvt 7.5 1 1 {VDD VDD} VDD VDD
-    res RT1 8.41 ST1 VDD
-    res RT2 8.41 ST2 VDD
-    # pmos cascodes XC1/XC2, output pmos XOP, nulling resistors
-    mos C1 pfet_01v8_lvt 10 0.5 4 {TL DL TL DL TL} VCP VDD
-    mos C2 pfet_01v8_lvt 10 0.5 4 {TR A TR A TR} VCP VDD
+    # top sources XT1/XT2: 2 x 18.5 um units, ABBA, end dummies; their resistors side by side
+    abba T pfet_01v8_lvt 9.25 1 {ST1 TL} {ST2 TR} VBT VDD
+    reschain RT1 24.85 4 ST1 VDD 1.41
+    reschain RT2 24.85 4 ST2 VDD 1.41
+    # pmos cascodes XC1/XC2: 2 x 20 um units, ABBA; output pmos XOP, nulling resistors
+    abba C1 pfet_01v8_lvt 10 0.5 {TL DL} {TR A} VCP VDD 0
     mos OP pfet_01v8_lvt 8 1 2 {VDD OUT VDD} A VDD
-    res RZ1 6.96 A A1
-    res RZ2 6.96 B B1
+    reschain RZ1 8.0 2 A A1
+    reschain RZ2 8.0 2 B B1
 }
-# miller caps, 22.361 um squares, bottom plates joined in metal3; ccov 20: the top contact's
-# metal4 over the bottom plate extracts 11.3 fF a cap, not 44.5 fF
+# miller caps, 20 um squares, bottom plates joined in metal3; ccov 20: the top contact's
+# metal4 over the bottom plate extracts a fifth
 set mx 2.5
 set my [expr {$ROWY + 1.0}]
 setbox $mx $my $mx $my
-magic::gencell [kit cap_mim_m3_1] CC1 w 22.361 l 22.361 ccov 20
-set mx2 [expr {$mx + 24.22 + 3.0}]
+magic::gencell [kit cap_mim_m3_1] CC1 w 20 l 20 ccov 20
+set mx2 [expr {$mx + 21.86 + 3.0}]
 setbox $mx2 $my $mx2 $my
-magic::gencell [kit cap_mim_m3_1] CC2 w 22.361 l 22.361 ccov 20
-set ox1 [expr {$mx + 12.11}] ; set ox2 [expr {$mx2 + 12.11}] ; set oy [expr {$my + 11.38}]
-rect metal3 [expr {$ox1 + 12.0}] [expr {$oy - 8.0}] [expr {$ox2 - 12.0}] [expr {$oy + 8.0}]
-risers [dict create OUT [expr {$ox1 + 11.85}] A1 $ox1 B1 $ox2 INN 8.58 INP 9.58] 3.0 \
-    [dict create OUT [expr {$oy - 5.0}] A1 $oy B1 $oy]
-set AMPW [expr {max($XMAX, $mx2 + 24.22 + 1.5) + 0.5}]
+magic::gencell [kit cap_mim_m3_1] CC2 w 20 l 20 ccov 20
+set ox1 [expr {$mx + 10.2}] ; set ox2 [expr {$mx2 + 10.2}] ; set oy [expr {$my + 10.2}]
+rect metal3 [expr {$mx + 21.75}] [expr {$oy - 8.0}] [expr {$mx2 + 0.11}] [expr {$oy + 8.0}]
+# inputs: the gap's tracks alone, each with a metal4 pad for its port between the pairs; other
+# verticals right of the pairs, clear of the input tracks
+risers [dict create OUT [expr {$mx + 21.6}] A1 $ox1 B1 $ox2 INN 20.6 INP 22.4] 44.0 \
+    [dict create OUT [expr {$oy - 5.0}] A1 $oy B1 $oy INN [expr {$INNY + 0.5}] INP [expr {$INPY + 0.5}]]
+set AMPW [expr {max($XMAX, $mx2 + 21.86 + 1.5) + 0.5}]
 finish_cell $AMPW
 array set AMPVX [array get VX]
 array set AMPTR [array get TRACKS]
@@ -421,11 +527,11 @@ devrow {
     reschain RCN1 50.156 2 SCN VDD
     reschain RSW0 50.156 2 SSW VDD
     res RAN0 24.4 SAN VDD
-    reschain RBT 76.739 3 SBT VDD
+    reschain RBT 52 3 SBT VDD
     # VCP, VCN and VSW resistors
     reschain RCP 221.911 9 XCP VDD
     reschain RCN 180.374 7 XCN VSS
-    reschain RSW 258.255 10 VSW VSS
+    reschain RSW 220 10 VSW VSS
 }
 set BIASW [expr {$XMAX + 0.5}]
 risers {} 3.0 {}

@@ -384,6 +384,17 @@ class Benches(unittest.TestCase):
         # a bent point moves a step on it by its 3 mV
         self.assertAlmostEqual(got["kstep_pred_mv"], 3.0, places=6)
 
+    def test_bufdc_worse_follower_in_either_order(self):
+        vin = [0.3 + 0.01 * k for k in range(73)]
+        bent = lambda size: [v + (size if k == 36 else 0.0) for k, v in enumerate(vin)]
+        for r, s, worst in ((0.003, 0.001, 3.0), (0.001, 0.003, 3.0), (0.0, -0.0015, 1.5)):
+            got = post.bufdc({"v(inr)": vin, "v(outr)": bent(r), "v(ins)": vin, "v(outs)": bent(s)}, VDIG)
+            self.assertAlmostEqual(got["track_max_mv"], worst * (1 - 1 / 73), delta=0.05)
+        with self.assertRaises(MeasureError):
+            post.bufdc({"v(inr)": vin, "v(outr)": vin, "v(ins)": vin}, VDIG)
+        with self.assertRaises(MeasureError):
+            post.bufdc({"v(inr)": vin, "v(outr)": vin, "v(ins)": vin, "v(outs)": vin[:40]}, VDIG)
+
     def test_step_error_finds_the_kink_in_either_follower(self):
         vin = [0.3 + 0.001 * k for k in range(721)]
         # a 3% slope in S from 0.60 V above VREF

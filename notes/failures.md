@@ -160,6 +160,68 @@ Short notes, one a failure, in the order met. Figures are from schematic runs at
   anti-blooming clamp on IN (a device from VREF that holds IN within about 0.2 V of VREF once the
   CTIA clips), not built.
 
+## Followers that keep offsets as offsets (the follower redesign)
+
+Each attempt on the schematic: bufdc with 30 fixed-seed samples at tt, 1.71 V (`signoff sim ...
+bufdc --samples 30 --schematic --at vdd=1.71`), mean plus three sigma of kstep_pred_mv and track_mv;
+the follower's own input capacitance from an .ac design deck (not kept: one follower, its input
+driven at five levels, tt and ss_cold); readgain, buffer_loop and a step design deck (one
+follower, a 2 pF hold read through 5 kOhm, 0.62 V, 3 pF line; settling to 1 mV) where named.
+Before: kstep_pred 0.144 nominal, 0.75 mean plus three sigma (max 1.46), track 2.5 (max 3.9),
+offsets sigma 7.4 to 7.8 mV; follower input 4 to 12 fF; step at ss_cold 122.6 ns.
+
+- **The mismatch came mostly from the summing stage's narrow poly, not only from the pairs.** The
+  kit's mismatch (the combined models that signoff reads): lvt PMOS 10.9 mV um, native 1.37 x 6 =
+  8.2 mV um, lvt NMOS 5.5 mV um, res_high_po 2.06 %um on the body plus 6.3 %/sqrt(w) on each head.
+  The 0.35 um wide degeneration resistors of the top sources and the bottom mirror (9.4 and
+  5 kOhm) match to about 2 and 3 %, about 5 mV at the input. Attempt 1: those resistors 1.41 and
+  2.85 um wide at the same values; PMOS pair two units W 20 L 2 a side with 2.1 kOhm source
+  resistors (slew), native two units W 12, tail 46 uA, native tail half: kstep_pred 0.49,
+  track 1.07, offsets sigma 1.9 and 2.6 mV. But the input capacitance was 55 to 175 fF (readgain
+  g_min 0.934 at tt, against 0.970): where the current switch holds VT, the PMOS pair's gate
+  capacitance is no longer bootstrapped by its source and well.
+- **Attempt 2: the pair's well on a replica follower of INP (VW) and 10 kOhm in the switch**
+  (VT follows further into the handover): 40 to 90 fF with the PMOS at WL 40 a side; still far
+  over. The well follower runs out of headroom near the top of the range.
+- **The pairs' share of the spread, measured:** with the kit's mult parameter (which scales only
+  the mismatch in these models) at 10^6 on one group at a time, PMOS pair WL 12 and native WL 14.4
+  a side: kstep_pred sigma 0.116 with everything, 0.079 without the PMOS pair's mismatch, 0.096
+  without the native's, 0.060 without both, 0.017 without any of the follower's own devices. So
+  the pairs carry about 0.10 of the sigma and the summing stage, cascodes, output stage and switch
+  0.06 together, none of them alone; area in the pairs helps less than Pelgrom alone says, and the
+  input capacitance bounds it (PMOS WL 24 a side: kstep 0.47, 46 to 64 fF; WL 12: 0.56, 22 to
+  34 fF; VSW from 220 to 340 um of poly moved kstep only between 0.49 and 0.57).
+- **Attempt 3: PMOS two units W 6 L 1.5 a side (WL 18), native two units W 12 (WL 21.6), VSW
+  lower:** kstep_pred 0.447 at 1.71 V and 0.448 at 1.8 V, track 0.96, input 31 to 48 fF, readgain
+  g_min 0.974 at ff_hot. But the step at ss_cold settled in 132 ns against 123 before: with the
+  native tail at half the PMOS tail, the native side slewed at 11.5 V/us, and the read passes into
+  the native pair on its way up.
+- **Attempt 4: native tail 1:1 with 6 kOhm source resistors (native gm equal to the PMOS pair's), Miller
+  caps 2 x 0.8 pF, tail and top sources 36 uA (22 V/us on both sides).** kstep_pred 0.461 at
+  1.71 V and 0.482 at 1.8 V (max 0.36 and 0.39), track 1.17 and 1.24, offsets sigma 2.7 and
+  2.8 mV; readgain g_min 0.979 (tt), 0.980 (ss_cold), 0.974 (ff_hot); step 76 ns at tt and
+  122 ns at ss_cold. Phase margin at ss, -40 C, res and cap low was 49.8 deg with the 8 kOhm
+  nulling resistors; 12 kOhm gave 59.7 deg but slowed the step at ss_cold to 143 ns (the
+  pole-zero doublet); 8.9 kOhm gives 52.4 deg there and 122 ns.
+  Left in attempt 4: at ff_hot and 1.71 V the nominal offset ran from 11 mV at 0.1 V to 5.3 mV at
+  0.7 V (3.3 mV at VREF before), so kstep_pred read 0.34 mV nominal there and 0.74 mean plus three
+  sigma under mismatch; the top sources' surplus over the native tail is a systematic imbalance
+  that changes as the tail hands over.
+- **Attempt 5: top sources at about 33 uA (6 kOhm, VBT's replica resistor 52 um)**, so the native
+  side slews at 20.5 V/us, clipped at the top sources' current (the PMOS side 22.5 V/us):
+  kstep_pred nominal 0.102 mV at tt and 0.175 at ff_hot; 30 samples, mean plus three sigma
+  0.424 / 0.433 mV at tt (1.71 / 1.8 V), 0.473 at ff_hot and 0.521 at ss_cold (1.71 V), track 1.06;
+  offsets sigma 2.7 mV; step 79 ns at tt, 125 ns at ss_cold, 87 ns at ff_hot; the noise bench's
+  followers' term 203.7 uV, read noise 235.4 uV. Kept.
+- **The extracted pair's input capacitance put read_gain under its limit at ff_hot.** With
+  attempt 4 drawn, readgain on the extracted core at ff_hot gave g_min 0.9686 (cin_ff 64.8 fF, of
+  which the bank's drawn wiring about 6.3 fF and the pair's own wiring about 6.1 fF, against 0.9745
+  on the schematic). Input-device variants on the schematic (readgain g_min at ff_hot; bufdc 30
+  samples at tt, mean plus three sigma of kstep_pred at 1.8 V): native W 12 (attempt 5) 0.9745,
+  0.433 mV; native W 10 0.9762, 0.445 (0.543 at ss_cold, 1.71 V); native W 10 and PMOS W 5 0.9759,
+  0.428; native W 10, L 0.6 0.9781, 0.515 (missed); native W 8 0.9778, 0.464. Fix: native units
+  W 8 (WL 14.4 a side): g_min 0.9718 (cin_ff 58.0 fF) on the extracted core at ff_hot.
+
 ## Buffer pair layout
 
 Figures from `signoff extract` / `signoff run signoff/buffer_pair.toml` and the channel benches
@@ -200,6 +262,20 @@ at tt with the extracted pair.
   plate as wiring: 44.5 fF from OUT to A1 and to B1, on top of the MIM device (the MIM's top plate
   lies between them in silicon). Fix: the generator's contact coverage at a fifth (ccov 20),
   11.3 fF a cap: 111.8 ns, UGF 10.5 MHz, PM 66.4 to 79.1 deg at tt.
+- **The redrawn follower's first cut read 73.7 fF at the input** (readgain cin_ff at ff_hot,
+  extracted). An input vertical crossed the other nets' tracks in the channel between the pair's
+  rows, and each native unit was drawn as two fingers. Fix: one-finger native units, the two
+  rows of each input pair facing each other over a gap that holds only INN and INP, row a's input
+  stubs going up and row b's down (the script stops on an INP stub of row a meeting an INN stub of
+  row b), a metal1 shield on INN under the input tracks: 64.8 fF, then 58.0 with W 8 native units.
+- **met2.2 (metal2 spacing) at the input shield's tap**, found by DRC on the redrawn pair and
+  cleared in the tap's via stack before the pass. Turning a device's bottom gate contact off (botc
+  0) would save about 0.3 fF of input capacitance but moves the device off the centre of its
+  boundary, so it was not used.
+- **The wide snakes' lengths:** the generator's 1.41 and 2.85 um snakes extract as n l + 2.13 -
+  0.93 n and n l + 3.57 - 2.37 n um for n columns, not as the
+  0.35 um snake's n (l + 0.13) - 4.29; with an odd n the two ends land at opposite edges. Fix: even
+  column counts and those formulas in the script's reschain.
 
 ## sample_bank layout
 
