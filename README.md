@@ -23,10 +23,10 @@ IBIAS->[bias: mirror, VREF, PD] --> bias lines                  PD -> every bloc
 
 ## Results
 
-From the CI run of commit 4eb0d15: `bash .ci/run` in a fresh clone with an empty HOME and CI=true,
-on an 8-core machine with nothing else running. It exited 0 in 9 minutes 43 seconds of wall time
-and 52.3 core-minutes of CPU (user 51.0, system 1.3; the budget is 200), and each configuration
-ended `SIGNOFF PASS`: signoff/clear_frame.toml (lock, spec 30 of 30, faults 3 of 3),
+From the CI run of commit c84c376: `bash .ci/run` in a fresh clone with an empty HOME and CI=true,
+on an 8-core machine with nothing else running. It exited 0 in 17 minutes 26 seconds of wall time
+and 99.5 core-minutes of CPU (user 98.0, system 1.5; the budget is 200), and each configuration
+ended `SIGNOFF PASS`: signoff/clear_frame.toml (lock, spec 32 of 32, faults 3 of 3),
 signoff/sample_bank.toml and signoff/buffer_pair.toml (DRC, LVS and each block's own row, and the
 bank's layout fault). In every channel run sample_bank and buffer_pair are extracted from their
 layouts (capacitance only) and the CTIA, reset switch, anti-eclipse guard and bias block are
@@ -34,51 +34,59 @@ schematics with estimated wire loads; "from" says what each figure simulates.
 
 | row | limit | worst over the corners | at | from |
 |---|---|---|---|---|
-| reset_step | <= 0.5 mV | 0.042 mV | tt | channel |
-| settling | <= 180 ns | 128.7 ns | ss_cold | channel |
-| linearity | <= 3.6 mV | 0.309 mV | ff_hot | channel (the model bench's run) |
-| frame_mismatch | sigma <= 3 mV | 0.354 mV | tt, 30 samples | channel |
-| active_power | <= 0.8 mW | 0.676 mW | tt | channel |
-| pd_current | <= 2 uA | 1.67 uA | ff_hot | channel |
-| read_noise | <= 250 uV rms | 202.4 uV | tt | estimate (.noise and kT/C) |
-| fullscale | 0.612 to 0.828 V | 0.623 V | ss_cold | channel |
-| fullscale_tt | 0.684 to 0.756 V | 0.709 V | tt | channel |
-| wake | <= 5 us | 2.64 us | ss_cold | channel |
+| reset_step | <= 0.5 mV | 0.106 mV | ff_hot | channel |
+| settling | <= 180 ns | 129.7 ns | ss_cold | channel |
+| linearity | <= 3.6 mV | 0.614 mV | ff_hot | channel (the model bench's run) |
+| frame_mismatch | sigma <= 3 mV | 0.348 mV | tt, 30 samples | channel |
+| active_power | <= 0.8 mW | 0.716 mW | tt | channel |
+| pd_current | <= 2 uA | 1.72 uA | ff_hot | channel |
+| read_noise | <= 250 uV rms | 234.9 uV | tt | estimate (.noise and kT/C) |
+| fullscale | 0.612 to 0.828 V | 0.616 V | ss_hot | channel |
+| fullscale_tt | 0.684 to 0.756 V | 0.702 V | tt | channel |
+| wake | <= 5 us | 2.63 us | ss_cold | channel |
 | ctia_stability | >= 50 deg | 62.1 deg | ff_hot | CTIA (schematic) |
-| buffer_stability | >= 50 deg | 65.5 deg | ff_hot | followers (extracted) |
-| buffer_follow | <= 1.8 mV | 0.599 mV | ff_hot, 1.71 V | followers (extracted) |
-| model_agreement | <= 7.2 mV | 2.44 mV | ss_hot | model against the channel |
+| buffer_stability | >= 50 deg | 59.5 deg | ff_hot | followers (extracted) |
+| buffer_follow | <= 1.8 mV | 0.393 mV | ff_hot, 1.71 V | followers (extracted) |
+| model_agreement | <= 7.2 mV | 2.54 mV | ss_hot | model against the channel |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | sequencer (Icarus) |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0 violations, slack >= 0 | 0; 0.355 ns; 0.109 ns | slow, fast | sequencer, routed |
 
 The first seven are the specification's binding rows. The stretch rows are printed and missed:
-settling within 120 ns (128.7 ns at ss_cold, 126.6 at ss_hot) and the dynamic range (71.0 dB
-against 72). The project's own rows are all met, among them read_gain over all four hold caps
-(0.984 at ff_hot), reset_step_full (0.131 mV), over_margin (328.9 mV at ss_hot) and over_recover
-(0.091 mV at ff_hot); doc/datasheet.md gives every row at every corner. The planted faults were
-caught in 193 seconds in all: the sequencer reading the pair being written fails logic_bench (743
-failures), the read switch on the other pair fails read_gain (0.49 at every corner), and Cint at
-twice its size fails model_fullscale (0.31 to 0.40 V).
+settling within 120 ns (129.7 ns at ss_cold; met at the other three corners), the dynamic range
+(69.7 dB against 72: the redesigned followers are noisier) and the column offset (4.65 mV sigma
+against 3; 11.2 mV before the redesign). The project's own rows are all met, among them the
+followers' matching over 30 fixed-seed samples at tt, mean plus three sigma: kstep_match 0.486 mV
+(limit 0.5) and follow_match 1.065 mV (limit 1.8); read_gain over all four hold caps (0.9718 at
+ff_hot, limit 0.97), reset_step_full (0.141 mV), over_margin (335.4 mV at ss_hot) and
+over_recover (0.101 mV at ff_hot); doc/datasheet.md gives every row at every corner. The planted
+faults were caught in 292 seconds in all: the sequencer reading the pair being written fails
+logic_bench, the read switch on the other pair fails read_gain, and Cint at twice its size fails
+model_fullscale.
 
 What the sign-off simulated, as CI printed it:
 
 | configuration | bench | runs | frames of 100 us | accepted time points |
 |---|---|---|---|---|
-| clear_frame | darkpair | 30 | 77.4 | 87,608 |
-| clear_frame | kstep | 4 | 50.3 | 59,646 |
-| clear_frame | overload | 4 | 38.3 | 46,227 |
-| clear_frame | model | 4 | 34.3 | 222,923 |
-| clear_frame | frames | 4 | 14.3 | 16,492 |
-| clear_frame | bufdc | 4 | 6.6 | 3,324 |
-| clear_frame | model_fs | 4 | 3.6 | 182,540 |
-| clear_frame | readgain | 4 | 2.1 | 25,663 |
-| clear_frame | wake | 4 | 1.4 | 2,656 |
-| clear_frame | pdown | 1 | 0.3 | 632 |
+| clear_frame | darkpair | 30 | 77.4 | 87,264 |
+| clear_frame | kstep | 4 | 50.3 | 59,641 |
+| clear_frame | overload | 4 | 38.3 | 46,246 |
+| clear_frame | model | 4 | 34.3 | 222,947 |
+| clear_frame | frames | 4 | 14.3 | 16,433 |
+| clear_frame | bufdc | 64 | 105.0 | 53,184 |
+| clear_frame | model_fs | 4 | 3.6 | 182,595 |
+| clear_frame | readgain | 4 | 2.1 | 25,712 |
+| clear_frame | wake | 4 | 1.4 | 2,632 |
+| clear_frame | pdown | 1 | 0.3 | 634 |
 | clear_frame | eclipse_trip | 4 | 0 | 72,273 |
 | clear_frame | ctia_loop, buffer_loop, noise, logic, flow | 11 | 0 | 0 |
 | sample_bank | bank_hold | 3 | 0 | 98,919 |
 | buffer_pair | buffer_loop | 3 | 0 | 0 |
-| all | | 84 | 228.7 | 818,903 |
+| all | | 144 | 327.1 | 868,480 |
+
+The CPU time nearly doubled from the CI run of 4eb0d15 (52.3 core-minutes): bufdc now runs 64 times (its
+30 mismatch samples at two supplies besides the four corners) and the redrawn follower pair extracts to about 2,400 fF of wiring in 872
+capacitors, which every channel run carries; ngspice's own elapsed times in this run were about
+18 minutes for darkpair, 13 for kstep, 7 for overload and 6 for bufdc.
 
 The model benches' points are mostly their block runs (the CTIA's ramp, the read path and the
 guard, with maximum steps of 20, 10 and 2 ns), which the channel's long steps do not reach.
@@ -111,7 +119,7 @@ bufdc-mismatch` (notes/bufdc_mismatch.txt).
 | reset_switch | cells/reset_switch.spice | lvt NMOS across Cint with a half-width series dummy on IN |
 | eclipse | cells/eclipse.spice | the anti-eclipse guard: a comparator on VC against VREF + 0.1 V that stops the reset sample of an overloaded frame |
 | sample_bank | cells/sample_bank.spice, layout/sample_bank.tcl (drawn) | four 2 pF MIM hold caps in a common centroid with a dummy ring, lvt transmission gates, a 49 kOhm tracking filter, a pair isolation gate for each pair |
-| buffer_pair | cells/buffer_pair.spice, layout/buffer_pair.tcl (drawn) | two identical followers with lvt PMOS and native NMOS input pairs, folded-cascode summing and a class-AB output, drawn once and placed mirrored |
+| buffer_pair | cells/buffer_pair.spice, layout/buffer_pair.tcl (drawn) | two identical followers with lvt PMOS and native NMOS input pairs (degenerated, handed over at constant gm by a current switch, the PMOS pair's well on a replica follower of its input), folded-cascode summing on wide poly resistors and a class-AB output, drawn once and placed mirrored; doc/followers.md gives the reasons |
 | bias | cells/bias.spice | the 10 uA reference mirrored to the blocks, VREF from 22.5 uA into a poly resistor with a 20 pF bypass, power-down |
 | clear_frame | cells/clear_frame.spice | the top: the macro's pins and the feedback wires |
 | sequencer | rtl/sequencer.sv | synthesisable SystemVerilog: frame timing, wake-up, power-down; co-simulated in every channel bench |
@@ -147,52 +155,60 @@ notes/failures.md says why that is harmless here and what would stop it.
 
 ## Crossings and mismatch
 
-`make crossings` at commit 7e23656 (doc/crossings.md, core extracted) ran every block's shortest
+`make crossings` at commit 8d59d90 (doc/crossings.md, core extracted) ran every block's shortest
 bench at ss -40 C res/cap low, ff 85 C 1.71 V and tt with res/cap low and high, without a time
-reversal. Every binding and project row that those benches carry is met there; the nearest are
-buffer_stability (53.5 deg at ss -40 C res/cap low) and ctia_int_bw (0.632 MHz at ff 85 C 1.71 V).
-The stretch settling is missed at tt res/cap high (120.9 ns), and fullscale_tt's band, which the
-specification sets at tt, does not apply at the crossings, where fullscale stays within its band.
+reversal. Every binding and project row that those benches carry is met there but kstep_match
+(below); the nearest are buffer_stability (52.9 deg at ss -40 C res/cap low), read_gain (0.9715
+at ff 85 C 1.71 V) and ctia_int_bw (0.632 MHz at ff 85 C 1.71 V). The stretch settling is met at
+all four (at most 114.2 ns); dynamic_range is missed at all four (68.0 to 70.3 dB), and
+fullscale_tt's band, which the specification sets at tt, does not apply at the crossings, where
+fullscale stays within its band.
 
-The mismatch sweep (doc/mismatch.md, 30 fixed-seed samples at tt, core extracted, runs on 3f45cf1
-and ccf21af) found linearity within its 3.6 mV in every sample (worst 2.18 mV) but the reset-step
-rejection over 0.5 mV in 8 of 30 samples (worst 1.14 mV). The cause is the followers' handover from
-the PMOS to the native pair, which spreads over the whole input range and turns each follower's
-pair-to-pair offset difference into a gain error of about 0.13 % a mV; `make bufdc-mismatch`
-(notes/bufdc_mismatch.txt, commit f01dfab) shows it on the followers alone. It is not mended and
-stays in signoff/pending.
+The followers were redesigned so that their offsets stay offsets (doc/followers.md). The
+mismatch sweep (`make mismatch` at 8d59d90, doc/mismatch.md, 30 fixed-seed samples at tt, core
+extracted) finds the reset-step rejection within 0.5 mV in every sample (worst 0.195 mV; mean plus
+three sigma of each sample's worst 0.234 mV; 1.14 mV worst with the old followers) and linearity
+within 3.6 mV (worst 0.748 mV). `make bufdc-mismatch` (notes/bufdc_mismatch.txt, same commit)
+gives the followers alone: kstep_pred mean plus three sigma 0.474 and 0.486 mV at 1.71 and 1.8 V,
+the worse follower's track 1.06 mV, follower offsets sigma 2.7 and 3.1 mV. Away from tt, bufdc's
+kstep_pred under mismatch reaches 0.52 to 0.57 mV at ss_cold and two crossings (listed in
+signoff/pending).
 
 ## The drawn core
 
 The sample bank and the follower pair are drawn by short Magic Tcl scripts that place the kit's
 device generators and write each wire; each has a configuration of kind analog (DRC in both decks,
 LVS, one row on the block alone), and the channel simulates their extracted netlists, capacitance
-only. From the CI run of bd2f735:
+only. From the CI run of c84c376 (the bank's wiring figures from the CI run of bd2f735; the bank is
+unchanged since):
 
 | block | area | wiring | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|
 | sample_bank | 184.4 x 153.9 um (28,385 um^2) | each hold net 246 to 249 fF, within 2.7 fF of the others | 0, 0 | match |
-| buffer_pair | 191.9 x 123.3 um (23,652 um^2) | 1,690 fF in all | 0, 0 | match |
+| buffer_pair | 234.3 x 161.3 um (37,786 um^2) | 2,389 fF in all | 0, 0 | match |
 
 The sixteen 0.5 pF units sit in a 4 x 4 common centroid (rows ABCD, CDAB, BADC, DCBA) inside a ring
 of 20 dummies, each hold net on its own metal4 line between VSS shields; the follower is drawn once
-and placed twice, mirrored, with ABBA input pairs and mirrors. doc/sample_bank.md gives the bank's
+and placed twice, mirrored; each input pair is a two-row cross-coupled common centroid with end
+dummies (INN and INP alone in the gap between its rows, under a shield on INN), and the summing
+stage's mirrors and sources are 1-2-2-1 units. doc/sample_bank.md gives the bank's
 figures in full; the PNGs are doc/sample_bank.png and doc/buffer_pair.png. Resistance is not
 extracted: one read run with it had not finished after 30 minutes.
 
 ## Headroom at ss_cold, 1.71 V
 
 From benches/headroom.sp (`make headroom`, schematic, one run, DC sweeps in 50 mV steps at commit
-7edb8f6), the input range where each pair and switch conducts; the signal runs from VREF (0.31 V)
+8d59d90), the input range where each pair and switch conducts; the signal runs from VREF (0.31 V)
 to VREF + 0.72 V, with margin to VREF + 0.85 V.
 
 | pair or switch | conducts from | to | measure |
 |---|---|---|---|
-| follower PMOS (lvt) input pair | 0 V | 0.83 V | carries at least 10% of its 34 uA tail |
-| follower native NMOS (nfet_03v3_nvt) input pair | 0.50 V | beyond 1.40 V (end of sweep) | carries at least 10% of the tail |
-| follower S, both pairs together | 0.05 V | beyond 1.40 V | output within 1.1 mV of its input |
+| follower PMOS (lvt) input pair | 0 V | 0.77 V | carries at least 10% of its 35 uA tail |
+| follower native NMOS (nfet_03v3_nvt) input pair | 0.26 V | beyond 1.40 V (end of sweep) | carries at least 10% of the tail |
+| follower S, both pairs together | 0 V | beyond 1.40 V | output within 0.8 mV of its input |
 | CTIA PMOS (lvt) input pair, at its input common mode (the VREF pin) | 0.05 V | 0.89 V | VC - VREF within 1 mV in reset |
 | sample, read and precharge transmission gates | 0 V | beyond 1.50 V | on-resistance at most 12.5 kOhm (peak at 0.9 V) against 20 kOhm |
 
-The followers' pairs carry equal currents near 0.63 V, about VREF + 0.32 V, close to mid-scale,
-which design review R9 asks to avoid; it is listed in signoff/pending.
+The followers' pairs carry equal currents near 0.53 V, about VREF + 0.22 V: the handover slides
+over the whole range by design, the two pairs' gm made about equal by their source resistors, so
+that the summing stage's mismatch stays nearly an offset; what it leaves under mismatch is in "Crossings and mismatch" above.

@@ -35,9 +35,12 @@ Split of the first cut's 273 uV: the folded-cascode summing stage's bottom mirro
 
 Final: attempt 2 with 8 kOhm nulling resistors and the lvt output NMOS: 166.8 uV, read settles in
 112 ns at tt, the pair draws 255 to 287 uA over the input range. Its slew fell to about 16 V/us
-(the architecture's target is 20 V/us; the settling rows are met): listed in signoff/pending.
+(the architecture's target is 20 V/us; the settling rows are met): then listed in signoff/pending.
+The followers were later redesigned for matching and slew (doc/followers.md): 22.5 and 20.5 V/us,
+the slew row left the list, and their noise rose to about 205 uV (0.8 pF Miller caps, a lower
+input gm).
 
 ## Result
 
 read_noise_uv = sqrt(118.3^2 + 166.8^2) = 204.5 uV at tt (signoff sim, schematic), against 250.
-The CI run's figure is in the README.
+With the redesigned followers the CI run of c84c376 gives 234.9 uV (README, "Results").

@@ -20,7 +20,7 @@ cases are in doc/design_review.rst.
 | R6 wake-up and VREF | wake runs the real sequence from power-down to 30 us (row wake); the sequencer's wake-up state holds RST, PRE and all four SH lines high, no ST in frame 1; VREF from a 22.5 uA leg into a poly resistor with 20 pF, its mirror filtered and bypassed for 3.3 us after PD falls; project rows wake_vc and first_frame (second review, case 1) | met in the CI run: wake 1.75 to 2.67 us from a power-down operating point; wake_vc at most 0.027 mV; first_frame at most 0.029 mV |
 | R7 noise operating point | benches/noise.py prints the operating point it used (vc_op_mv) and fails beyond 50 mV; CTIA term CDS-weighted, followers' term unweighted from 1 kHz | met at tt in the CI run, estimate with the core extracted: 202.4 uV (vc_op_mv about 5 mV) |
 | R8 a bright spot reads dark | the bench detector has its forward diode; the anti-eclipse guard (cells/eclipse.spice) stops the reset sample of an overloaded frame; the overload bench at 1200, 2.4, 5 and 120 nA (project row over_margin >= 0 mV at every corner) | met in the CI run at every corner: over_margin 329 mV at worst (ss_hot); the overload frames read 0.95 to 1.24 V; in_min_v -0.45 to -0.22 V (notes/failures.md) |
-| R9 crossover offset under mismatch | `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md; `make bufdc-mismatch`: the followers alone, 30 samples (notes/bufdc_mismatch.txt); a design-time deck with a 5 mV offset on one gate at a time (notes/failures.md) | not met as R9 asks: the handover from the PMOS to the native pair slides across the whole input range rather than overlapping away from the reset level and mid-scale, so each follower's pair-to-pair offset becomes a gain error (about 0.13 % a mV). linearity met in all 30 samples (worst 2.18 mV); reset-step rejection missed in 8 of 30 samples (worst 1.14 mV); three attempts at larger input pairs (schematic) took the predicted spread down by about a third at three times the input capacitance: listed (reset_step_mismatch, handover_midscale, buffer_follow_mismatch) |
+| R9 crossover offset under mismatch | `make mismatch`: linearity and kstep with 30 fixed-seed samples at tt, recorded in doc/mismatch.md; `make bufdc-mismatch`: the followers alone, 30 samples (notes/bufdc_mismatch.txt); the followers redesigned (R19) | met under mismatch at tt, not as R9 first asked: the handover still slides across the whole input range, but with the pairs' gm made equal and the summing stage matched the offsets stay offsets: make mismatch at 8d59d90 finds kstep within 0.5 mV in all 30 samples (worst 0.195 mV) and linearity worst 0.748 mV; the old followers missed kstep in 8 of 30 (worst 1.14 mV); reset_step_mismatch, handover_midscale and buffer_follow_mismatch left the list |
 | R10 phase margin at one level only | buffer_loop at VREF, +0.36 and +0.72 V for each follower (row buffer_stability; on the extracted pair also row buffer_pm of signoff/buffer_pair.toml); ctia_loop in reset with 4 and 8 pF and integrating with 2 pF (row ctia_stability) | met in the CI run: buffer_stability at least 65.5 deg (ff_hot, extracted); ctia_stability at least 62.1 deg (ff_hot); at the crossing ss, -40 C, res/cap low, buffer_loop gives 53.5 deg (doc/crossings.md) |
 | R11 CI time | only the nodes a figure needs are saved; mismatch samples at tt only; CI prints each bench's runs, simulated frames and accepted time points (tools/frames_simulated.py), the minutes the sign-off runs took and the whole run's wall and CPU time | met with R18: the CI run took 9.7 minutes and 52.3 core-minutes (84 bench runs, 228.7 frames, 818,903 accepted time points) |
 | R12 overload corrupts the frame being read | the CTIA limits VC to about VDD - 0.35 V (cells/ctia.spice); each pair's sample switches sit behind a pair isolation gate, held at VREF while the pair is held (cells/sample_bank.spice, drawn); the overload bench reads the 0.6 nA frame read during the 1200 nA frame and the 0.6 nA frames after overloads against the first (project row over_recover <= 1 mV at every corner) | met in the CI run at every corner: over_recover at most 0.093 mV (ff_hot); before pair isolation, with the VC limit alone at VDD - 0.25 V, the reading during the overload was 15.6 mV off at ff_hot (schematic, notes/failures.md) |
@@ -30,11 +30,11 @@ cases are in doc/design_review.rst.
 | R16 loop benches must break the loop at a port | buffer_pair's FBR and FBS and ctia's INN are ports, wired in cells/clear_frame.spice; ctia_loop and buffer_loop instantiate the cells as signoff supplies them | met: on the schematic at tt ctia_loop gives 78.49 dB and 0.800 MHz (signoff sim, one run), as before; the CI run judged both loop benches with buffer_pair extracted |
 | R17 overload transients outside the co-simulation guard | benches/channel.inc since R18: d_cosim never cuts an analog step (its output delay, 401 ns, exceeds the 400 ns maximum step), and a lead copy of the sequencer starts the 40 ns breakpoint guard before every output edge, so no retried step can land behind Icarus; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run or at the four crossings (doc/crossings.md, commit 7e23656); the earlier guard's windows after RST's edges, the comparator and the latch are gone with the cause |
 | R18 the sign-off is too slow for the design to grow | the lock's moved figures (settling and active power from frames, linearity from the model bench: read, power and linearity left CI); kstep runs mid and full scale in one deck; the faults on short benches (R22); the channel decks' long steps (R17); CI prints runs, frames, accepted points and the run's time | met: the CI run took 9.7 minutes side by side on 8 cores and 52.3 core-minutes of CPU against the 200 core-minute budget (704 core-minutes and 119 minutes in the re-run of b890683); every row, corner and sample count kept; notes/failures.md compares the channel's figures at tt before and after |
-| R19 the followers turn their offsets into gain errors | bufdc with 30 samples in CI and kstep with 30 samples recorded (make mismatch, make bufdc-mismatch), on a redesigned follower | not yet done: the follower redesign is what will show it; today's records (doc/mismatch.md, notes/bufdc_mismatch.txt) show the miss (listed: reset_step_mismatch, buffer_follow_mismatch, handover_midscale) |
-| R20 a native pair in weak inversion cannot slew | SR = 4 pi GBW / (gm/Id) >= 20 V/us chosen for the new input stage, settling at ss_cold on the schematic | not yet done: the follower redesign is what will show it; today's followers slew at about 16 V/us (buffer_slew, listed) |
-| R21 the range's bottom belongs to the ss -40 C res-low crossing; the read gain caps the native width | the new follower's range from about 0.18 V at that crossing, Cin within its share of 62 fF | not yet done: the follower redesign is what will show it; today read_gain is 0.984 to 0.988 (Cin 24.8 to 31.8 fF) |
+| R19 the followers turn their offsets into gain errors | the follower redesigned (doc/followers.md): both pairs degenerated to equal gm, wide-poly summing resistors, top sources matched to the native tail; row kstep_match (bufdc's kstep_pred, 30 samples, mean plus three sigma, 1.71 and 1.8 V) and row follow_match (the worse follower's track, 1.71 V) in CI; `make mismatch` and `make bufdc-mismatch` recorded at 8d59d90 | met at tt: kstep_match 0.486 mV and follow_match 1.065 mV in the CI run of c84c376; kstep under mismatch worst 0.195 mV and linearity worst 0.748 mV in all 30 samples (doc/mismatch.md); missed away from tt, at ss_cold (0.574 mV, schematic) and two crossings (0.52 to 0.54 mV): listed (kstep_match_corners); column offset 4.65 mV sigma against the 3 mV stretch: listed |
+| R20 a native pair in weak inversion cannot slew | both pairs degenerated to gm/Id about 6 per V at 18 uA; tail 36 uA and the native tail 1:1 with it, top sources at 33 uA; 2 x 0.8 pF Miller caps: 22.5 V/us on the PMOS side and 20.5 on the native side; settling at ss_cold on the schematic before drawing (notes/failures.md) | met for slew (buffer_slew left the list); settling 129.7 ns at ss_cold in the CI run of c84c376 against the locked 180 (the 120 ns stretch is missed there, met at the other corners and the four crossings: listed) |
+| R21 the range's bottom belongs to the ss -40 C res-low crossing; the read gain caps the native width | bufdc, readgain and frames at that crossing (`make crossings` at 8d59d90); the native units cut from W 12 to W 8 for the extracted read gain | met: at the crossing buffer_follow 0.09 mV and kstep_pred 0.06 mV over bufdc's sweep from VREF (about 0.23 V there) up, and at ss_cold the follower stays within 0.8 mV of its input from 0 V (headroom bench, schematic, 8d59d90); read_gain 0.9718 at ff_hot in the CI run of c84c376 and 0.9715 at the ff 85 C 1.71 V crossing (limit 0.97: Cin about 58 fF with the bank's wiring, within the 62 fF) |
 | R22 the read-switch fault cannot fail readgain | readgain samples each hold cap at levels unlike the others' and reads all four through ST1 and ST2 (g_min over all four); the fault fails read_gain | met in the CI run: read_gain 0.984 to 0.988 on the good bank, 0.487 to 0.490 with the fault at every corner; the three faults took 193 seconds in all (28 minutes before) |
-| R23 the CI mismatch gate reads lower than kstep itself | a CI row on bufdc's kstep_pred over 30 samples, and the pending row kept until the recorded 30-sample kstep meets 0.5 mV at its mean plus three sigma | not yet done: the follower redesign is what will show it |
+| R23 the CI mismatch gate reads lower than kstep itself | the CI row kstep_match on bufdc, and the pending row kept until `make mismatch` met | met: make mismatch at 8d59d90 reads kstep at most 0.195 mV (mean plus three sigma of each sample's worst 0.234 mV) while kstep_pred reads 0.486 mV; on the new followers the CI gate reads higher than kstep, and reset_step_mismatch left the list |
 | R24 Cc stacked in one footprint shorts the nulling node | the m4 MIM flipped in cells/ctia.spice and ctia_loop rerun, then the CTIA drawn | not yet done: the drawn CTIA is what will show it; cells/ctia.spice still has both Cc MIMs with their bottom plates on OUT |
 
 ## The issue "Corners and mismatch closed, overload handled, then the core drawn and extracted"
@@ -75,3 +75,14 @@ cases are in doc/design_review.rst.
 | 6. the house style | cells, benches, layout, rtl, model, flow, tools, tests and the configurations: no summarising headers or ruled lines, short labels, size reasons beside the devices; comments only (a checker compared each file with its comments stripped; the drawn blocks' GDS and their LVS unchanged; the fault patches regenerated with the same slips) | done |
 | 7. documents | README opens with the IP, its diagram and its results from the CI run; the datasheet's table and curves again, its modes' figures with their runs; R18 to R24 here | done |
 | 8. CI | `bash .ci/run` in a fresh clone with an empty HOME | done: green, 52.3 core-minutes |
+
+## The issue "Followers that keep their offsets as offsets"
+
+| part | what was built or run | where it stands |
+|---|---|---|
+| 1. the follower redesigned | the handover kept (one pair alone does not reach the range at ss_cold: doc/followers.md), its gain error cut: degenerated pairs of equal gm, wide-poly summing resistors, top sources matched to the native tail; six attempts on the schematic with bufdc's 30 samples and the step at ss_cold, each in notes/failures.md | met at tt; kstep_pred's mean plus three sigma is missed at ss_cold and two crossings (listed); each follower's pair difference is about 4.7 mV sigma by estimate against 2.5 (listed) |
+| 2. rows | kstep_match, follow_match (on bufdc's track_max_mv, the worse follower, with its tests), column_offset as a stretch row at 3 mV; make mismatch and make bufdc-mismatch recorded at 8d59d90 | kstep_match and follow_match met in CI; column_offset 4.65 mV, missed (stretch, listed); reset_step_mismatch, buffer_follow_mismatch and handover_midscale left the list on the records |
+| 3. the pair redrawn | layout/buffer_pair.tcl: each input pair a two-row cross-coupled common centroid with end dummies, the summing stage's mirrors and sources in 1-2-2-1 units, one follower drawn once and placed mirrored; doc/buffer_pair.png | met in the CI run of c84c376: DRC clean, LVS matched, buffer_pm 59.5 to 83.1 deg, bufdc's rows met on the extracted pair |
+| 4. every row at every corner | CI at every corner; `make crossings` at 8d59d90 (doc/crossings.md); read noise, settling and dynamic range printed | buffer_slew met and removed; settling_stretch, dynamic_range and pd_budget stay with their new figures |
+| 5. documents | datasheet table from the CI run of c84c376, its curves from make datasheet-plots at 8d59d90; the followers' power, noise and area in the datasheet; README's results; R19 to R23 here | done |
+| 6. CI | `bash .ci/run` in a fresh clone with an empty HOME | done: green, 17.4 minutes and 99.5 core-minutes |
