@@ -97,7 +97,7 @@ XS2 NSW VSW SW2 VT sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 * 10 kOhm a side: VT keeps following over the handover, which slides over the whole range
 XRSW1 VT SW1 VSS sky130_fd_pr__res_high_po w=0.35 l=9
 XRSW2 VT SW2 VSS sky130_fd_pr__res_high_po w=0.35 l=9
-* switch current mirror, 1:1 into the NMOS tail: the native side slews at the same 22 V/us
+* switch current mirror, 1:1 into the NMOS tail: the native side gets the whole tail
 XSD NSW NSW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * nmos tail, low Vdsat
 XTN VTN NSW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -107,7 +107,7 @@ XN1A TL INN SN1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.
 XN1B TL INN SN1 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN2A TR INP SN2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN2B TR INP SN2 VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 6 kOhm a side: native gm 110 uS at 18 uA, the pmos pair's
+* 6 kOhm a side: native gm about 110 uS at 18 uA, near the pmos pair's
 XRN1 SN1 VTN VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 XRN2 SN2 VTN VSS sky130_fd_pr__res_high_po w=1.41 l=24.8
 * folded-cascode summing stage
