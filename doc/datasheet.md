@@ -276,7 +276,8 @@ on the new followers). What is not met, from signoff/pending (each with its figu
   3.6 mV (worst 0.748 mV; doc/mismatch.md).
 - **Targets of the architecture that no row judges**: the reset switch's leakage (1.6 pA at ff_hot
   against 1 pA), the CTIA's open-loop gain (78.5 dB at tt, 71.3 dB at ff_hot against 80 dB), the
-  followers' noise (about 205 uV against 120), each follower's pair-to-pair offset difference
+  followers' noise (about 205 uV against 120), the followers' supply current (271 uA with their
+  bias against 260), each follower's pair-to-pair offset difference
   (about 4.7 mV sigma by estimate against 2.5), the power-down budget (1.72 uA at ff_hot against
   1 uA; the row's 2 uA is met).
 - **Sequencer**: en and rst_n have no synchroniser (drive them synchronous to clk); the flow's slacks
