@@ -158,8 +158,8 @@ folded-cascode summing stage on wide poly resistors, a class-AB output on the 3 
 | figure | value | from |
 |---|---|---|
 | supply current, both followers and their bias, inputs at VREF | 271 uA (0.49 mW at 1.8 V) | extracted pair, an op run at tt on c84c376's netlists (the architecture's budget is 130 uA a follower) |
-| followers' noise, OUTS - OUTR from 1 kHz | 205 uV rms | noise bench, tt, make datasheet-plots at 8d59d90 (estimate) |
-| slew, PMOS / native side | 22.5 / 20.5 V/us | tail and top-source currents over the Miller cap (design) |
+| followers' noise, OUTS - OUTR from 1 kHz | 205 uV rms | estimate: noise bench at tt on the extracted pair, make datasheet-plots at 8d59d90 |
+| slew, PMOS / native side | 22.5 / 20.5 V/us | schematic: the tail's and the top sources' currents over the Miller cap, from the design-time runs of attempt 5 (notes/failures.md) |
 | phase margin on 3 pF, lowest | 59.5 deg (ff_hot), 52.9 deg at the ss -40 C res/cap low crossing | buffer_pm in the CI run of c84c376; make crossings at 8d59d90 |
 | matching, 30 fixed-seed samples at tt, mean plus three sigma | kstep_pred 0.486 mV, the worse follower's track 1.065 mV, offsets sigma 2.7 and 3.1 mV | bufdc, CI run of c84c376 and make bufdc-mismatch at 8d59d90 |
 | read gain with the bank, lowest | 0.9718 (ff_hot) | readgain, CI run of c84c376 |
