@@ -19,13 +19,18 @@ build/rtl/sequencer.vvp: $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -s sequencer_cosim -o $@ $(RTL)
 
-layout: $(GDS)
+layout: $(GDS) build/layout/clear_frame.lef
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
+
+# the macro reads its blocks' GDS and writes its LEF beside its own
+build/layout/clear_frame.gds: $(filter-out build/layout/clear_frame.gds,$(GDS))
+build/layout/clear_frame.lef: build/layout/clear_frame.gds
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 layout-png: $(PNGS)
 

@@ -7,9 +7,6 @@ XI1N PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * second inverter: three pull-down gates, minimum sizes
 XI2P PDD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2N PDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire loads
-CWPDB PDB VSS 3f
-CWPDD PDD VSS 3f
 
 * reference input
 * switch W = 4: 10 mV at 10 uA, outside the diode's gate-drain loop
@@ -22,8 +19,6 @@ XN0C NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 XN0D NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pd: gate line to VSS
 XPDN NG PDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire load
-CWNG NG VSS 10f
 
 * nmos outputs
 * BIASC: 2 units = 5 uA
@@ -54,8 +49,6 @@ XP8 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XP9 VREF PGF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pd: gate line to VDD
 XPUP PG PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire load
-CWPG PG VSS 8f
 
 * noise filter
 * XRF, lvt at Vds = 0 with CF: R_f = (Ut / 50 nA) x 1500, about 0.6 GOhm, tau 1.7 ms on
@@ -74,7 +67,6 @@ XCF PGF VDD sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * fast-settle bypass, on in PD and 3.3 us after; minimum sizes: 0.1 mV of kick on 2.8 pF
 XFSN PGF FS PG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFSP PGF FSG PG VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-CWPGF PGF VSS 6f
 
 * fast-settle one-shot
 * XTDN 0.42/8 on NG, about 0.15 uA: 0.58 pF x 0.9 V / 0.15 uA = 3.3 us, no static current
@@ -108,7 +100,5 @@ XM10 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XM11 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * pd: VREF to VSS; L = 0.5: pA of off-leakage
 XPDV VREF PDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load
-CWVR VREF VSS 10f
 
 .ends bias

@@ -5,10 +5,4 @@ xrst IN VC RST VDD VSS reset_switch
 xecl VC VREF RST SH1R SH2R SH1RG SH2RG BIASC PD VDD VSS eclipse
 xbank VC VREF SH1RG SH1S SH2RG SH2S ST1 ST2 PRE BINR BINS PD VDD VSS sample_bank
 xbuf BINR BINS OUTR OUTS OUTR OUTS BIASB PD VDD VSS buffer_pair
-* estimated wire loads between the blocks
-Cwvc VC VSS 30f
-Cwin IN VSS 10f
-Cwvref VREF VSS 40f
-Cwbc BIASC VSS 20f
-Cwbb BIASB VSS 20f
 .ends clear_frame

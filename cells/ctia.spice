@@ -29,10 +29,22 @@ XMN4 X2 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=29 l=8 ad=8.41 as=8.41 pd=58.58
 * tracks the mirror's (VC - VREF within 1.5 mV); L = 5 for gain at Vds 0.3 V
 XMN6 OUT X2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* miller compensation: Cc 16.3 pF (noise kT/(beta Cc)), two 8.2 pF MIMs stacked, 64 x 64 um,
-* bottom plates on OUT; Rz 3.4 kOhm (1.41 x 14 um): zero near the output pole
-XCC CCM OUT sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XCC2 CCM OUT sky130_fd_pr__cap_mim_m3_2 w=64 l=64
+* miller compensation: Cc 16.4 pF (noise kT/(beta Cc)) in 3 x 2 stacked units of 2.74 pF, one
+* footprint each; m3 MIM 26.1 um, bottom plate on OUT; m4 MIM flipped (top on OUT), 25.9 um to
+* clear the m3 MIM's end contact: the shared metal4 is CCM; Rz 3.4 kOhm (1.41 x 14 um): zero
+* near the output pole
+XCC1 CCM OUT sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+XCC2 CCM OUT sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+XCC3 CCM OUT sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+XCC4 CCM OUT sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+XCC5 CCM OUT sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+XCC6 CCM OUT sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+XCD1 OUT CCM sky130_fd_pr__cap_mim_m3_2 w=25.9 l=25.9
+XCD2 OUT CCM sky130_fd_pr__cap_mim_m3_2 w=25.9 l=25.9
+XCD3 OUT CCM sky130_fd_pr__cap_mim_m3_2 w=25.9 l=25.9
+XCD4 OUT CCM sky130_fd_pr__cap_mim_m3_2 w=25.9 l=25.9
+XCD5 OUT CCM sky130_fd_pr__cap_mim_m3_2 w=25.9 l=25.9
+XCD6 OUT CCM sky130_fd_pr__cap_mim_m3_2 w=25.9 l=25.9
 XRZ X2 CCM VSS sky130_fd_pr__res_high_po w=1.41 l=14
 
 * power-down switches
@@ -52,15 +64,12 @@ XRCL VDD SCL VSS sky130_fd_pr__res_high_po w=0.35 l=174.5
 * 1/20 replica of XMCL at 2 uA: XMCL sinks 40 uA (> 30 uA) at SCL
 XMRL GCL GCL SCL VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCL VSS GCL OUT VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* estimated wire loads
-CWIN INN VSS 3f
-CWOUT OUT VSS 10f
-CWX2 X2 VSS 3f
 .ends ctia_ota
 
 .subckt ctia IN INN VREF VC BIASC PD VDD VSS
 XOTA INN VREF VC BIASC PD VDD VSS ctia_ota
-* Cint: (8.51 + 0.15)^2 um^2 x 2 fF/um^2 = 0.150 pF; top plate on IN
-XCINT IN VC sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+* Cint: (8.325 + 0.15)^2 um^2 x 2 fF/um^2 = 0.144 pF, and 3 fF from its drawn top contact to VC:
+* 0.147 pF, 2% under 0.15 pF so that the drawn macro's full scale (read gain about 0.97) sits
+* midway between its limits at ss_cold and ff_hot; top plate on IN
+XCINT IN VC sky130_fd_pr__cap_mim_m3_1 w=8.325 l=8.325
 .ends ctia

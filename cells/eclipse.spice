@@ -3,12 +3,14 @@
 * comparator: VC against VREF + I x RB / 2 + body effect, about VREF + 0.1 V
 * tail 2 uA, 4/4 of the 10/4 unit per 5 uA
 XMT TL BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt pair 4/1 at 1 uA, weak inversion: offset sigma 2.5 mV against 40 mV of room
+* lvt pair 4/1 at 1 uA, weak inversion: offset sigma 2.5 mV against 40 mV of room; drawn as 2/1
+* units A B B A between dummies
 XMA XA VC TL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB XB VREF TB VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* RB 80 kOhm: I x RB / 2 = 80 mV, and the body effect about 20 mV more
-XRB TL TB VSS sky130_fd_pr__res_high_po w=0.35 l=79.5
-* mirror load, lvt 4/1 in weak inversion (Vgs 0.35 V): both sides saturated at ss_cold
+* RB 80 kOhm: I x RB / 2 = 80 mV, and the body effect about 20 mV more; l as drawn, 28 columns
+XRB TL TB VSS sky130_fd_pr__res_high_po w=0.35 l=79.43
+* mirror load, lvt 4/1 in weak inversion (Vgs 0.35 V): both sides saturated at ss_cold; 2/1 units
+* A B B A, XMN2's four units beside them
 XMLA XA XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLB XB XA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * second stage, lvt 8/1 at twice the mirror's width on a 2 uA load: trips at the pair's
@@ -50,9 +52,4 @@ XG2N1 G2B SH2R G2M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XG2N2 G2M QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG2IP SH2RG G2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XG2IN SH2RG G2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire loads
-CWVC VC VSS 5f
-CWG1 SH1RG VSS 5f
-CWG2 SH2RG VSS 5f
 .ends eclipse

@@ -12,11 +12,7 @@ XIN3 RSTE RSTD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * main switch, lvt 0.84/0.15: Ron 1 kOhm at VREF, a pole near 300 MHz with IN's 0.5 pF; about
 * 1 fC of channel charge
 XMS VC RSTD IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* dummy, half width (the lvt minimum): takes the charge XMS releases into IN; it shares XMS's
-* IN diffusion (ad = pd = 0), kept minimal for IN's junction leakage
-XMD IN RSTE IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0 as=0.1218 pd=0 ps=1.42
-
-* estimated wire loads
-CWD RSTD VSS 1f
-CWE RSTE VSS 1f
+* dummy, half width (the lvt minimum): takes the charge XMS releases into IN; drawn beside XMS
+* as its own kit device, both its ends on IN
+XMD IN RSTE IN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends reset_switch

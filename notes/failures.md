@@ -416,3 +416,38 @@ at tt with the extracted pair.
   frames follow six mid-scale frames, not the wake-up (a full-scale-only copy of the new deck gave
   19.24). No run has stopped with a time reversal since: frames, kstep, overload, wake and pdown
   at the four crossings in a check run, then every bench of `make crossings` (doc/crossings.md).
+
+## The whole channel drawn (CTIA, reset switch, guard, bias and the macro)
+
+- **Stacked Miller MIMs (R24):** with both Cc MIMs' bottom plates on OUT, the m3 MIM's top
+  contact (metal4) is the m4 MIM's bottom plate, so a stacked footprint joins CCM and OUT. Fix:
+  the m4 MIM flipped (top plate on OUT, bottom on CCM). ctia_loop at tt on the schematic read the
+  same figures before and after (the kit's MIM model has no plate asymmetry).
+- **Cc units (helper):** a 3 x 3 array of stacked units let each m3 MIM's end strip (metal4, on
+  OUT) cut the shared metal4 CCM plates apart; Magic's cap2m.11 (the end strip 1.16 um from the
+  m4 MIM) and cap2m.8 (the two top contacts overlapping) also failed. Fix: a mirrored 3 x 2 array
+  (26.1 um m3 units, 25.9 um m4 units, contacts on opposite halves): 16.43 pF against 16.47.
+- **CTIA dummies (helper):** end dummies with their gates on BIASC were counted as devices by
+  LVS; only a device with gate, source and drain on one net is dropped. Fix: each dummy's gate
+  tied to its own outer strip. A metal3 VSS column crossing the VDD rail shorted them (LVS); a
+  metal4 jumper now crosses the rail. A via pad of SCL touched XMCL's OUT strap with no DRC
+  error; it was found from the coordinates and moved 0.6 um.
+- **Cint's top contact (helper):** Magic extracts the metal4 of a MIM's top contact over its
+  bottom plate as wiring: 7.2 fF from IN to VC at full cover. With `ccov 20` it is 3.0 fF, still
+  2% of Cint, and the fullscale row at ss_cold (0.616 V in the CI run of c84c376, limit 0.612)
+  would have fallen to about 0.604 V. Fix: Cint drawn at 8.42 um (0.147 pF) so that it and its
+  contact's 2.98 fF make 0.150 pF.
+- **Bias wake extracted (helper):** 3.10 us at ss_cold against 3 us (schematic 2.72). Each MIM's
+  full top-contact metal4 extracted as about 87 fF a unit on VREF (957 fF), and FS and TD coupled
+  into the filter node PGF through adjacent tracks (about 1 fF each), so that FS's fall moved
+  VREF's settled value by 0.6 mV. Fix: `ccov 20` on every MIM (302 fF on VREF), PGF on the logic
+  channel's lowest track beside VSS, its riser on the right: 2.78 us.
+- **Guard (helper):** single-point metal3 tracks of 0.4 x 0.34 um broke the minimum area; every
+  track is at least 0.8 um long.
+- **Macro, first cuts:** the macro's block pins were first read by loading each block, which
+  left the block as the edit cell, so later wires were painted into the blocks; every label is
+  now read before the macro is opened. via4 drawn at the cut's 0.8 um was written with no cut
+  (the follower's inverting inputs stayed open: LVS); Magic's via4 is drawn at 1.2 um. Metal3
+  pads of 0.4 um broke the minimum area, and 0.5 um pads on the followers' 0.7 um bus broke its
+  spacing: 0.6 x 0.4 um pads. The reset switch abutting Cint put its metal3 1.25 um from the MIM
+  (capm.11, 1.34 um): it sits 0.6 um off, its IN and VC ends bridged in metal4.
