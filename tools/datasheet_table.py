@@ -14,9 +14,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SOURCE = {
     "frames": "channel", "kstep": "channel", "darkpair": "channel", "pdown": "channel",
     "wake": "channel", "overload": "channel", "noise": "estimate (.noise)",
-    "ctia_loop": "CTIA (schematic)", "buffer_loop": "followers (extracted)",
+    "ctia_loop": "CTIA (extracted)", "buffer_loop": "followers (extracted)",
     "bufdc": "followers (extracted)", "readgain": "bank, followers (extracted)",
-    "eclipse_trip": "guard (schematic)", "model": "model against the channel", "model_fs": "model",
+    "eclipse_trip": "guard (extracted)", "model": "model against the channel", "model_fs": "model",
     "logic": "sequencer and model (Icarus)", "flow": "sequencer, routed",
 }
 # rows with a source of their own

@@ -2,8 +2,8 @@
 
 clear-frame is a readout-channel hard macro for a SWIR linear-array sensor, on SKY130 with 1.8 V
 devices (VDD 1.71 to 1.89 V, -40 to 85 C). Each 100 us frame it integrates one detector's
-photocurrent on a 0.15 pF capacitor while it reads the previous frame, and still cancels the reset
-kT/C noise of that capacitor: integration-while-read correlated double sampling (after Huang
+photocurrent on a 0.147 pF capacitor (0.15 pF less 2%: "The drawn channel") while it reads the
+previous frame, and still cancels the reset kT/C noise of that capacitor: integration-while-read correlated double sampling (after Huang
 Zhang-Cheng et al., "Low noise readout circuit for infrared focal plane array: in integration
 while read", Journal of Infrared and Millimeter Waves, 30(4), 2011). A four-capacitor ping-pong
 bank keeps each frame's reset sample and signal sample together on one pair, so a frame is read
@@ -23,70 +23,80 @@ IBIAS->[bias: mirror, VREF, PD] --> bias lines                  PD -> every bloc
 
 ## Results
 
-From the CI run of commit c84c376: `bash .ci/run` in a fresh clone with an empty HOME and CI=true,
-on an 8-core machine with nothing else running. It exited 0 in 17 minutes 26 seconds of wall time
-and 99.5 core-minutes of CPU (user 98.0, system 1.5; the budget is 200), and each configuration
-ended `SIGNOFF PASS`: signoff/clear_frame.toml (lock, spec 32 of 32, faults 3 of 3),
-signoff/sample_bank.toml and signoff/buffer_pair.toml (DRC, LVS and each block's own row, and the
-bank's layout fault). In every channel run sample_bank and buffer_pair are extracted from their
-layouts (capacitance only) and the CTIA, reset switch, anti-eclipse guard and bias block are
-schematics with estimated wire loads; "from" says what each figure simulates.
+From the CI run of commit 4dd4731: `bash .ci/run` in a fresh clone with an empty HOME and CI=true,
+on an 8-core machine with nothing else running. It took 21 minutes 30 seconds of wall time and
+127.4 core-minutes of CPU (user 125.6, system 1.8; the budget is 200). Seven configurations ended
+`SIGNOFF PASS`: the six blocks' (signoff/ctia.toml, reset_switch.toml, eclipse.toml, bias.toml,
+sample_bank.toml, buffer_pair.toml: DRC, LVS and each block's row; the CTIA's and the bank's
+layout faults caught) and the macro's (signoff/macro.toml: DRC, LVS, LEF and its full scale on the
+whole macro extracted). signoff/clear_frame.toml passed its lock, its three faults and 31 of its 32
+rows: the project row kstep_match read 0.642 mV against 0.5 on a new draw of the same followers'
+mismatch, so that run exited 2 with SIGNOFF FAIL; the row is now on signoff/pending with its
+reason (below, and the datasheet's "Not met"). In every channel run each block is extracted from
+its layout (capacitance only), each on its own; "from" says what each figure simulates.
 
 | row | limit | worst over the corners | at | from |
 |---|---|---|---|---|
-| reset_step | <= 0.5 mV | 0.106 mV | ff_hot | channel |
-| settling | <= 180 ns | 129.7 ns | ss_cold | channel |
-| linearity | <= 3.6 mV | 0.614 mV | ff_hot | channel (the model bench's run) |
-| frame_mismatch | sigma <= 3 mV | 0.348 mV | tt, 30 samples | channel |
-| active_power | <= 0.8 mW | 0.716 mW | tt | channel |
+| reset_step | <= 0.5 mV | 0.109 mV | ff_hot | channel |
+| settling | <= 180 ns | 131.5 ns | ss_cold | channel |
+| linearity | <= 3.6 mV | 0.626 mV | ff_hot | channel (the model bench's run) |
+| frame_mismatch | sigma <= 3 mV | 0.335 mV | tt, 30 samples | channel |
+| active_power | <= 0.8 mW | 0.715 mW | tt | channel |
 | pd_current | <= 2 uA | 1.72 uA | ff_hot | channel |
-| read_noise | <= 250 uV rms | 234.9 uV | tt | estimate (.noise and kT/C) |
-| fullscale | 0.612 to 0.828 V | 0.616 V | ss_hot | channel |
-| fullscale_tt | 0.684 to 0.756 V | 0.702 V | tt | channel |
-| wake | <= 5 us | 2.63 us | ss_cold | channel |
-| ctia_stability | >= 50 deg | 62.1 deg | ff_hot | CTIA (schematic) |
+| read_noise | <= 250 uV rms | 236.2 uV | tt | estimate (.noise and kT/C) |
+| fullscale | 0.612 to 0.828 V | 0.629 V | ss_hot | channel |
+| fullscale_tt | 0.684 to 0.756 V | 0.715 V | tt | channel |
+| macro_fullscale | 0.612 to 0.828 V | 0.624 V | ss_cold | the macro extracted whole |
+| wake | <= 5 us | 4.14 us | ss_cold | channel |
+| ctia_stability | >= 50 deg | 61.7 deg | ff_hot | CTIA (extracted) |
 | buffer_stability | >= 50 deg | 59.5 deg | ff_hot | followers (extracted) |
 | buffer_follow | <= 1.8 mV | 0.393 mV | ff_hot, 1.71 V | followers (extracted) |
-| model_agreement | <= 7.2 mV | 2.54 mV | ss_hot | model against the channel |
+| model_agreement | <= 7.2 mV | 2.53 mV | ss_hot | model against the channel |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | sequencer (Icarus) |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0 violations, slack >= 0 | 0; 0.355 ns; 0.109 ns | slow, fast | sequencer, routed |
 
 The first seven are the specification's binding rows. The stretch rows are printed and missed:
-settling within 120 ns (129.7 ns at ss_cold; met at the other three corners), the dynamic range
-(69.7 dB against 72: the redesigned followers are noisier) and the column offset (4.65 mV sigma
-against 3; 11.2 mV before the redesign). The project's own rows are all met, among them the
-followers' matching over 30 fixed-seed samples at tt, mean plus three sigma: kstep_match 0.486 mV
-(limit 0.5) and follow_match 1.065 mV (limit 1.8); read_gain over all four hold caps (0.9718 at
-ff_hot, limit 0.97), reset_step_full (0.141 mV), over_margin (335.4 mV at ss_hot) and
-over_recover (0.101 mV at ff_hot); doc/datasheet.md gives every row at every corner. The planted
-faults were caught in 292 seconds in all: the sequencer reading the pair being written fails
-logic_bench, the read switch on the other pair fails read_gain, and Cint at twice its size fails
-model_fullscale.
+settling within 120 ns (131.5 ns at ss_cold; met at the other three corners), the dynamic range
+(69.7 dB against 72: the followers are noisy) and the column offset (4.68 mV sigma against 3).
+Of the project's own rows, kstep_match (bufdc's kstep_pred over 30 fixed-seed samples at tt, mean
+plus three sigma) read 0.642 mV against 0.5: the followers and the bench are unchanged since the
+CI run of c84c376 (0.486 mV), but the drawn bias block changed the netlist that the bench carries
+with the followers and with it which draws fall on their devices (the same samples with the bias
+block's schematic read 0.486 mV again); the followers do not meet the row with margin
+(signoff/pending). Every other project row is met: follow_match 1.437 mV (limit 1.8), read_gain
+0.9718 at ff_hot (limit 0.97), ctia_int_bw 0.624 MHz at ff_hot (limit 0.6), reset_step_full
+0.143 mV, over_margin 316.5 mV at ss_hot, over_recover 0.101 mV at ff_hot; doc/datasheet.md gives
+every row at every corner. The planted faults were caught: the sequencer reading the pair being
+written fails logic_bench, the read switch on the other pair fails read_gain, Cint at twice its
+size (schematic and layout) fails model_fullscale, a bank unit on the wrong hold cap and a Cc unit
+left open each fail their block's LVS.
 
 What the sign-off simulated, as CI printed it:
 
 | configuration | bench | runs | frames of 100 us | accepted time points |
 |---|---|---|---|---|
-| clear_frame | darkpair | 30 | 77.4 | 87,264 |
-| clear_frame | kstep | 4 | 50.3 | 59,641 |
-| clear_frame | overload | 4 | 38.3 | 46,246 |
-| clear_frame | model | 4 | 34.3 | 222,947 |
-| clear_frame | frames | 4 | 14.3 | 16,433 |
+| clear_frame | darkpair | 30 | 77.4 | 87,737 |
+| clear_frame | kstep | 4 | 50.3 | 60,685 |
+| clear_frame | overload | 4 | 38.3 | 46,913 |
+| clear_frame | model | 4 | 34.3 | 223,694 |
+| clear_frame | frames | 4 | 14.3 | 16,594 |
 | clear_frame | bufdc | 64 | 105.0 | 53,184 |
-| clear_frame | model_fs | 4 | 3.6 | 182,595 |
-| clear_frame | readgain | 4 | 2.1 | 25,712 |
-| clear_frame | wake | 4 | 1.4 | 2,632 |
-| clear_frame | pdown | 1 | 0.3 | 634 |
-| clear_frame | eclipse_trip | 4 | 0 | 72,273 |
+| clear_frame | model_fs | 4 | 3.6 | 182,638 |
+| clear_frame | readgain | 4 | 2.1 | 25,709 |
+| clear_frame | wake | 4 | 1.4 | 2,651 |
+| clear_frame | pdown | 1 | 0.3 | 647 |
+| clear_frame | eclipse_trip | 4 | 0 | 72,277 |
 | clear_frame | ctia_loop, buffer_loop, noise, logic, flow | 11 | 0 | 0 |
+| macro | frames | 3 | 10.7 | 12,784 |
+| eclipse | eclipse_trip | 3 | 0 | 54,208 |
+| bias | vref | 3 | 0 | 4,824 |
 | sample_bank | bank_hold | 3 | 0 | 98,919 |
-| buffer_pair | buffer_loop | 3 | 0 | 0 |
-| all | | 144 | 327.1 | 868,480 |
+| ctia, reset_switch, buffer_pair | ctia_loop, reset_inj, buffer_loop | 9 | 0 | 0 |
+| all | | 159 | 337.8 | 943,464 |
 
-The CPU time nearly doubled from the CI run of 4eb0d15 (52.3 core-minutes): bufdc now runs 64 times (its
-30 mismatch samples at two supplies besides the four corners) and the redrawn follower pair extracts to about 2,400 fF of wiring in 872
-capacitors, which every channel run carries; ngspice's own elapsed times in this run were about
-18 minutes for darkpair, 13 for kstep, 7 for overload and 6 for bufdc.
+CPU rose from 99.5 core-minutes in the CI run of c84c376: every channel run now carries the CTIA,
+guard and bias extracted as well, and five configurations are new (the four blocks' and the
+macro's, with its three whole-macro frames runs and the CTIA's layout fault).
 
 The model benches' points are mostly their block runs (the CTIA's ramp, the read path and the
 guard, with maximum steps of 20, 10 and 2 ns), which the channel's long steps do not reach.
@@ -101,8 +111,8 @@ list, signoff/pending, which also holds every part of the specification not buil
 
     make test            # as CI runs it: unit tests, signoff run on each configuration, the pending list
     make frames          # the main bench: dark, 1.2 nA and dark frames at typical
-    make layout          # the drawn core into build/layout/ (Magic)
-    make layout-png      # its PNGs in doc/
+    make layout          # every block and the macro, GDS and the macro's LEF, into build/layout/ (Magic)
+    make layout-png      # their PNGs in doc/
     make flow            # the sequencer through the stock OpenROAD flow, timed at slow and fast
     make datasheet-plots # the datasheet's curves, benches at tt
     signoff sim signoff/clear_frame.toml model --corner tt
@@ -115,13 +125,13 @@ bufdc-mismatch` (notes/bufdc_mismatch.txt).
 
 | block | file | what |
 |---|---|---|
-| ctia | cells/ctia.spice | PMOS-input (lvt) two-stage Miller OTA, the 0.15 pF MIM Cint, and a limit on VC's swing (about VDD - 0.35 V) for overload |
-| reset_switch | cells/reset_switch.spice | lvt NMOS across Cint with a half-width series dummy on IN |
-| eclipse | cells/eclipse.spice | the anti-eclipse guard: a comparator on VC against VREF + 0.1 V that stops the reset sample of an overloaded frame |
+| ctia | cells/ctia.spice, layout/ctia.tcl (drawn) | PMOS-input (lvt) two-stage Miller OTA with Cc as six stacked m3/m4 MIM unit pairs, the MIM Cint (0.147 pF with its contact), and a limit on VC's swing (about VDD - 0.35 V) for overload |
+| reset_switch | cells/reset_switch.spice, layout/reset_switch.tcl (drawn) | lvt NMOS across Cint with a half-width series dummy on IN, drawn beside Cint |
+| eclipse | cells/eclipse.spice, layout/eclipse.tcl (drawn) | the anti-eclipse guard: a comparator on VC against VREF + 0.1 V that stops the reset sample of an overloaded frame |
 | sample_bank | cells/sample_bank.spice, layout/sample_bank.tcl (drawn) | four 2 pF MIM hold caps in a common centroid with a dummy ring, lvt transmission gates, a 49 kOhm tracking filter, a pair isolation gate for each pair |
 | buffer_pair | cells/buffer_pair.spice, layout/buffer_pair.tcl (drawn) | two identical followers with lvt PMOS and native NMOS input pairs (degenerated, handed over at constant gm by a current switch, the PMOS pair's well on a replica follower of its input), folded-cascode summing on wide poly resistors and a class-AB output, drawn once and placed mirrored; doc/followers.md gives the reasons |
-| bias | cells/bias.spice | the 10 uA reference mirrored to the blocks, VREF from 22.5 uA into a poly resistor with a 20 pF bypass, power-down |
-| clear_frame | cells/clear_frame.spice | the top: the macro's pins and the feedback wires |
+| bias | cells/bias.spice, layout/bias.tcl (drawn) | the 10 uA reference mirrored to the blocks, VREF from 22.5 uA into a poly resistor with a 20 pF bypass, power-down |
+| clear_frame | cells/clear_frame.spice, layout/clear_frame.tcl (drawn) | the top: the macro's pins and the wires between the blocks; the macro's GDS and LEF |
 | sequencer | rtl/sequencer.sv | synthesisable SystemVerilog: frame timing, wake-up, power-down; co-simulated in every channel bench |
 | model | model/clear_frame.sv | the real-number model, its parameters from block runs at each corner (benches/model.py) |
 
@@ -174,26 +184,37 @@ the worse follower's track 1.06 mV, follower offsets sigma 2.7 and 3.1 mV. Away 
 kstep_pred under mismatch reaches 0.52 to 0.57 mV at ss_cold and two crossings (listed in
 signoff/pending).
 
-## The drawn core
+## The drawn channel
 
-The sample bank and the follower pair are drawn by short Magic Tcl scripts that place the kit's
-device generators and write each wire; each has a configuration of kind analog (DRC in both decks,
-LVS, one row on the block alone), and the channel simulates their extracted netlists, capacitance
-only. From the CI run of c84c376 (the bank's wiring figures from the CI run of bd2f735; the bank is
-unchanged since):
+Every block is drawn by a short Magic Tcl script that places the kit's device generators with
+the matching the block needs and writes each wire; each has a configuration of kind analog (DRC
+in KLayout's and Magic's decks, LVS, one row on the block alone), and the channel's benches
+simulate their extracted netlists, capacitance only. layout/clear_frame.tcl places the six blocks
+in the macro, 252.6 x 559.2 um: IN on the bottom edge, OUTR and OUTS on the top edge, the nine
+controls grouped at the bottom-right corner, VDD and VSS straps across the full width so that
+channels abut side by side; `make layout` writes its GDS and LEF. signoff/macro.toml judges the
+macro's DRC, its LVS against cells/clear_frame.spice, its LEF and the frames bench's full scale on
+the whole macro extracted. From the CI run of 4dd4731, each configuration SIGNOFF PASS:
 
-| block | area | wiring | DRC (KLayout, Magic) | LVS |
-|---|---|---|---|---|
-| sample_bank | 184.4 x 153.9 um (28,385 um^2) | each hold net 246 to 249 fF, within 2.7 fF of the others | 0, 0 | match |
-| buffer_pair | 234.3 x 161.3 um (37,786 um^2) | 2,389 fF in all | 0, 0 | match |
+| cell | size (um) | area (um^2) | its row, extracted, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| ctia | 100.0 x 162.1 | 16,210 | ctia_pm 73.6 / 87.4 / 61.7 deg (>= 50) |
+| reset_switch | 29.7 x 15.4 | 456 | reset_offset -0.230 / -0.230 / -0.130 mV (within 10) |
+| eclipse | 28.6 x 47.5 | 1,361 | eclipse_threshold 101.6 / 108.1 / 93.6 mV (65 to 160) |
+| bias | 102.0 x 216.0 | 22,031 | vref_v 0.282 / 0.306 / 0.252 V; vref_wake_us 2.31 / 2.78 / 1.98 us (<= 3) |
+| sample_bank | 184.4 x 153.9 | 28,385 | bank_hold droop at most 0.0073 mV, inj_diff at most 0.0105 mV |
+| buffer_pair | 234.3 x 161.3 | 37,786 | buffer_pm 63.6 / 67.6 / 59.5 deg (>= 50) |
+| clear_frame, the macro | 252.6 x 559.2 | 141,246 | macro_fullscale 0.7075 / 0.6236 / 0.8050 V (0.612 to 0.828) |
 
-The sixteen 0.5 pF units sit in a 4 x 4 common centroid (rows ABCD, CDAB, BADC, DCBA) inside a ring
-of 20 dummies, each hold net on its own metal4 line between VSS shields; the follower is drawn once
-and placed twice, mirrored; each input pair is a two-row cross-coupled common centroid with end
-dummies (INN and INP alone in the gap between its rows, under a shield on INN), and the summing
-stage's mirrors and sources are 1-2-2-1 units. doc/sample_bank.md gives the bank's
-figures in full; the PNGs are doc/sample_bank.png and doc/buffer_pair.png. Resistance is not
-extracted: one read run with it had not finished after 30 minutes.
+The channel rows in signoff/clear_frame.toml run on the blocks each extracted on its own: the
+locked reset_step and settling rows name sample_bank and buffer_pair, which the macro's flat
+netlist hides. The wires between the blocks are simulated in the macro's own row only; they add
+about 22 fF to each follower input, 1.1% of the read gain, so Cint is drawn 2% under 0.15 pF
+(0.147 pF with its contact) to keep the macro's full scale near the middle of its limits. The
+datasheet's "Layout" gives each block's matching, the floor plan, the macro against a column pitch
+and the extraction's cost; the PNGs are doc/BLOCK.png and doc/clear_frame.png. doc/sample_bank.md
+gives the bank's figures in full. Resistance is not extracted: one read run with it had not
+finished after 30 minutes.
 
 ## Headroom at ss_cold, 1.71 V
 

@@ -2,17 +2,20 @@
 
 A readout-channel hard macro for one pixel of a SWIR linear-array sensor, on SKY130 with 1.8 V
 devices: VDD 1.71 to 1.89 V, -40 to 85 C. Each 100 us frame it integrates the detector's
-photocurrent (0 to 1.2 nA) for 90 us on a 0.15 pF capacitor while it reads out the previous frame,
+photocurrent (0 to 1.2 nA) for 90 us on a 0.147 pF capacitor (the specification's 0.15 pF less 2%,
+which centres the drawn macro's full scale between its limits) while it reads out the previous frame,
 and the reset noise of that capacitor still cancels: integration-while-read correlated double
 sampling. Full scale is 0.72 V of differential output (OUTS - OUTR) for 1.2 nA.
 
 Every figure below names the run that made it and what was simulated:
-- **channel**: the whole macro on transistors, in ngspice, with the sequencer (rtl/sequencer.sv)
-  co-simulated in Icarus, the detector's bench model on IN and a 3 pF line on each output.
-  sample_bank and buffer_pair are **extracted** from their drawn layouts (capacitance only); the
-  CTIA, reset switch, anti-eclipse guard and bias block are **schematics** with estimated wire
-  loads (they are not drawn).
-- **block**: one block's own bench on the same netlists (named in the table).
+- **channel**: the whole channel on transistors, in ngspice, with the sequencer (rtl/sequencer.sv)
+  co-simulated in Icarus, the detector's bench model on IN and a 3 pF line on each output. Every
+  block (CTIA, reset switch, anti-eclipse guard, sample bank, followers, bias) is **extracted**
+  from its drawn layout (capacitance only), each on its own; the wires between the blocks are not
+  in these runs.
+- **macro**: the drawn macro extracted whole (its blocks and the wires between them), in the same
+  bench (signoff/macro.toml).
+- **block**: one block's own bench on its extracted netlist (named in the table).
 - **model**: the real-number model (model/clear_frame.sv), its parameters from block runs at the
   same corner on those netlists.
 - **estimate**: the read noise, from .noise and the sampled kT/C terms (ngspice has no periodic
@@ -20,18 +23,24 @@ Every figure below names the run that made it and what was simulated:
 
 ## Pins
 
-| pin | dir | what |
-|---|---|---|
-| VDD, VSS | supply | analog rail, 1.71 to 1.89 V |
-| IN | in | detector node, the CTIA's virtual ground (at VREF); photocurrent flows out of IN |
-| VREF | out | CTIA reference and detector common, 0.282 V at tt (0.23 to 0.34 V over corners and crossings); 0 V in power-down |
-| IBIAS | in | 10 uA reference current sourced into the pin |
-| PD | in | power-down, high = off |
-| RST | in | CTIA reset, high = reset |
-| SH1R, SH1S, SH2R, SH2S | in | sample lines of pair 1 and pair 2: the hold cap tracks VC while high, the falling edge samples |
-| ST1, ST2 | in | read pair 1 or pair 2 onto the followers while high |
-| PRE | in | holds both follower inputs at VREF while high; never high with ST1 or ST2 |
-| OUTR, OUTS | out | reset and signal column lines, 3 pF each; CDS output OUTS - OUTR > 0; pulled to VSS in power-down |
+Edges and places are the macro's LEF (`make layout` writes build/layout/clear_frame.lef with
+the GDS; 252.59 x 559.19 um, origin at the lower left): every signal pin is a 0.6 um metal4 end
+on the bottom or top edge; VDD and VSS are metal3 straps, 1.6 um wide, across the full width, so
+that channels abut side by side.
+
+| pin | dir | edge, place (um), layer | what |
+|---|---|---|---|
+| VDD, VSS | supply | left and right edges: VSS at y 8.0 to 9.6 and 388.3 to 389.9, VDD at y 10.0 to 11.6 and 390.3 to 391.9, metal3 (a third pair, VSS 220.4 to 222.0 and VDD 222.4 to 224.0, reaches the left edge only) | analog rail, 1.71 to 1.89 V |
+| IN | in | bottom, x 200.7 to 201.3, metal4 | detector node, the CTIA's virtual ground (at VREF); photocurrent flows out of IN |
+| VREF | out | bottom, x 53.5 to 54.1, metal4 | CTIA reference and detector common, 0.282 V at tt (0.23 to 0.34 V over corners and crossings); 0 V in power-down |
+| IBIAS | in | bottom, x 11.2 to 11.8, metal4 | 10 uA reference current sourced into the pin |
+| RST, SH1R, SH2R, PD, SH1S, SH2S, ST1, ST2, PRE | in | bottom, grouped at a 1 um pitch from x 242.8 (RST) to 251.4 (PRE), in that order, metal4 | the controls, below |
+| PD | in | (above) | power-down, high = off |
+| RST | in | (above) | CTIA reset, high = reset |
+| SH1R, SH1S, SH2R, SH2S | in | (above) | sample lines of pair 1 and pair 2: the hold cap tracks VC while high, the falling edge samples |
+| ST1, ST2 | in | (above) | read pair 1 or pair 2 onto the followers while high |
+| PRE | in | (above) | holds both follower inputs at VREF while high; never high with ST1 or ST2 |
+| OUTR, OUTS | out | top, x 25.3 to 25.9 (OUTR) and 211.4 to 212.0 (OUTS), metal4 | reset and signal column lines, 3 pF each; CDS output OUTS - OUTR > 0; pulled to VSS in power-down |
 
 The control inputs come from the sequencer's rail (1.71 to 1.89 V, independent of VDD); every
 switch gate is driven from VDD by the block's own inverters. The sequencer (rtl/sequencer.sv,
@@ -64,89 +73,85 @@ STj        ___________________________________|‾‾‾‾‾‾|______________
 ## Modes
 
 - **Run**: the frames above; a frame's reading appears on OUTR and OUTS during the next frame's
-  read, settled within 180 ns of ST rising (row settling: at most 129.7 ns, at ss_cold, in the CI
-  run of c84c376).
+  read, settled within 180 ns of ST rising (row settling: at most 131.5 ns, at ss_cold, in the CI
+  run of 4dd4731).
 - **Power-down** (en low, or PD high at the pin): PD high and every other control low; VREF and
   both outputs at VSS, every mirror off, the hold caps' contents lost. Supply current at most 2 uA
-  (row pd_current: 1.72 uA at ff_hot in the CI run of c84c376).
+  (row pd_current: 1.72 uA at ff_hot in the CI run of 4dd4731).
 - **Wake-up**: when en rises, PD falls and the sequencer holds RST, PRE and all four SH lines high
   for 100 cycles (5 us), so every hold cap tracks the reset level; frame 1 then starts on pair 1.
   Frame 1 has no read; the first reading, of frame 1, comes in frame 2. Outputs within 1 mV of
-  their final values within 5 us of PD falling (row wake: 1.73 to 2.63 us over the corners in the
-  CI run of c84c376).
+  their final values within 5 us of PD falling (row wake: 1.93 to 4.14 us over the corners in the
+  CI run of 4dd4731; the longest at ss_cold).
 - **Overload**: a photocurrent far above full scale never reads darker than full scale. VC is
   limited to about VDD - 0.35 V; the anti-eclipse guard (cells/eclipse.spice) stops the reset
   sample once VC passes about VREF + 0.1 V between RST falling and SHkR falling, so an overloaded
-  frame reads high instead of near zero (at least 335.4 mV above full scale at every corner, row
-  over_margin, in the CI run of c84c376, and 1.08 to 1.16 V at tt in the overload curve below);
+  frame reads high instead of near zero (at least 316.5 mV above full scale at every corner, row
+  over_margin, in the CI run of 4dd4731, and 1.08 to 1.16 V at tt in the overload curve below, a
+  run of 8d59d90);
   the pair held for its read is isolated from VC, and the frames after an overload read as before
   (row over_recover: at most 0.101 mV in that CI run).
 
 ## Figures
 
-From the CI run of commit c84c376 (`bash .ci/run` in a fresh clone; README, "Results"): every
+From the CI run of commit 4dd4731 (`bash .ci/run` in a fresh clone; README, "Results"): every
 locked row of the specification and the project's own rows, at each corner where the row holds: tt
 (1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res/cap high), ss_hot (ss, 1.71 V, 85 C, res/cap
 high), ff_hot (ff, 1.89 V, 85 C, res/cap low). Where a bench prints several values at a corner,
-the worst is given; "(missed)" marks a value outside its limit (only stretch rows, which gate
-nothing). Rows at one corner are those the specification sets there (typical; power-down at
-ff_hot; mismatch sigma over 30 fixed-seed samples at tt) or benches that no analog corner bears on
-(logic, flow). "from" says what the figure comes from (see the top of this page); channel and
-block runs simulate sample_bank and buffer_pair extracted and the other blocks as schematics. The
-table is generated by tools/datasheet_table.py from that run's values: `python3
-tools/datasheet_table.py "CI c84c376=CLONE/build/signoff/clear_frame/spec/values.csv"`.
+the worst is given; "(missed)" marks a value outside its limit. Rows at one corner are those the
+specification sets there (typical; power-down at ff_hot; mismatch over 30 fixed-seed samples at
+tt) or benches that no analog corner bears on (logic, flow). "from" says what the figure comes
+from (see the top of this page); channel and block runs simulate every block extracted, each on
+its own. The table is generated by tools/datasheet_table.py from that run's values: `python3
+tools/datasheet_table.py "CI 4dd4731=CLONE/build/signoff/clear_frame/spec/values.csv"`. In that run
+kstep_match, a project row, was missed (0.642 mV against 0.5; signoff/pending and "Not met" below
+say why); every locked row was met.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | unit | from | run |
 |---|---|---|---|---|---|---|---|---|
-| fullscale_tt | 0.684 to 0.756 | 0.7016 |  |  |  | V | channel | CI c84c376 |
-| fullscale | 0.612 to 0.828 | 0.7016 | 0.6162 | 0.616 | 0.8014 | V | channel | CI c84c376 |
-| reset_step | <= 0.5 | 0.00944 | 0.06684 | 0.01639 | 0.1056 | mV | channel | CI c84c376 |
-| settling | <= 180 | 93.53 | 129.7 | 110.7 | 107.1 | ns | channel | CI c84c376 |
-| settling_stretch (stretch) | <= 120 | 93.53 | 129.7 (missed) | 110.7 | 107.1 | ns | channel | CI c84c376 |
-| linearity | <= 3.6 | 0.2338 | 0.3912 | 0.4357 | 0.6137 | mV | channel (the model bench's run) | CI c84c376 |
-| frame_mismatch | <= 3 | 0.3478 |  |  |  | mV | channel | CI c84c376 |
-| active_power | <= 0.8 | 0.7157 |  |  |  | mW | channel | CI c84c376 |
-| pd_current | <= 2 |  |  |  | 1.717 | uA | channel | CI c84c376 |
-| read_noise | <= 250 | 234.9 |  |  |  | uV rms | estimate (.noise) | CI c84c376 |
-| dynamic_range (stretch) | >= 72 | 69.73 (missed) |  |  |  | dB | model (its read noise: the estimate) | CI c84c376 |
-| wake | <= 5 | 2.106 | 2.63 | 2.535 | 1.727 | us | channel | CI c84c376 |
-| ctia_stability | >= 50 | 74.34 | 88.23 | 79.19 | 62.14 | deg | CTIA (schematic) | CI c84c376 |
-| buffer_stability | >= 50 | 63.58 | 67.55 | 68.72 | 59.5 | deg | followers (extracted) | CI c84c376 |
-| buffer_follow | <= 1.8 | 0.1962 | 0.08514 | 0.2223 | 0.3926 | mV | followers (extracted) | CI c84c376 |
-| model_agreement | <= 7.2 | 0.4825 | 1.982 | 2.54 | 1.865 | mV | model against the channel | CI c84c376 |
-| logic_bench | <= 0 | 0 |  |  |  | failures | sequencer and model (Icarus) | CI c84c376 |
-| logic_reset | <= 0 | 0 |  |  |  | outputs | sequencer and model (Icarus) | CI c84c376 |
-| flow_routed | <= 0 | 0 |  |  |  | violations | sequencer, routed | CI c84c376 |
-| flow_slack_slow | >= 0 | 0.3548 |  |  |  | ns | sequencer, routed | CI c84c376 |
-| flow_slack_fast | >= 0 | 0.1089 |  |  |  | ns | sequencer, routed | CI c84c376 |
-| read_gain | >= 0.97 | 0.976 | 0.9771 | 0.976 | 0.9718 |  | bank, followers (extracted) | CI c84c376 |
-| ctia_int_bw | >= 0.6 | 0.8002 | 0.9776 | 0.6954 | 0.6738 | MHz | CTIA (schematic) | CI c84c376 |
-| first_frame | <= 1 | 0.021 | 0.02063 | 0.01512 | 0.02086 | mV | channel | CI c84c376 |
-| wake_vc | <= 1 | 0.001505 | 0.02569 | 0.004481 | 0.0002556 | mV | channel | CI c84c376 |
-| reset_step_full | <= 0.5 | 0.1245 | 0.08691 | 0.07541 | 0.1413 | mV | channel | CI c84c376 |
-| kstep_pred | <= 0.5 | 0.1034 | 0.0814 | 0.1235 | 0.1655 | mV | followers (extracted) | CI c84c376 |
-| kstep_match | <= 0.5 | 0.4858 |  |  |  | mV | followers (extracted) | CI c84c376 |
-| follow_match | <= 1.8 | 1.065 |  |  |  | mV | followers (extracted) | CI c84c376 |
-| over_margin | >= 0 | 373.4 | 401.9 | 335.4 | 387.2 | mV | channel | CI c84c376 |
-| over_recover | <= 1 | 0.0347 | 0.04459 | 0.02528 | 0.1005 | mV | channel | CI c84c376 |
-| eclipse_threshold | 65 to 160 | 100.6 | 106.8 | 113.5 | 92.7 | mV | guard (schematic) | CI c84c376 |
-| eclipse_clear | >= 1.5 | 1.8 | 1.71 | 1.71 | 1.89 | V | guard (schematic) | CI c84c376 |
-| column_offset (stretch) | <= 3 | 4.652 (missed) |  |  |  | mV | channel | CI c84c376 |
-| model_fullscale | 0.612 to 0.828 | 0.7021 | 0.6147 | 0.6142 | 0.8034 | V | model | CI c84c376 |
+| fullscale_tt | 0.684 to 0.756 | 0.7149 |  |  |  | V | channel | CI 4dd4731 |
+| fullscale | 0.612 to 0.828 | 0.7149 | 0.6294 | 0.6292 | 0.8143 | V | channel | CI 4dd4731 |
+| reset_step | <= 0.5 | 0.02225 | 0.06345 | 0.00702 | 0.1089 | mV | channel | CI 4dd4731 |
+| settling | <= 180 | 94.84 | 131.5 | 113.9 | 107.8 | ns | channel | CI 4dd4731 |
+| settling_stretch (stretch) | <= 120 | 94.84 | 131.5 (missed) | 113.9 | 107.8 | ns | channel | CI 4dd4731 |
+| linearity | <= 3.6 | 0.2914 | 0.3732 | 0.4304 | 0.6257 | mV | channel (the model bench's run) | CI 4dd4731 |
+| frame_mismatch | <= 3 | 0.3351 |  |  |  | mV | channel | CI 4dd4731 |
+| active_power | <= 0.8 | 0.7147 |  |  |  | mW | channel | CI 4dd4731 |
+| pd_current | <= 2 |  |  |  | 1.724 | uA | channel | CI 4dd4731 |
+| read_noise | <= 250 | 236.2 |  |  |  | uV rms | estimate (.noise) | CI 4dd4731 |
+| dynamic_range (stretch) | >= 72 | 69.68 (missed) |  |  |  | dB | model (its read noise: the estimate) | CI 4dd4731 |
+| wake | <= 5 | 3.029 | 4.142 | 2.763 | 1.934 | us | channel | CI 4dd4731 |
+| ctia_stability | >= 50 | 73.65 | 87.44 | 78.29 | 61.73 | deg | CTIA (extracted) | CI 4dd4731 |
+| buffer_stability | >= 50 | 63.58 | 67.55 | 68.72 | 59.5 | deg | followers (extracted) | CI 4dd4731 |
+| buffer_follow | <= 1.8 | 0.1962 | 0.08514 | 0.2223 | 0.3926 | mV | followers (extracted) | CI 4dd4731 |
+| model_agreement | <= 7.2 | 0.6565 | 1.993 | 2.527 | 1.967 | mV | model against the channel | CI 4dd4731 |
+| logic_bench | <= 0 | 0 |  |  |  | failures | sequencer and model (Icarus) | CI 4dd4731 |
+| logic_reset | <= 0 | 0 |  |  |  | outputs | sequencer and model (Icarus) | CI 4dd4731 |
+| flow_routed | <= 0 | 0 |  |  |  | violations | sequencer, routed | CI 4dd4731 |
+| flow_slack_slow | >= 0 | 0.3548 |  |  |  | ns | sequencer, routed | CI 4dd4731 |
+| flow_slack_fast | >= 0 | 0.1089 |  |  |  | ns | sequencer, routed | CI 4dd4731 |
+| read_gain | >= 0.97 | 0.976 | 0.9771 | 0.976 | 0.9718 |  | bank, followers (extracted) | CI 4dd4731 |
+| ctia_int_bw | >= 0.6 | 0.7342 | 0.8865 | 0.6343 | 0.6237 | MHz | CTIA (extracted) | CI 4dd4731 |
+| first_frame | <= 1 | 0.04047 | 0.02187 | 0.01524 | 0.02431 | mV | channel | CI 4dd4731 |
+| wake_vc | <= 1 | 0.2791 | 0.2277 | 0.2925 | 0.2324 | mV | channel | CI 4dd4731 |
+| reset_step_full | <= 0.5 | 0.1293 | 0.08675 | 0.05662 | 0.143 | mV | channel | CI 4dd4731 |
+| kstep_pred | <= 0.5 | 0.1034 | 0.08141 | 0.1235 | 0.1655 | mV | followers (extracted) | CI 4dd4731 |
+| kstep_match | <= 0.5 | 0.6421 (missed) |  |  |  | mV | followers (extracted) | CI 4dd4731 |
+| follow_match | <= 1.8 | 1.437 |  |  |  | mV | followers (extracted) | CI 4dd4731 |
+| over_margin | >= 0 | 359.3 | 386.7 | 316.5 | 371.4 | mV | channel | CI 4dd4731 |
+| over_recover | <= 1 | 0.09998 | 0.04218 | 0.0256 | 0.101 | mV | channel | CI 4dd4731 |
+| eclipse_threshold | 65 to 160 | 101.6 | 108.1 | 114.4 | 93.55 | mV | guard (extracted) | CI 4dd4731 |
+| eclipse_clear | >= 1.5 | 1.8 | 1.71 | 1.71 | 1.89 | V | guard (extracted) | CI 4dd4731 |
+| column_offset (stretch) | <= 3 | 4.684 (missed) |  |  |  | mV | channel | CI 4dd4731 |
+| model_fullscale | 0.612 to 0.828 | 0.7155 | 0.6279 | 0.6274 | 0.8164 | V | model | CI 4dd4731 |
 
-The two drawn blocks' own configurations (kind analog, wholly extracted), from the CI run of
-c84c376 (SIGNOFF PASS on both; DRC clean in KLayout's and Magic's decks, LVS matched):
-
-| block | row | limit | tt | ss_cold | ff_hot | unit |
-|---|---|---|---|---|---|---|
-| sample_bank | bank_hold droop_mv (a pair held 150 us) | <= 0.2 | 0.0000 | 0.0002 | 0.0073 | mV |
-| sample_bank | bank_hold inj_diff_mv (injection, reset against signal) | <= 1.0 | 0.0105 | 0.0027 | 0.0095 | mV |
-| buffer_pair | buffer_pm (lowest of six) | >= 50 | 63.6 | 67.6 | 59.5 | deg |
-
-Other figures from the same run: column offset (the dark CDS level's sigma over 30 fixed-seed
-samples, removed by fixed-pattern correction) 4.65 mV; active power 0.716 mW at tt (VDD only; the
-sequencer's own rail is the flow's: 159 cells, 1,510 um^2 of standard cells on sky130hd, from the
-release run of 8904677).
+The blocks' own configurations and the macro's, each wholly extracted, are in "Layout" below (all
+SIGNOFF PASS in the same run). Other figures from the same run: column offset (the dark CDS
+level's sigma over 30 fixed-seed samples, removed by fixed-pattern correction) 4.68 mV; active
+power 0.715 mW at tt (VDD only; the sequencer's own rail is the flow's: 159 cells, 1,510 um^2 of
+standard cells on sky130hd, from the release run of 8904677); the wake-up is 4.14 us at ss_cold
+(2.63 us in the CI run of c84c376, when the CTIA, guard and bias were schematics; the drawn bias
+block's VREF alone takes 2.78 us there to settle within 1 mV, its vref bench).
 
 ## The followers
 
@@ -161,8 +166,8 @@ folded-cascode summing stage on wide poly resistors, a class-AB output on the 3 
 | followers' noise, OUTS - OUTR from 1 kHz | 205 uV rms | estimate: noise bench at tt on the extracted pair, make datasheet-plots at 8d59d90 |
 | slew, PMOS / native side | 22.5 / 20.5 V/us | schematic: the tail's and the top sources' currents over the Miller cap, from the design-time runs of attempt 5 (notes/failures.md) |
 | phase margin on 3 pF, lowest | 59.5 deg (ff_hot), 52.9 deg at the ss -40 C res/cap low crossing | buffer_pm in the CI run of c84c376; make crossings at 8d59d90 |
-| matching, 30 fixed-seed samples at tt, mean plus three sigma | kstep_pred 0.486 mV, the worse follower's track 1.065 mV, offsets sigma 2.7 and 3.1 mV | bufdc, CI run of c84c376 and make bufdc-mismatch at 8d59d90 |
-| read gain with the bank, lowest | 0.9718 (ff_hot) | readgain, CI run of c84c376 |
+| matching, 30 fixed-seed samples at tt, mean plus three sigma | kstep_pred 0.642 mV (0.486 mV on another draw of the same followers), the worse follower's track 1.437 mV (1.065 mV), offsets sigma 2.7 and 3.1 mV | bufdc, CI runs of 4dd4731 (c84c376); offsets from make bufdc-mismatch at 8d59d90 |
+| read gain with the bank, lowest | 0.9718 (ff_hot), on the two blocks alone; about 1.1% lower in the drawn macro | readgain, CI run of 4dd4731; the macro's extraction |
 | area | 234.3 x 161.3 um (37,786 um^2) for the pair and its bias | signoff/buffer_pair.toml, CI run of c84c376 |
 
 ## Curves
@@ -196,11 +201,64 @@ those rows), to the channel's configuration. Each PNG's caption names its run.
   alike before and after (within 0.035 mV).
 
   ![Overload transfer](ds_overload.png)
-- The drawn core (`make layout-png`, KLayout, from the GDS that `make layout` writes): the sample
-  bank (184.4 x 153.9 um) and the follower pair (234.3 x 161.3 um).
+- The layouts are in "Layout" below.
 
-  ![Sample bank](sample_bank.png)
-  ![Buffer pair](buffer_pair.png)
+## Layout
+
+`make layout` runs each block's Magic script (layout/BLOCK.tcl, the kit's generators placed with
+the matching that the block needs) and then layout/clear_frame.tcl, which reads the six blocks'
+GDS, places them in one rectangle with the wires between them, and writes the macro's GDS and its
+LEF (Magic) into build/layout/. Each block has a configuration of kind analog (signoff/BLOCK.toml)
+that judges its DRC in KLayout's and Magic's decks, its LVS and one row on its extracted netlist;
+signoff/macro.toml judges the macro's DRC, its LVS against cells/clear_frame.spice, its LEF and
+the frames bench's full scale on the whole macro extracted. All seven ended SIGNOFF PASS in the CI
+run of 4dd4731, and the figures in this table are from that run (extracted, each at tt / ss_cold
+/ ff_hot).
+
+| cell | width x height (um) | area (um^2) | drawn as | its row |
+|---|---|---|---|---|
+| ctia | 100.0 x 162.1 | 16,210 | input pair in two cross-coupled rows (ABBA over BAAB, 7.5/1.25 fingers) with tied end dummies; mirror XMN3/XMN4 interdigitated ABBA with end dummies; tail, load and bias diode in 5/4 units; Cc as six stacked m3/m4 MIM unit pairs (26.1 and 25.9 um, the m4 MIM flipped: R24) in a mirrored 3 x 2 array inside a ring of dummy MIM strips; Cint 8.325 um with its top contact on IN; IN and INN straight to the bottom edge between VSS shields | ctia_pm, lowest of the three feedback states: 73.6 / 87.4 / 61.7 deg (>= 50) |
+| reset_switch | 29.7 x 15.4 | 456 | 0.6 um beside Cint: the switch and its half-width dummy next to Cint, the three inverters beyond; VSS between the IN and VC tracks | reset_offset (the reset level's injection on a kit MIM Cint, VC behind 2.2 kOhm): -0.230 / -0.230 / -0.130 mV (within 10) |
+| eclipse | 28.6 x 47.5 | 1,361 | the comparator's pair in 2/1 units ABBA between dummies; the mirror in 2/1 units ABBA beside the second stage's units; RB a 28-column snake | eclipse_threshold 101.6 / 108.1 / 93.6 mV (65 to 160) |
+| bias | 102.0 x 216.0 | 22,031 | NMOS mirror in twelve 4/8 units and four dummies, two rows with the diode units in the middle (each net common-centroid); PMOS mirror in 2/8 units, each row symmetric; VREF's 20 pF as eleven 30 um MIM units with CF in a 3 x 4 array | vref_v 0.2819 / 0.3064 / 0.2520 V (0.23 to 0.35); vref_wake_us 2.31 / 2.78 / 1.98 us (<= 3) |
+| sample_bank | 184.4 x 153.9 | 28,385 | sixteen 0.5 pF units in a 4 x 4 common centroid inside a ring of dummies; the switches in one row | bank_hold droop 0.0000 / 0.0002 / 0.0073 mV (<= 0.2), inj_diff 0.0105 / 0.0027 / 0.0095 mV (<= 1) |
+| buffer_pair | 234.3 x 161.3 | 37,786 | one follower drawn once and placed twice, mirrored; input pairs in cross-coupled common centroids | buffer_pm, lowest of six: 63.6 / 67.6 / 59.5 deg (>= 50) |
+| clear_frame (the macro) | 252.6 x 559.2 | 141,246 | below | macro_fullscale 0.7075 / 0.6236 / 0.8050 V (0.612 to 0.828) |
+
+The macro, from the bottom: the bias block, the CTIA and the reset switch in one row on the
+bottom straps, the guard above the reset switch; the sample bank turned half round, its read
+channel on top; the followers at the top, their outputs straight up to the top edge. IN leaves
+the CTIA straight down to the bottom edge; the nine controls rise from the bottom-right corner in
+one lane along the right edge to the reset switch, the guard and the bank; VREF, BIASC and PD run
+in a channel under the blocks and in lanes beside them; each bank line reaches its follower's
+input over metal5 (about 200 um; the two routes within 1 um of each other). The drawn wires
+between the blocks add about 22 fF to each follower input (BINR 51.5 fF and BINS 53.3 fF in the
+macro's extraction, against 28.9 fF in the bank's and the followers' own), 1.1% of the read gain: Cint is drawn 2% under 0.15 pF (0.147
+pF with its contact's 3 fF) so that the macro's full scale sits near the middle of its limits at
+both extremes.
+
+Against a column pitch: the macro is 252.6 um wide, 10.1 pixels of a 25 um pitch (5.1 of 50 um).
+A linear array with one channel per pixel at 25 um therefore needs eleven rows of macros, each
+serving every eleventh pixel (about 6.2 mm of readout depth at 559 um a row), or a multiplexed
+channel (the specification's later 256-channel array).
+
+The extraction's cost, one frames run at tt (dark, 1.2 nA and dark frames; ngspice's counts):
+schematic 1,579 equations, 3,937 accepted time points, 12,222 iterations; every block extracted
+on its own (the channel's runs in CI) 2,624 equations, 4,149 points, 11,935 iterations; the
+macro extracted whole 2,624 equations, 4,246 points, 12,117 iterations. These are design-time runs
+(`signoff sim ... frames --corner tt`, with and without --schematic, and on signoff/macro.toml)
+on the tree just before 4dd4731, with Cint at 8.42 um. Extraction adds 1,045 equations; the
+accepted points rise by 5 to 8%.
+
+PNGs (`make layout-png`, KLayout, from the GDS that `make layout` writes):
+
+![The macro](clear_frame.png)
+![CTIA](ctia.png)
+![Reset switch](reset_switch.png)
+![Guard](eclipse.png)
+![Bias](bias.png)
+![Sample bank](sample_bank.png)
+![Buffer pair](buffer_pair.png)
 
 ## The real-number model
 
@@ -223,9 +281,10 @@ from the model alone (row model_fullscale).
 Agreement and the model's own full-scale reading, from `signoff sim signoff/clear_frame.toml model
 model_fs --corner tt,ss_cold,ss_hot,ff_hot` at commit 057c2e8 (model against the channel on
 transistors, core extracted, other blocks schematic; the transistors' full scale is the frames
-bench's in the CI run of 347550e). This run predates the redesigned followers; with them, the CI run
-of c84c376 gives model_agreement 0.48 to 2.54 mV and model_fullscale 0.614 to 0.803 V (the
-datasheet's table above) and the read-noise estimate 234.9 uV at tt:
+bench's in the CI run of 347550e). This run predates the redesigned followers and the drawn CTIA,
+guard and bias; with them, the CI run of 4dd4731 gives model_agreement 0.66 to 2.53 mV and
+model_fullscale 0.627 to 0.816 V (the datasheet's table above) and the read-noise estimate
+236.2 uV at tt:
 
 | corner | err_mv (limit 7.2) | worst at | model full scale | transistors' full scale | C_INT | VREF | read noise (estimate) | dr_db |
 |---|---|---|---|---|---|---|---|---|
@@ -260,28 +319,46 @@ dynamic range is a stretch row at tt alone (71.0 dB against 72: not met, listed)
 
 ## Not met
 
-Every row of the specification is built, and every binding row is met: the CI run of c84c376
-ended SIGNOFF PASS on every configuration (the last release run, `signoff run
-signoff/clear_frame.toml --release`, was of 8904677, before the followers' redesign; none was run
-on the new followers). What is not met, from signoff/pending (each with its figure and run there):
+Every row of the specification is built, and every locked row is met at every corner in the CI run
+of 4dd4731, with every block extracted; the blocks' and the macro's own configurations ended
+SIGNOFF PASS. The project's row kstep_match was missed in that run, so signoff/clear_frame.toml
+ended SIGNOFF FAIL there and the row is now on the pending list (SIGNOFF OPEN); the last release
+run, `signoff run signoff/clear_frame.toml --release`, was of 8904677, before the followers'
+redesign and the drawn blocks. What is not met, from signoff/pending (each with its figure and run
+there):
 
+- **kstep_match** (project row): bufdc's kstep_pred over 30 fixed-seed samples at tt, mean plus
+  three sigma, reads 0.642 mV against 0.5 (0.486 mV, met, in the CI run of c84c376). The followers
+  are unchanged: drawing the bias block changed the netlist that the bench carries with them and
+  with it which fixed-seed draws fall on the followers' devices (the same samples with the bias
+  block's schematic read 0.486 mV again). The two runs are two draws of the same mismatch, and the
+  followers do not meet 0.5 mV with margin. Away from tt: 0.574 mV at ss_cold (schematic) and 0.52
+  to 0.54 mV at two crossings (doc/crossings.md). The channel's own kstep under mismatch at tt is
+  within 0.5 mV in all 30 samples (worst 0.195 mV) and linearity within 3.6 mV (worst 0.748 mV;
+  doc/mismatch.md, 8d59d90).
 - **Stretch rows** (printed, they gate nothing): dynamic_range reads 69.7 dB at tt against 72 (the
-  model's read noise, 234.9 uV; 72 dB needs 181 uV); settling_stretch reads 129.7 ns at ss_cold
+  model's read noise, 236.2 uV; 72 dB needs 181 uV); settling_stretch reads 131.5 ns at ss_cold
   against 120 (met at tt, ss_hot and ff_hot; the binding 180 ns row is met everywhere); the column
-  offset is 4.65 mV sigma against 3 (all in the CI run of c84c376).
-- **Under mismatch away from tt**: bufdc's kstep_pred over 30 fixed-seed samples, mean plus three
-  sigma, reads 0.574 mV at ss_cold (schematic) and 0.52 to 0.54 mV at two crossings (doc/crossings.md)
-  against 0.5; the row kstep_match is judged at tt, where it reads 0.486 mV. At tt the channel's own
-  kstep under mismatch is within 0.5 mV in all 30 samples (worst 0.195 mV) and linearity within
-  3.6 mV (worst 0.748 mV; doc/mismatch.md).
+  offset is 4.68 mV sigma against 3 (all in the CI run of 4dd4731).
+- **The wires between the blocks**: the channel rows run on the blocks each extracted on its own;
+  the macro whole is simulated only in its full-scale row (signoff/macro.toml), because the locked
+  reset_step and settling rows name the bank and the followers, which the macro's flat netlist
+  hides. The drawn wires add about 22 fF to each follower input, so the macro's read gain is about
+  1.1% under readgain's figure (0.9718 at ff_hot on the two blocks alone, limit 0.97); Cint is sized
+  for the macro's full scale. The model, whose read gain comes from the blocks alone, differs from
+  the drawn macro by 7.975 mV at tt (a design-time run of the model bench with the macro as its
+  transistor channel) against model_agreement's 7.2 mV; against the blocks-only channel that the
+  row judges it is 0.66 to 2.53 mV.
 - **Targets of the architecture that no row judges**: the reset switch's leakage (1.6 pA at ff_hot
-  against 1 pA), the CTIA's open-loop gain (78.5 dB at tt, 71.3 dB at ff_hot against 80 dB), the
+  against 1 pA; drawn, Magic extracts more junction on IN than drawn), the CTIA's open-loop gain
+  (78.8 dB at tt, 71.5 dB at ff_hot, extracted, against 80 dB) and its current (96.6 uA at tt
+  against 95), VREF at the ss -40 C res/cap low crossing (0.2299 V against the 0.23 V floor), the
   followers' noise (about 205 uV against 120), the followers' supply current (271 uA with their
-  bias against 260), each follower's pair-to-pair offset difference
-  (about 4.7 mV sigma by estimate against 2.5), the power-down budget (1.72 uA at ff_hot against
-  1 uA; the row's 2 uA is met).
+  bias against 260), each follower's pair-to-pair offset difference (about 4.7 mV sigma by
+  estimate against 2.5), the power-down budget (1.72 uA at ff_hot against 1 uA; the row's 2 uA
+  is met).
 - **Sequencer**: en and rst_n have no synchroniser (drive them synchronous to clk); the flow's slacks
   are timed on one nominal-RC extraction at both corners; the model's reading would race a PRE that
   rises on ST's falling edge, which the sequencer never does.
-- **CI time** is met: the CI run of c84c376 took 17.4 minutes on 8 cores and 99.5 core-minutes of
+- **CI time** is met: the CI run of 4dd4731 took 21.5 minutes on 8 cores and 127.4 core-minutes of
   CPU against the specification's 30-minute aim and the 200 core-minute budget (README, "Results").

@@ -6,8 +6,9 @@ logic) and R18 to R24 (from the CI runs and mismatch records, and one reviewer's
 for the next steps). This table names, for each, the bench, row or run that shows it now, and where
 it stands. Rows are in signoff/clear_frame.toml (project rows) and its included locked limits; "the
 CI run" is the sign-off run that CI makes (`make test`), here the run of commit 4eb0d15 (README,
-"Results") unless another is named. The channel's benches simulate sample_bank and buffer_pair
-from their extracted layouts (capacitance only) and the other blocks as schematics. Second-review
+"Results") unless another is named. Since the CI run of 4dd4731 the channel's benches simulate
+every block from its extracted layout (capacitance only); before it, sample_bank and buffer_pair
+only, and the other blocks as schematics. Second-review
 cases are in doc/design_review.rst.
 
 | finding | what shows it | where it stands |
@@ -30,12 +31,12 @@ cases are in doc/design_review.rst.
 | R16 loop benches must break the loop at a port | buffer_pair's FBR and FBS and ctia's INN are ports, wired in cells/clear_frame.spice; ctia_loop and buffer_loop instantiate the cells as signoff supplies them | met: on the schematic at tt ctia_loop gives 78.49 dB and 0.800 MHz (signoff sim, one run), as before; the CI run judged both loop benches with buffer_pair extracted |
 | R17 overload transients outside the co-simulation guard | benches/channel.inc since R18: d_cosim never cuts an analog step (its output delay, 401 ns, exceeds the 400 ns maximum step), and a lead copy of the sequencer starts the 40 ns breakpoint guard before every output edge, so no retried step can land behind Icarus; the overload bench at every corner in CI and at the four crossings | met: no time reversal in the CI run or at the four crossings (doc/crossings.md, commit 7e23656); the earlier guard's windows after RST's edges, the comparator and the latch are gone with the cause |
 | R18 the sign-off is too slow for the design to grow | the lock's moved figures (settling and active power from frames, linearity from the model bench: read, power and linearity left CI); kstep runs mid and full scale in one deck; the faults on short benches (R22); the channel decks' long steps (R17); CI prints runs, frames, accepted points and the run's time | met: the CI run took 9.7 minutes side by side on 8 cores and 52.3 core-minutes of CPU against the 200 core-minute budget (704 core-minutes and 119 minutes in the re-run of b890683); every row, corner and sample count kept; notes/failures.md compares the channel's figures at tt before and after |
-| R19 the followers turn their offsets into gain errors | the follower redesigned (doc/followers.md): both pairs degenerated to equal gm, wide-poly summing resistors, top sources matched to the native tail; row kstep_match (bufdc's kstep_pred, 30 samples, mean plus three sigma, 1.71 and 1.8 V) and row follow_match (the worse follower's track, 1.71 V) in CI; `make mismatch` and `make bufdc-mismatch` recorded at 8d59d90 | met at tt: kstep_match 0.486 mV and follow_match 1.065 mV in the CI run of c84c376; kstep under mismatch worst 0.195 mV and linearity worst 0.748 mV in all 30 samples (doc/mismatch.md); missed away from tt, at ss_cold (0.574 mV, schematic) and two crossings (0.52 to 0.54 mV): listed (kstep_match_corners); column offset 4.65 mV sigma against the 3 mV stretch: listed |
+| R19 the followers turn their offsets into gain errors | the follower redesigned (doc/followers.md): both pairs degenerated to equal gm, wide-poly summing resistors, top sources matched to the native tail; row kstep_match (bufdc's kstep_pred, 30 samples, mean plus three sigma, 1.71 and 1.8 V) and row follow_match (the worse follower's track, 1.71 V) in CI; `make mismatch` and `make bufdc-mismatch` recorded at 8d59d90 | met at tt in the CI run of c84c376 (kstep_match 0.486 mV, follow_match 1.065 mV) and missed on a new draw of the same followers' mismatch in the CI run of 4dd4731 (kstep_match 0.642 mV, follow_match 1.437 mV: listed); kstep under mismatch worst 0.195 mV and linearity worst 0.748 mV in all 30 samples (doc/mismatch.md); missed away from tt, at ss_cold (0.574 mV, schematic) and two crossings (0.52 to 0.54 mV): listed (kstep_match_corners); column offset 4.65 mV sigma against the 3 mV stretch: listed |
 | R20 a native pair in weak inversion cannot slew | both pairs degenerated to gm/Id about 6 per V at 18 uA; tail 36 uA and the native tail 1:1 with it, top sources at 33 uA; 2 x 0.8 pF Miller caps: 22.5 V/us on the PMOS side and 20.5 on the native side; settling at ss_cold on the schematic before drawing (notes/failures.md) | met for slew (buffer_slew left the list); settling 129.7 ns at ss_cold in the CI run of c84c376 against the locked 180 (the 120 ns stretch is missed there, met at the other corners and the four crossings: listed) |
 | R21 the range's bottom belongs to the ss -40 C res-low crossing; the read gain caps the native width | bufdc, readgain and frames at that crossing (`make crossings` at 8d59d90); the native units cut from W 12 to W 8 for the extracted read gain | met: at the crossing buffer_follow 0.09 mV and kstep_pred 0.06 mV over bufdc's sweep from VREF (about 0.23 V there) up, and at ss_cold the follower stays within 0.8 mV of its input from 0 V (headroom bench, schematic, 8d59d90); read_gain 0.9718 at ff_hot in the CI run of c84c376 and 0.9715 at the ff 85 C 1.71 V crossing (limit 0.97: Cin about 58 fF with the bank's wiring, within the 62 fF) |
 | R22 the read-switch fault cannot fail readgain | readgain samples each hold cap at levels unlike the others' and reads all four through ST1 and ST2 (g_min over all four); the fault fails read_gain | met in the CI run: read_gain 0.984 to 0.988 on the good bank, 0.487 to 0.490 with the fault at every corner; the three faults took 193 seconds in all (28 minutes before) |
 | R23 the CI mismatch gate reads lower than kstep itself | the CI row kstep_match on bufdc, and the pending row kept until `make mismatch` met | met: make mismatch at 8d59d90 reads kstep at most 0.195 mV (mean plus three sigma of each sample's worst 0.234 mV) while kstep_pred reads 0.486 mV; on the new followers the CI gate reads higher than kstep, and reset_step_mismatch left the list |
-| R24 Cc stacked in one footprint shorts the nulling node | the m4 MIM flipped in cells/ctia.spice and ctia_loop rerun, then the CTIA drawn | not yet done: the drawn CTIA is what will show it; cells/ctia.spice still has both Cc MIMs with their bottom plates on OUT |
+| R24 Cc stacked in one footprint shorts the nulling node | the m4 MIM flipped in cells/ctia.spice (top plate on OUT, bottom on CCM) and ctia_loop rerun (tt, schematic: the same figures, the kit's MIM model has no plate asymmetry); then the CTIA drawn with Cc as six stacked m3/m4 unit pairs, metal3 and metal5 on OUT and the shared metal4 on CCM | met: the drawn CTIA matches its schematic in LVS (signoff/ctia.toml) and ctia_pm is 61.7 to 87.4 deg extracted in the CI run of 4dd4731; its layout fault (a Cc unit's m4 top plate left open) fails LVS |
 
 ## The issue "Corners and mismatch closed, overload handled, then the core drawn and extracted"
 
@@ -86,3 +87,17 @@ cases are in doc/design_review.rst.
 | 4. every row at every corner | CI at every corner; `make crossings` at 8d59d90 (doc/crossings.md); read noise, settling and dynamic range printed | buffer_slew met and removed; settling_stretch, dynamic_range and pd_budget stay with their new figures |
 | 5. documents | datasheet table from the CI run of c84c376, its curves from make datasheet-plots at 8d59d90; the followers' power, noise and area in the datasheet; README's results; R19 to R23 here | done |
 | 6. CI | `bash .ci/run` in a fresh clone with an empty HOME | done: green, 17.4 minutes and 99.5 core-minutes |
+
+## The issue "The whole channel drawn: CTIA, reset switch, guard, bias and the macro"
+
+| part | what was built or run | where it stands |
+|---|---|---|
+| 1. ctia drawn | R24 (above); layout/ctia.tcl: the input pair in two cross-coupled rows with end dummies, the mirror interdigitated, the other large devices in units, Cc in a mirrored 3 x 2 array of stacked units (at most 26.1 um) inside dummy strips, Cint's top contact on IN with IN between VSS shields; layout/reset_switch.tcl beside Cint; Cint drawn at 8.325 um (0.147 pF with its contact's 3 fF) | done: SIGNOFF PASS on signoff/ctia.toml and signoff/reset_switch.toml in the CI run of 4dd4731 |
+| 2. eclipse and bias drawn | layout/eclipse.tcl (pair and mirror in 2/1 units ABBA), layout/bias.tcl (mirrors in common-centroid units, VREF's 20 pF as eleven 30 um MIM units) | done: both SIGNOFF PASS in that run |
+| 3. each drawn block | wire loads gone from every cell file; layout keys in signoff/clear_frame.toml; configurations ctia (ctia_pm), bias (vref_v, vref_wake_us; new bench vref), eclipse (eclipse_threshold), reset_switch (reset_offset; new bench reset_inj, a kit MIM Cint with VC behind 2.2 kOhm); the CTIA's layout fault; cint_double now patches the layout with the schematic | done: all rows met; both layout faults caught |
+| 4. the macro | layout/clear_frame.tcl: the six blocks in 252.6 x 559.2 um, IN on the bottom edge, OUTR and OUTS on the top, the controls grouped at the bottom right, VDD and VSS straps across the full width; `make layout` writes its GDS and LEF; signoff/macro.toml (DRC, LVS against cells/clear_frame.spice, LEF, macro_fullscale on the frames bench at tt, ss_cold and ff_hot); the estimated top wires left cells/clear_frame.spice once that row ran | done: SIGNOFF PASS; macro_fullscale 0.7075 / 0.6236 / 0.8050 V |
+| 5. the channel with every block extracted | signoff/clear_frame.toml's channel benches on the six extracted blocks at every corner; the macro whole only in its own row, since the locked reset_step and settling rows name the core's blocks, which its flat netlist hides (listed: channel_top_wires); the extraction's cost in the datasheet's "Layout" | done for the blocks; the wires between them are judged in macro_fullscale alone (listed); kstep_match missed on a new draw of the followers' mismatch (listed) |
+| 6. area | each block's and the macro's size, and the macro against a 25 um column pitch, in the datasheet's "Layout"; doc/BLOCK.png and doc/clear_frame.png | done |
+| 7. documents | the datasheet's pins with their edges (from the LEF), its "Layout", its table from the CI run of 4dd4731; README; this table; notes/failures.md; signoff/pending | done |
+| 8. CI | `bash .ci/run` in a fresh clone with an empty HOME | the run of 4dd4731 exited 2 (kstep_match, above) in 127.4 core-minutes; README, "Results", gives the run after it |
+

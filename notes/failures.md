@@ -451,3 +451,22 @@ at tt with the extracted pair.
   pads of 0.4 um broke the minimum area, and 0.5 um pads on the followers' 0.7 um bus broke its
   spacing: 0.6 x 0.4 um pads. The reset switch abutting Cint put its metal3 1.25 um from the MIM
   (capm.11, 1.34 um): it sits 0.6 um off, its IN and VC ends bridged in metal4.
+- **kstep_match on a new draw (CI run of 4dd4731):** bufdc's kstep_pred over its 30 fixed-seed
+  samples at tt read 0.642 mV (mean plus three sigma) against 0.5, where the CI run of c84c376 read
+  0.486 mV with the same followers and bench. Cause: the bench carries the bias block, now
+  extracted; its different netlist moved which of the fixed-seed draws land on the followers'
+  devices (the same 30 samples with the bias block's schematic read 0.486 mV again, one design-time
+  run). So the followers' matching, which already missed at ss_cold and two crossings, does not
+  meet the row with margin at tt either. Not mended: listed on signoff/pending as
+  clear_frame:spec:kstep_match.
+- **The macro's full scale:** the first whole-macro run (tt, Cint at 8.42 um) read 0.693 V against
+  0.700 V for the blocks extracted alone: the bank-to-follower wires add about 22 fF to each
+  follower input (1.1% of the read gain), which would have put ss_cold at about 0.610 V against
+  0.612. Moving those wires from metal2 and metal4 to metal5 left them at the same capacitance
+  (about 200 um each way, fringe-dominated). Fix: Cint drawn at 8.325 um (0.147 pF with its
+  contact), which centres the macro between its limits: 0.6236 V at ss_cold and 0.8050 V at ff_hot
+  in the CI run of 4dd4731.
+- **Listing the macro in signoff/clear_frame.toml:** with the drawn macro listed, the channel
+  benches got its flat netlist, but the locked reset_step and settling rows name sample_bank and
+  buffer_pair, which that netlist no longer holds ("not measured"). Fix: the macro stays in its own
+  configuration; the channel rows run on the blocks each extracted (listed: channel_top_wires).
