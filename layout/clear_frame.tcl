@@ -57,7 +57,6 @@ proc at {c x y} {
 }
 proc pin {c name} { global LAB; return [at $c {*}$LAB($c,$name)] }
 proc px {c name} { return [lindex [pin $c $name] 0] }
-proc py {c name} { return [lindex [pin $c $name] 1] }
 proc place {c X Y {fx 0} {fy 0}} {
     global PL BB
     set PL($c) [list $X $Y $fx $fy]
@@ -70,7 +69,7 @@ proc place {c X Y {fx 0} {fy 0}} {
 }
 
 # floor plan: bias | ctia | reset switch under the guard | control lane, with the bank (turned
-# half round) and the followers above; each bank line to its follower about 81 um of metal2
+# half round) and the followers above; the bank placed so that its two lines to the followers match
 set Y1 8.0
 set XBIAS 1.5
 set XBUF 1.5

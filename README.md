@@ -23,6 +23,14 @@ IBIAS->[bias: mirror, VREF, PD] --> bias lines                  PD -> every bloc
 
 ## Results
 
+The last CI run, of commit 5984a9a (the same circuits, benches and configurations as 4dd4731, with
+kstep_match on signoff/pending and these documents): `bash .ci/run` in a fresh clone with an empty
+HOME and CI=true exited 0 in 25 minutes 47 seconds of wall time and 143.4 core-minutes of CPU (user
+141.6, system 1.9; the budget is 200), with the same 159 bench runs and 943,464 accepted time
+points and every figure equal to the run of 4dd4731 below. Seven configurations ended `SIGNOFF
+PASS`; signoff/clear_frame.toml ended `SIGNOFF OPEN`, its one failure, kstep_match, on the pending
+list. The two runs' CPU differ by 16 core-minutes for the same counted work: the machine is shared.
+
 From the CI run of commit 4dd4731: `bash .ci/run` in a fresh clone with an empty HOME and CI=true,
 on an 8-core machine with nothing else running. It took 21 minutes 30 seconds of wall time and
 127.4 core-minutes of CPU (user 125.6, system 1.8; the budget is 200). Seven configurations ended

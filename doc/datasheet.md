@@ -361,4 +361,5 @@ there):
   are timed on one nominal-RC extraction at both corners; the model's reading would race a PRE that
   rises on ST's falling edge, which the sequencer never does.
 - **CI time** is met: the CI run of 4dd4731 took 21.5 minutes on 8 cores and 127.4 core-minutes of
-  CPU against the specification's 30-minute aim and the 200 core-minute budget (README, "Results").
+  CPU, and the run of 5984a9a (the same work, green) 25.8 minutes and 143.4 core-minutes, against
+  the specification's 30-minute aim and the 200 core-minute budget (README, "Results").

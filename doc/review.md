@@ -99,5 +99,5 @@ cases are in doc/design_review.rst.
 | 5. the channel with every block extracted | signoff/clear_frame.toml's channel benches on the six extracted blocks at every corner; the macro whole only in its own row, since the locked reset_step and settling rows name the core's blocks, which its flat netlist hides (listed: channel_top_wires); the extraction's cost in the datasheet's "Layout" | done for the blocks; the wires between them are judged in macro_fullscale alone (listed); kstep_match missed on a new draw of the followers' mismatch (listed) |
 | 6. area | each block's and the macro's size, and the macro against a 25 um column pitch, in the datasheet's "Layout"; doc/BLOCK.png and doc/clear_frame.png | done |
 | 7. documents | the datasheet's pins with their edges (from the LEF), its "Layout", its table from the CI run of 4dd4731; README; this table; notes/failures.md; signoff/pending | done |
-| 8. CI | `bash .ci/run` in a fresh clone with an empty HOME | the run of 4dd4731 exited 2 (kstep_match, above) in 127.4 core-minutes; README, "Results", gives the run after it |
+| 8. CI | `bash .ci/run` in a fresh clone with an empty HOME | green on 5984a9a: exit 0, 143.4 core-minutes (25.8 minutes on 8 cores), seven configurations SIGNOFF PASS and clear_frame SIGNOFF OPEN (kstep_match listed); the run of 4dd4731 before it exited 2 on kstep_match in 127.4 core-minutes |
 
