@@ -55,7 +55,7 @@ its layout (capacitance only), each on its own; "from" says what each figure sim
 | fullscale | 0.612 to 0.828 V | 0.629 V | ss_hot | channel |
 | fullscale_tt | 0.684 to 0.756 V | 0.715 V | tt | channel |
 | macro_fullscale | 0.612 to 0.828 V | 0.624 V | ss_cold | the macro extracted whole |
-| wake | <= 5 us | 4.14 us | ss_cold | channel |
+| wake | <= 5 us | 4.14 us (OUTR, OUTS and OUTS - OUTR each within 1 mV of their value 30 us after release) | ss_cold | channel |
 | ctia_stability | >= 50 deg | 61.7 deg | ff_hot | CTIA (extracted) |
 | buffer_stability | >= 50 deg | 59.5 deg | ff_hot | followers (extracted) |
 | buffer_follow | <= 1.8 mV | 0.393 mV | ff_hot, 1.71 V | followers (extracted) |

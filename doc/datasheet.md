@@ -47,7 +47,8 @@ switch gate is driven from VDD by the block's own inverters. The sequencer (rtl/
 synthesisable SystemVerilog) has inputs clk (20 MHz), rst_n (low = reset: every output at once in
 the power-down state, PD high and the rest low) and en (low = power-down), and drives the nine
 control pins from flip-flops. en and rst_n are timed as synchronous to clk (flow/constraint.sdc):
-drive them from the clock's domain, or synchronise them outside.
+drive them from the clock's domain, or synchronise them outside. Hold rst_n or en low until VDD is
+up ("Modes", Power-up): the sequencer's rail does not follow VDD.
 
 ## Timing (20 MHz, 2000 cycles = 100 us a frame)
 
@@ -78,11 +79,16 @@ STj        ___________________________________|‾‾‾‾‾‾|______________
 - **Power-down** (en low, or PD high at the pin): PD high and every other control low; VREF and
   both outputs at VSS, every mirror off, the hold caps' contents lost. Supply current at most 2 uA
   (row pd_current: 1.72 uA at ff_hot in the CI run of 4dd4731).
+- **Power-up**: keep the channel in power-down (rst_n or en low, so PD is high) while VDD ramps,
+  and release it only once VDD is within 1.71 to 1.89 V. Released during the ramp, the channel
+  does not start: VREF stays far below its value long after the ramp and every reading is wrong.
 - **Wake-up**: when en rises, PD falls and the sequencer holds RST, PRE and all four SH lines high
   for 100 cycles (5 us), so every hold cap tracks the reset level; frame 1 then starts on pair 1.
-  Frame 1 has no read; the first reading, of frame 1, comes in frame 2. Outputs within 1 mV of
-  their final values within 5 us of PD falling (row wake: 1.93 to 4.14 us over the corners in the
-  CI run of 4dd4731; the longest at ss_cold).
+  Frame 1 has no read; the first reading, of frame 1, comes in frame 2. OUTS - OUTR is within
+  1 mV of its final value within 5 us of PD falling (row wake, which takes each line's value 30 us
+  after release as final: 1.93 to 4.14 us over the corners in the CI run of 4dd4731, the longest
+  at ss_cold). Each line alone carries a slow tail of VREF and approaches its settled level over
+  milliseconds, so at tt a line alone is not within 1 mV of its settled value 5 us after PD falls.
 - **Overload**: a photocurrent far above full scale never reads darker than full scale. VC is
   limited to about VDD - 0.35 V; the anti-eclipse guard (cells/eclipse.spice) stops the reset
   sample once VC passes about VREF + 0.1 V between RST falling and SHkR falling, so an overloaded
@@ -149,7 +155,7 @@ The blocks' own configurations and the macro's, each wholly extracted, are in "L
 SIGNOFF PASS in the same run). Other figures from the same run: column offset (the dark CDS
 level's sigma over 30 fixed-seed samples, removed by fixed-pattern correction) 4.68 mV; active
 power 0.715 mW at tt (VDD only; the sequencer's own rail is the flow's: 159 cells, 1,510 um^2 of
-standard cells on sky130hd, from the release run of 8904677); the wake-up is 4.14 us at ss_cold
+standard cells on sky130hd, from the release run of 8904677); row wake reads 4.14 us at ss_cold
 (2.63 us in the CI run of c84c376, when the CTIA, guard and bias were schematics; the drawn bias
 block's VREF alone takes 2.78 us there to settle within 1 mV, its vref bench).
 
@@ -193,7 +199,8 @@ those rows), to the channel's configuration. Each PNG's caption names its run.
 
   ![Read-noise density by block](ds_noise.png)
 - Wake-up from power-down (wake bench, the real sequence): OUTR, OUTS and VC from PD falling;
-  outputs within 1 mV after 2.11 us (limit 5 us).
+  OUTR, OUTS and OUTS - OUTR each within 1 mV of their value 30 us after release from 2.11 us on
+  (limit 5 us; the plot's title calls them outputs).
 
   ![Wake-up](ds_wake.png)
 - Overload transfer (overload bench: 0.6, 1.2, 0.6, 1200, 0.6, 2.4, 5, 120 and 0.6 nA): every

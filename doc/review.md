@@ -1,15 +1,15 @@
 # clear-frame: the design review's findings and what shows each
 
 The design review of the architecture lists findings R1 to R11 (one round, by reading, before any
-circuit), R12 to R17 (its review of the first channel and of the plan for the core, model and
-logic) and R18 to R24 (from the CI runs and mismatch records, and one reviewer's reading of the plan
-for the next steps). This table names, for each, the bench, row or run that shows it now, and where
-it stands. Rows are in signoff/clear_frame.toml (project rows) and its included locked limits; "the
-CI run" is the sign-off run that CI makes (`make test`), here the run of commit 4eb0d15 (README,
-"Results") unless another is named. Since the CI run of 4dd4731 the channel's benches simulate
-every block from its extracted layout (capacitance only); before it, sample_bank and buffer_pair
-only, and the other blocks as schematics. Second-review
-cases are in doc/design_review.rst.
+circuit), R12 to R17 (its review of the first channel and of the plan for the core, model and logic)
+and R18 to R25 (from the CI runs and mismatch records, one reviewer's reading of the plan for the
+next steps, and runs of the wake-up and of power-up). This table names, for each, the bench, row or
+run that shows it now, and where it stands. Rows are in signoff/clear_frame.toml (project rows) and
+its included locked limits; "the CI run" is the sign-off run that CI makes (`make test`), here the
+run of commit 4eb0d15 (README, "Results") unless another is named. Since the CI run of 4dd4731 the
+channel's benches simulate every block from its extracted layout (capacitance only); before it,
+sample_bank and buffer_pair only, and the other blocks as schematics. Second-review cases are in
+doc/design_review.rst.
 
 | finding | what shows it | where it stands |
 |---|---|---|
@@ -37,6 +37,7 @@ cases are in doc/design_review.rst.
 | R22 the read-switch fault cannot fail readgain | readgain samples each hold cap at levels unlike the others' and reads all four through ST1 and ST2 (g_min over all four); the fault fails read_gain | met in the CI run: read_gain 0.984 to 0.988 on the good bank, 0.487 to 0.490 with the fault at every corner; the three faults took 193 seconds in all (28 minutes before) |
 | R23 the CI mismatch gate reads lower than kstep itself | the CI row kstep_match on bufdc, and the pending row kept until `make mismatch` met | met: make mismatch at 8d59d90 reads kstep at most 0.195 mV (mean plus three sigma of each sample's worst 0.234 mV) while kstep_pred reads 0.486 mV; on the new followers the CI gate reads higher than kstep, and reset_step_mismatch left the list |
 | R24 Cc stacked in one footprint shorts the nulling node | the m4 MIM flipped in cells/ctia.spice (top plate on OUT, bottom on CCM) and ctia_loop rerun (tt, schematic: the same figures, the kit's MIM model has no plate asymmetry); then the CTIA drawn with Cc as six stacked m3/m4 unit pairs, metal3 and metal5 on OUT and the shared metal4 on CCM | met: the drawn CTIA matches its schematic in LVS (signoff/ctia.toml) and ctia_pm is 61.7 to 87.4 deg extracted in the CI run of 4dd4731; its layout fault (a Cc unit's m4 top plate left open) fails LVS |
+| R25 each line's wake tail and the power-up order | no bench: the datasheet's "Modes" (Wake-up narrowed to OUTS - OUTR; Power-up: release only once VDD is up) | documented; no circuit changed |
 
 ## The issue "Corners and mismatch closed, overload handled, then the core drawn and extracted"
 

@@ -470,3 +470,16 @@ at tt with the extracted pair.
   benches got its flat netlist, but the locked reset_step and settling rows name sample_bank and
   buffer_pair, which that netlist no longer holds ("not measured"). Fix: the macro stays in its own
   configuration; the channel rows run on the blocks each extracted (listed: channel_top_wires).
+
+## Wake-up of each line and power-up order (the runs reported in the issue of that title, at 1e932d6; not repeated)
+
+- **Each line's wake tail:** at tt, on the macro extracted whole, OUTR and OUTS came within 1 mV
+  of their settled values only 5.37 us after PD fell, while OUTS - OUTR met 5 us. Cause: when TD
+  falls the VREF mirror's filtered gate PGF is left about 1 mV below PG and returns through XRF
+  over milliseconds; row wake's final value (30 us after release) carries the same 0.84 mV, so it
+  could not see it. Fix: the datasheet's wake-up speaks of OUTS - OUTR and names the final value.
+- **Released while VDD ramps:** PD falling during a 1 us or 1 ms ramp left VREF at 0 V at tt and
+  ss_cold; the 1.2 nA frame read 142 mV low at tt. Cause: TD charges only while PD is high with
+  VDD up, and CF carries PGF up with VDD before the mirror conducts. Every bench starts from a
+  power-down operating point with VDD up. Fix: the datasheet's power-up order (PD high until VDD
+  is within 1.71 to 1.89 V); no circuit changed.
