@@ -303,18 +303,29 @@ def model_reads(text, count):
     return found
 
 
-def channel_deck(files):
+def channel_deck(files, folder, root=ROOT):
     """benches/linearity.sp around the channel, with the run's header, netlist and includes."""
-    with open(os.path.join(ROOT, "benches", "linearity.sp")) as handle:
+    with open(os.path.join(root, "benches", "linearity.sp")) as handle:
         title, *rest = handle.read().split("\n")
-    with open(os.path.join(ROOT, "benches", "channel.inc")) as handle:
-        channel = handle.read().replace("$ROOT", ROOT)
+    with open(os.path.join(root, "benches", "channel.inc")) as handle:
+        channel = handle.read()
+    # ngspice lowercases sim_args: the sequencer through a relative link in the run's folder
+    vvp = os.path.join(root, "build", "rtl", "sequencer.vvp")
+    if not os.path.isfile(vvp):
+        raise MeasureError(f"{vvp} is not built (make rtl)")
+    link = os.path.join(folder, "sequencer.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(vvp, link)
+    channel = channel.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
+    if "$ROOT" in channel:
+        raise MeasureError("benches/channel.inc names $ROOT beyond the sequencer")
     body = []
     for line in rest:
         if line.strip().lower() == ".include channel.inc":
             body.append(channel)
         elif line.strip().lower() == ".include ../cells/clear_frame.spice":
-            body.append(f".include {os.path.join(ROOT, 'cells', 'clear_frame.spice')}")
+            body.append(f".include {os.path.join(root, 'cells', 'clear_frame.spice')}")
         else:
             body.append(line)
     return "\n".join([title, f".include {files['header']}", f".include {files['netlist']}"] + body)
@@ -360,7 +371,7 @@ def main():
             print(f"fullscale_v = {bright - (dark1 + dark3) / 2:.6g}")
             return 0
         model = model_frames(folder, params, LINEARITY_NA)
-        noise.run(folder, "linearity", channel_deck(files))
+        noise.run(folder, "linearity", channel_deck(files, folder))
         data = load(os.path.join(folder, "linearity.dat"))
         found = reads(data, vdig)
         if len(found) < len(LINEARITY_NA):

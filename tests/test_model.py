@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
@@ -138,6 +139,38 @@ class Printed(unittest.TestCase):
             model.printed("a = 1\n", "trip_mv")
         with self.assertRaises(MeasureError):
             model.printed("trip_mv = oops\n", "trip_mv")
+
+
+class ChannelDeck(unittest.TestCase):
+    def tree(self, top, built=True):
+        os.makedirs(os.path.join(top, "benches"))
+        os.makedirs(os.path.join(top, "build", "rtl"))
+        with open(os.path.join(top, "benches", "linearity.sp"), "w") as handle:
+            handle.write("* linearity\n.include channel.inc\n.include ../cells/clear_frame.spice\n.end\n")
+        with open(os.path.join(top, "benches", "channel.inc"), "w") as handle:
+            handle.write('.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]\n')
+        if built:
+            open(os.path.join(top, "build", "rtl", "sequencer.vvp"), "w").close()
+
+    def test_capitals_in_the_path(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            top, run = os.path.join(tmp, "Clear-Frame"), os.path.join(tmp, "Run")
+            self.tree(top)
+            os.makedirs(run)
+            deck = model.channel_deck({"header": "h.spice", "netlist": "n.spice"}, run, top)
+            self.assertIn('sim_args=["./sequencer.vvp"]', deck)
+            self.assertNotIn("$ROOT", deck)
+            self.assertNotIn(os.path.join(top, "build"), deck)
+            self.assertEqual(os.path.realpath(os.path.join(run, "sequencer.vvp")),
+                             os.path.realpath(os.path.join(top, "build", "rtl", "sequencer.vvp")))
+            self.assertIn(f".include {os.path.join(top, 'cells', 'clear_frame.spice')}", deck)
+
+    def test_unbuilt_sequencer_fails(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            top = os.path.join(tmp, "top")
+            self.tree(top, built=False)
+            with self.assertRaises(MeasureError):
+                model.channel_deck({"header": "h.spice", "netlist": "n.spice"}, tmp, top)
 
 
 if __name__ == "__main__":

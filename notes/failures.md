@@ -483,3 +483,7 @@ at tt with the extracted pair.
   VDD up, and CF carries PGF up with VDD before the mirror conducts. Every bench starts from a
   power-down operating point with VDD up. Fix: the datasheet's power-up order (PD high until VDD
   is within 1.71 to 1.89 V); no circuit changed.
+- **The model bench in a path with capitals:** CI in a clone at /tmp/CIrun/Clear-Frame (439118f)
+  failed linearity and model_agreement: the model bench wrote the sequencer's absolute path into
+  sim_args, ngspice lowercased it, the channel ran without its sequencer and read 0 frames. Fix:
+  the bench links the sequencer into its run folder and names it relatively, as signoff does.
