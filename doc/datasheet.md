@@ -81,14 +81,17 @@ STj        ___________________________________|‾‾‾‾‾‾|______________
   (row pd_current: 1.72 uA at ff_hot in the CI run of 4dd4731).
 - **Power-up**: keep the channel in power-down (rst_n or en low, so PD is high) while VDD ramps,
   and release it only once VDD is within 1.71 to 1.89 V. Released during the ramp, the channel
-  does not start: VREF stays far below its value long after the ramp and every reading is wrong.
+  does not start: VREF stays far below its value long after the ramp and every reading is wrong
+  (runs on transistors with VDD ramping, outside the sign-off, whose netlist, schematic or
+  extracted, is not recorded; every project bench starts with VDD up).
 - **Wake-up**: when en rises, PD falls and the sequencer holds RST, PRE and all four SH lines high
   for 100 cycles (5 us), so every hold cap tracks the reset level; frame 1 then starts on pair 1.
   Frame 1 has no read; the first reading, of frame 1, comes in frame 2. OUTS - OUTR is within
   1 mV of its final value within 5 us of PD falling (row wake, which takes each line's value 30 us
   after release as final: 1.93 to 4.14 us over the corners in the CI run of 4dd4731, the longest
   at ss_cold). Each line alone carries a slow tail of VREF and approaches its settled level over
-  milliseconds, so at tt a line alone is not within 1 mV of its settled value 5 us after PD falls.
+  milliseconds, so at tt a line alone is not within 1 mV of its settled value 5 us after PD falls
+  (runs on the macro extracted whole, outside the sign-off; no project bench watches past 30 us).
 - **Overload**: a photocurrent far above full scale never reads darker than full scale. VC is
   limited to about VDD - 0.35 V; the anti-eclipse guard (cells/eclipse.spice) stops the reset
   sample once VC passes about VREF + 0.1 V between RST falling and SHkR falling, so an overloaded
